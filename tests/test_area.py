@@ -1,0 +1,38 @@
+import gdstk
+import pytest
+
+from conftest import ROOT
+from ciel_bridge import cli
+from ciel_bridge.bridge import array_area_um2
+from ciel_bridge.cdac_layout import ArrayLayout
+
+
+def test_area_model_equals_the_drawn_bounding_box(tmp_path, design):
+    build = tmp_path / "build"
+    assert cli.main(["draw", "--design", str(ROOT / "design" / "sar10.toml"), "--build", str(build)]) == 0
+    library = gdstk.read_gds(str(build / "gds" / "cdac.gds"))
+    (low_x, low_y), (high_x, high_y) = library.top_level()[0].bounding_box()
+    drawn = (high_x - low_x) * (high_y - low_y)
+    assert array_area_um2(design) == pytest.approx(drawn, abs=0.01)
+
+
+def test_area_model_follows_a_larger_unit(tmp_path, design_text):
+    import tomllib
+    from ciel_bridge.design import parse
+    text = design_text.replace("w_um = 10.0", "w_um = 12.0").replace("l_um = 10.0", "l_um = 12.0")
+    text = text.replace("l_um = 10.39", "l_um = 12.39")
+    bigger = parse(tomllib.loads(text))
+    layout = ArrayLayout(bigger)
+    layout.draw()
+    left, bottom, right, top = layout.bbox()
+    (low_x, low_y), (high_x, high_y) = layout.drawing.cell.bounding_box()
+    assert (low_x, low_y, high_x, high_y) == pytest.approx((left, bottom, right, top), abs=1e-6)
+    assert array_area_um2(bigger) == pytest.approx((right - left) * (top - bottom), abs=0.01)
+
+
+def test_pitch_hand_figure(design):
+    # 18 x 10 sites at 11.8 um, plus the shield gap (1.52 um) both ways, two Ca landings
+    # (1.56 um each) and Ca's extra 0.39 um at both ends of the row
+    width = 18 * 10 + 17 * 1.8 + 1.2 + 1.52 + 2 * 1.56 + 2 * 0.39
+    height = 10 * 10 + 9 * 1.8 + 1.2 + 1.52
+    assert array_area_um2(design) == pytest.approx(width * height, abs=0.01)
