@@ -287,7 +287,7 @@ class ArrayLayout:
         for row in range(self.rows):
             nets = sorted({s.bottom_net for (r, c), s in self.sites.items()
                            if r == row and s.side == side and s.kind in ("unit", "term")},
-                          key=lambda net: (len(net), net), reverse=True)
+                          key=lambda net: (len(net), net), reverse=(side == "p"))
             if not nets:
                 continue
             y0, y1 = self.mim(row, 0)[1], self.mim(row, 0)[3]

@@ -1,0 +1,158 @@
+Design review findings
+======================
+
+The plan of the SAR10 core was reviewed before design work in three independent passes (ordinary
+operation, limits and mode changes, budgets), and read a second time against the specification. This
+table keeps each finding with its failing case, its severity, the fix, and the test or run that covers
+it. Where that part is not built yet the table says so and names the pending row that keeps it open.
+
+Severity A blocks a binding row or the sign-off, B degrades a margin or blocks an own row, C is
+cosmetic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 28 28
+
+   * - no.
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - R1
+     - Drivers sized by Ron x C slew at ss_cold and leave 32 to 83 LSB at tsettle. The NMOS has only
+       0.88 V of drive with 0.2 V of source-bulk bias.
+     - A
+     - Size the drivers from a large-signal transient of the MSB/2 step at ss_cold and ss_hot, cap wcs.
+       The MOS tables carry a source-bulk axis and the triode resistance.
+     - Not built. The settling bench at five corners (sar10:spec:dac_settling), a tool test of the driver
+       sizing against one ngspice transient, and the table's resistance within 5% of a direct operating
+       point (unbuilt:tool:sizing).
+   * - R2
+     - The alpha prediction misses Ca's own plate fringe and couplings from LSB plates into node A, each
+       counted 32 times. The clean design would miss alpha_model by 5.3/1024.
+     - A
+     - Reduce the extracted network of each side to nodes A and B and apply the gain relation to the
+       effective values. Ca's neighbours are dummies or MSB units.
+     - The array keeps switching LSB plates away from Ca and node A (tests/test_placement.py). The
+       extraction shows 2.5 fF from node A to node B besides Ca and at most 0.022 fF from an LSB plate
+       into node A (doc/cdac.rst). The reduction itself is not built (sar10:spec:alpha_model,
+       unbuilt:tool:annotate).
+   * - R3
+     - The node-B reset junctions (4 to 7 fF) reach the extraction only as device geometry, worth 0.11%
+       of alpha.
+     - A
+     - Take the junction capacitance from the MOS tables at the node-B bias and add it per side.
+     - Not built: the reset switches and the tables do not exist (unbuilt:tool:annotate,
+       sar10:spec:alpha_model).
+   * - R4
+     - The bootstrapped switch sees a Vgd of 1.83 to 1.96 V at ff_hot when it closes on an old sample.
+       Gate-to-bulk sits near 2.25 V while it tracks 1.0 V.
+     - A
+     - Node A near the input when the switch closes, a stress rule per device pair, gate-to-bulk judged
+       only where no channel forms. The second review (S1, S2) changed the sequence.
+     - Not built. The stress bench at ff_hot and ff_cold with a planted 2.5 V case
+       (sar10:spec:own_stress_voltage, sar10:spec:own_stress_junction).
+   * - R5
+     - At 0.2 LSB of comparator noise the MCOP detector flags 41% of searches at alpha = 1, so the trim
+       found does not depend on alpha.
+     - A
+     - Count a jump only where the outputs straddle a multiple of 32, and apply the votes to each
+       comparison.
+     - Not built. A test at the typical noise with alpha = 1 - 8/1024, 1 and 1 + 8/1024
+       (unbuilt:tool:mcop, sar10:spec:alpha_mcop).
+   * - R6
+     - The Ca fixed-point test needs an extraction that no step writes before pytest, and the mcop step
+       reads other benches' folders.
+     - A
+     - The fixed-point check is a sign-off bench command on $SIGNOFF_NETLIST that fails without it; the
+       mcop bench measures its own inputs.
+     - Not built (unbuilt:tool:annotate, unbuilt:tool:mcop). The cdac_alpha bench already measures its
+       own weights on the netlist that the sign-off extracts.
+   * - R7
+     - The transient-noise cross-check is circular and leaves the latch out. At ss_hot a gain of 4 and a
+       5 fF latch put the total at 0.30 LSB.
+     - B
+     - Preamplifier at 0.22 LSB with a gain of 8 or more; .noise against a hand figure within 30%;
+       repeatable transient sources on the latch devices.
+     - Not built (sar10:spec:comparator_noise, unbuilt:cell:comparator). S3 adds the latch to the row's
+       figure.
+   * - R8
+     - With a 0.7 ns preamplifier time constant the output is 1.26 LSB off at the CLKC edge, and
+       dac_settling reads only the top plate.
+     - B
+     - Time constant at most 0.4 ns at ss_cold, and an own bench on the preamplifier output.
+     - Not built (unbuilt:cell:comparator).
+   * - R9
+     - A plain diode load gives a gain of 3.9 at ss_hot and an output common mode near 0.3 V at ss_cold,
+       too low for an NMOS-input StrongARM to decide in 2.0 ns.
+     - B
+     - Cross-coupled PMOS load and a PMOS-input StrongARM.
+     - Not built: the decision-time bench at ss_cold and ss_hot (unbuilt:cell:comparator).
+   * - R10
+     - The sampler sized to 500 ohm without body effect is 708 ohm at an input of 1.0 V, 0.33 LSB after
+       25 ns.
+     - B
+     - Size the switch at its worst source voltage with the 5.4 pF of a side at cap wcs.
+     - Not built: the tracking bench at ss_cold ending at 1.0 V (sar10:spec:own_tracking).
+   * - R11
+     - RC extraction made one weight transient take over 16 minutes, and the CI budget counted
+       wall time on 8 cores.
+     - B
+     - Lumped-C extraction for the core, 110 core-minutes, CI timed on 2 cores at each issue.
+     - The array is extracted with lumped capacitance. The 2-core CI time of each issue is recorded in
+       its closing note.
+   * - R12
+     - The MIM and Metal5 rules give an 11.8 um pitch, so the 15,000 um2 DAC area stretch target would
+       need units that fail dnl.
+     - C
+     - The area model uses the generator's pitch; shields only where needed. The stretch rows stay as
+       written.
+     - tests/test_area.py holds the area model to the drawn bounding box. The shields take two gaps, so
+       the array is 25,832 um2, printed against dac_area as a missed stretch row.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 28 28
+
+   * - no.
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - S1
+     - With D[4:0] = 31 at the end of a conversion, returning the code after the node-B reset closes
+       drives node B below VSS (N side above VDD). A run at ff_hot gave -0.05 V and a reset Vgd of 1.37 V
+       with 1 ns edges, -0.27 V and 1.59 V with 0.2 ns edges.
+     - A
+     - Return D[4:0] to midscale before SAMPLE rises (doc/sar10_core.rst). The same run then gave
+       0.197 V and 1.12 V.
+     - build/probes/node_b_return (``make probes``). The stress bench with this code return is not built
+       (sar10:spec:own_stress_junction, sar10:spec:own_stress_voltage).
+   * - S2
+     - A boosted switch closing on node A at VCM with the input at 1.0 V sees Vgd = VDD + 0.4 V, above
+       1.32 V at ff whatever the sequence. A run with an ideal boost gave 1.63 V.
+     - A
+     - An unboosted transmission gate brings node A to the input first, and the boost stays below VDD
+       (doc/sar10_core.rst). The same run gave 1.32 V with an ideal boost of VDD.
+     - build/probes/boost_turn_on. The sampler and its two-phase tracking bench are not built
+       (unbuilt:cell:bootstrap, sar10:spec:own_tracking).
+   * - S3
+     - The noise row reads .noise of the preamplifier with the latch in reset, so a latch of 0.157 LSB
+       is not seen, and a row at 0.29 LSB passes a comparator at 0.33 LSB.
+     - B
+     - noise.input_lsb is the root sum of squares of the .noise result and the latch's share from the
+       repeatable transient-noise bench at the same corner (doc/sar10_core.rst).
+     - Not built (sar10:spec:comparator_noise, unbuilt:cell:comparator). Checked by arithmetic only.
+   * - S4
+     - The plan did not state the loop's sense. A set bit raises the P top plate, so a trial bit is kept
+       when COMPP is low and the output code is NOT D.
+     - B
+     - Stated in the port table of doc/sar10_core.rst.
+     - ``sar_model.convert`` at one DC input and the opposite keep rule running to a rail
+       (tests/test_sar_model.py). The check on the core is not built (sar10:spec:own_code_sense).

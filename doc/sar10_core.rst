@@ -1,0 +1,103 @@
+SAR10 core
+==========
+
+The core converts a differential input of 1.6 V peak to peak to 10 bits at 10 MS/s from a 1.2 V supply.
+It contains the bridge DAC array (doc/cdac.rst), a bottom-plate driver for every bit, a bootstrapped
+sampling switch and a node-B reset switch on each side, and a comparator made of a static preamplifier,
+a StrongARM latch and an SR latch. The SAR logic is outside the core. Of these parts only the array is
+built so far. The rules below are the ones the other parts are built to, and each has its row on the
+pending list until its bench runs.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.2 V, 1.08 V to 1.32 V over the corners
+   * - VREFP, VREFN
+     - supply
+     - DAC references, 1.0 V and 0.2 V
+   * - VCM
+     - input
+     - 0.6 V, input common mode and termination bias
+   * - IBIAS
+     - input
+     - preamplifier bias current, sunk into a diode-connected NMOS
+   * - VINP, VINN
+     - input
+     - analog input, 0.2 V to 1.0 V on each pin
+   * - SAMPLE
+     - input
+     - high to track
+   * - CLKC
+     - input
+     - comparator clock, high to evaluate
+   * - D[9:0]
+     - input
+     - DAC code of the P side; a set bit drives its P bottom plate to VREFP and its N bottom plate to VREFN
+   * - COMPP, COMPN
+     - output
+     - latched decision, rail to rail; COMPP is high when the P top plate is above the N top plate
+
+The input is sampled on the top plates, and a set bit raises the P top plate. A trial bit is therefore
+kept when COMPP is low, and the final D falls as VINP - VINN rises. The output code is NOT D. With
+VINP = 0.8 V and VINN = 0.4 V (a quarter of the full scale above midscale) the conversion ends at D = 255
+and the output code is 768 (``sar_model.convert``, tests/test_sar_model.py). The behavioural model keeps
+to this rule, and the own row own_code_sense checks it on the core with one DC input.
+
+Conversion cycle
+----------------
+
+During tracking the DAC holds the midscale code, so the P side has bit 9 at VREFP and every other bit at
+VREFN, and the N side holds the complement. Node B of the P side is held at VREFN and node B of the N
+side at VREFP. When SAMPLE falls the first comparison decides bit 9 with no DAC switching. Each later bit
+cycle lasts 7.5 ns: 2.0 ns for the comparator, 1.0 ns for the logic and drivers, 4.0 ns of DAC settling
+and 0.5 ns of margin.
+
+The code returns to midscale in two steps around the rising edge of SAMPLE:
+
+1. The LSB bits D[4:0] return to midscale while SAMPLE is still low and both node-B resets are open.
+   Node B then falls back along the path it rose on, and node A moves by at most 25 mV.
+2. SAMPLE rises. The node-B resets close, and an unboosted transmission gate on each side brings node A
+   close to the input.
+3. The bootstrapped switch closes, and the MSB bits D[9:5] return to midscale.
+
+Step 1 keeps the reset switches within their limits. If D[4:0] = 31 returned after the reset had closed,
+the 31 LSB units falling by 0.8 V would push node B below VSS faster than the reset can hold it. In a
+short run at ff_hot (``make probes``, build/probes/node_b_return) with a 10/0.13 um reset, node B of the P
+side fell to -0.05 V with driver edges of 1 ns and to -0.27 V with edges of 0.2 ns, and the reset's Vgd
+reached 1.37 V and 1.59 V. With the LSB code returned first, node B stayed at 0.197 V and Vgd at 1.12 V.
+
+Step 2 keeps the sampling switch within its limits. An ideally boosted switch has Vgd = VDD + VIN - VA
+when it closes, 1.72 V at ff with the input at 1.0 V and node A at VCM. In the same kind of run
+(build/probes/boost_turn_on) the peak was 1.63 V without the transmission gate and 1.32 V with it. The
+boost voltage must therefore stay below VDD at ff, which a bootstrap capacitor sharing its charge with the
+switch gate gives.
+
+Stress rule
+-----------
+
+Every device keeps |Vgs|, |Vgd| and |Vds| at or below 1.32 V at all times, transient peaks included, and
+no junction is forward biased by more than 0.3 V. Gate-to-bulk voltage is judged only where no channel
+forms. The stress bench runs at ff_hot and ff_cold, starts in hold with the boost capacitor charged, and
+applies full-scale steps and steps 5% beyond full scale in both directions. It also returns the code
+from D[4:0] = 31 and from D = 1023 and D = 0 through the whole sequence above (rows own_stress_voltage and
+own_stress_junction). The tracking bench runs both sampling phases, the transmission gate and then the
+boosted switch, within the 25 ns track phase (row own_tracking).
+
+Comparator noise
+----------------
+
+The comparator_noise row judges the noise of the whole comparator, 0.3 LSB at most. Its figure
+noise.input_lsb is the root sum of squares of the preamplifier's input-referred noise from .noise and the
+latch's input-referred noise, both at the same corner. The latch share comes from the repeatable
+transient-noise bench (trrandom sources on the latch input devices, sized from 4kT gamma gm, at least
+1000 decisions). The .noise run alone leaves the latch out: with the budget's own figures (0.22 LSB for
+the preamplifier, 0.27 LSB in all) the latch is 0.157 LSB, and a preamplifier at 0.29 LSB would pass a
+.noise-only row while the comparator sits at 0.33 LSB.
