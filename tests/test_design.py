@@ -21,6 +21,7 @@ BAD_CASES = [
     ("missing key", lambda t: edited(t, "bus_pitch_um = 1.2", ""), "missing key 'bus_pitch_um'"),
     ("negative size", lambda t: edited(t, "[unit]\n# provisional: hand estimate from matching (1 %/sqrt(um2), DNL yield near 100 um2)\nw_um = 10.0",
                                         "[unit]\nw_um = -10.0"), "not a positive size"),
+    ("zero size", lambda t: edited(t, "bridge_width_um = 3.0", "bridge_width_um = 0"), "not a positive size"),
     ("off grid", lambda t: edited(t, "l_um = 10.39", "l_um = 10.392"), "off the 0.005 um grid"),
     ("wrong kit", lambda t: edited(t, 'kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit 'nokit' is not supported"),
     ("not a number", lambda t: edited(t, "track_width_um = 0.6", 'track_width_um = "wide"'), "is not a number"),
@@ -55,6 +56,11 @@ def test_garbled_and_missing_files(tmp_path, capsys, design_text):
     errors = capsys.readouterr().err
     assert "garbled.toml" in errors and "absent.toml" in errors
     assert not build.exists()
+
+
+def test_smallest_step_is_accepted(design_text):
+    design = parse(tomllib_loads(edited(design_text, "l_um = 10.39", "l_um = 10.395")))
+    assert design.ca["p"].l_um == 10.395
 
 
 def test_committed_ca_follows_the_gain_relation(design):

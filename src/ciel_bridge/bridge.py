@@ -1,5 +1,3 @@
-"""Bridge-DAC relations: the gain relation, alpha from bit weights, and the array area."""
-
 from . import kit
 from .cdac_layout import gaps, mim_space
 

@@ -1,5 +1,3 @@
-"""gdstk generator of the differential bridge-DAC array (cell cdac)."""
-
 from dataclasses import dataclass, field
 
 import gdstk
@@ -7,7 +5,7 @@ import gdstk
 from . import kit
 from .placement import place
 
-# PORTS
+
 def port_order(design):
     ports = ["TOPP", "TOPN", "BRP", "BRN"]
     for side in "PN":
@@ -21,15 +19,17 @@ PORT_OF_NET = {"A_P": "TOPP", "A_N": "TOPN", "B_P": "BRP", "B_N": "BRN"}
 def gaps(design):
     """Extra space, beyond the MIM spacing, of the gaps that need it (um)."""
     inset = design.placement.pad_inset_um
+    space = mim_space()
+
     # TopMetal1 shield line between two pads, each pad `inset` inside its MIM
     shield = max(2 * kit.TM1_MIM_SPACE + kit.TM1_WIDTH, 3 * kit.TM1_SPACE - 2 * inset)
-    # Ca's node-A landing beside its MIM: TopVia1 on Metal5, away from the dummy plate
-    landing_left = max(kit.TM1_MIM_SPACE, kit.TM1_SPACE - inset)
-    landing_right = max(kit.TM1_MIM_SPACE, kit.TM1_SPACE - inset)
-    m5_left = kit.MIM_M5_ENCLOSURE + kit.M5_WIDE_SPACE - kit.TV1_TM1_ENCLOSURE + kit.TV1_M5_ENCLOSURE
-    landing = max(landing_left, m5_left) + kit.TM1_WIDTH + landing_right
-    space = mim_space()
-    return {"shield": kit.snap(shield - space), "landing": kit.snap(landing - space), "landing_offset": kit.snap(max(landing_left, m5_left))}
+
+    # Ca's node-A strip between the dummy column and Ca, over TopVia1 on Ca's Metal5 extension
+    pad_clearance = max(kit.TM1_MIM_SPACE, kit.TM1_SPACE - inset)
+    plate_clearance = kit.MIM_M5_ENCLOSURE + kit.M5_WIDE_SPACE - kit.TV1_TM1_ENCLOSURE + kit.TV1_M5_ENCLOSURE
+    offset = max(pad_clearance, plate_clearance)
+    landing = offset + kit.TM1_WIDTH + pad_clearance
+    return {"shield": kit.snap(shield - space), "landing": kit.snap(landing - space), "landing_offset": kit.snap(offset)}
 
 
 def mim_space():
@@ -42,7 +42,6 @@ class Grid:
 
     x: dict = field(default_factory=dict)   # column -> MIM left edge of a unit
     y: dict = field(default_factory=dict)   # row -> MIM bottom edge
-    column_right: dict = field(default_factory=dict)
 
 
 def grid(design):
@@ -62,7 +61,6 @@ def grid(design):
         if column == columns - 1:
             left = x + width - unit.l_um
         result.x[column] = kit.snap(left)
-        result.column_right[column] = kit.snap(x + width)
         x += width + space
         if column in (-1, columns - 1):
             x += extra["landing"]

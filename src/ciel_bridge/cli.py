@@ -1,5 +1,3 @@
-"""The ciel-bridge command."""
-
 import argparse
 import sys
 from pathlib import Path

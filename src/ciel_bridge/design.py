@@ -1,5 +1,3 @@
-"""Reading and checking the sized design file."""
-
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Facts of the IHP SG13G2 kit that the generators draw to."""
-
 KIT = "ihp-sg13g2"
 GRID_UM = 0.005
 

@@ -1,5 +1,3 @@
-"""Schematic netlist of the bridge-DAC array, written from the design file alone."""
-
 from .cdac_layout import port_order
 
 

@@ -1,13 +1,3 @@
-"""Placement of the bridge-DAC units on the array grid.
-
-Each side has two top-plate nets, node A (the MSB array and Ca's bottom plate) and
-node B (the LSB array and Ca's top plate). Each net takes one quadrant, so that all
-four can be joined on TopMetal1 with only two grounded shield lines between them,
-along the middle column gap and the middle row gap. The N side is the P side turned
-by 180 degrees about the array centre, so every bit has its P and N units placed
-point-symmetrically and linear gradients cancel in the differential weight.
-"""
-
 from dataclasses import dataclass
 
 
@@ -74,6 +64,12 @@ def place(rows=8, columns=16):
 
     Rows count upward from 0 and columns to the right from 0; the dummy ring
     takes row -1, row `rows`, column -1 and column `columns`.
+
+    Each top-plate net of each side takes one quadrant, so that the four nets
+    can be joined on TopMetal1 with only two grounded shield lines, in the
+    middle row gap and the middle column gap. The N side is the P side turned
+    by 180 degrees, which puts the P and N units of every bit about the array
+    centre and cancels linear gradients in the differential weight.
     """
     half_rows, half_columns = rows // 2, columns // 2
     if half_rows * half_columns != 32:

@@ -1,5 +1,3 @@
-"""Behavioural model of the SAR loop around the bridge DAC, as the core's ports define it."""
-
 import numpy as np
 
 VREFP = 1.0
