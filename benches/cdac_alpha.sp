@@ -51,6 +51,7 @@ VDN1 DN1 0 PULSE({vrefp} {vrefn} {tfirst+8*tbit} 0.1n 0.1n {tbit/2} 1)
 VDN0 DN0 0 PULSE({vrefp} {vrefn} {tfirst+9*tbit} 0.1n 0.1n {tbit/2} 1)
 
 .control
+* the step times below repeat tfirst and tbit, which .control can't read
 tran 0.5n 420n
 let step = v(refp)[0] - v(refn)[0]
 let wp = vector(10)

@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan of the SAR10 core was reviewed before design work in three independent passes (ordinary
-operation, limits and mode changes, budgets), and read a second time against the specification. This
-table keeps each finding with its failing case, its severity, the fix, and the test or run that covers
-it. Where that part is not built yet the table says so and names the pending row that keeps it open.
+The findings below come from two design reviews of the SAR10 plan. The first, made before design work,
+hunted three kinds of fault (ordinary operation, limits and mode changes, budgets). The second read the
+plan against the specification and simulated nothing. This table keeps each finding with its failing
+case, its severity, the fix, and the test or run that covers it. Where that part is not built yet the table says so and names the pending row that keeps it open.
 
 Severity A blocks a binding row or the sign-off, B degrades a margin or blocks an own row, C is
 cosmetic.
