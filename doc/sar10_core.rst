@@ -47,8 +47,8 @@ Ports
 
 The input is sampled on the top plates, and a set bit raises the P top plate. A trial bit is therefore
 kept when COMPP is low, and the final D falls as VINP - VINN rises. The output code is NOT D. With
-VINP = 0.8 V and VINN = 0.4 V (a quarter of the full scale above midscale) the conversion ends at D = 255
-and the output code is 768 (``sar_model.convert``, tests/test_sar_model.py). The behavioural model keeps
+VINP - VINN half an LSB above 0.4 V (a quarter of the full scale above midscale) the conversion ends at
+D = 255 and the output code is 768 (``sar_model.convert``, tests/test_sar_model.py). The behavioural model keeps
 to this rule, and the own row own_code_sense checks it on the core with one DC input.
 
 Conversion cycle
