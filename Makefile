@@ -2,8 +2,14 @@ VENV ?= .venv
 PYTHON ?= python3
 BIN := $(VENV)/bin
 CIEL := PYTHONPATH=src $(BIN)/python -m ciel_bridge.cli
+SIGNOFF := PATH=$(abspath $(BIN)):$$PATH signoff
+SPEC := specs/sar10.toml
+DESIGN := design/sar10.toml
+EXTRACTION := design/sar10.extraction.toml
+EXTRACTED := build/signoff/sar10/netlists/cdac.spice
+PASSES := 6
 
-.PHONY: all draw test unit signoff probes clean
+.PHONY: all kit design draw redraw size test unit signoff probes clean
 
 all: draw
 
@@ -13,18 +19,44 @@ $(BIN)/activate: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-draw: | $(BIN)/activate
-	$(CIEL) draw --design design/sar10.toml --build build
+kit: | $(BIN)/activate
+	$(CIEL) characterise
+
+design: kit
+	$(CIEL) size $(SPEC)
+
+draw: design
+	$(CIEL) draw --design $(DESIGN) --build build
+
+# draws the committed design file as it stands, for faults that patch it
+redraw: | $(BIN)/activate
+	$(CIEL) draw --design $(DESIGN) --build build
+
+# Ca FIXED POINT
+# Each pass draws the sized design, extracts it and sizes again from the extraction.
+# It stops once sizing writes the same design file, so Ca has moved by less than one grid step.
+size: kit
+	mkdir -p build/size
+	$(CIEL) size $(SPEC)
+	for pass in $$(seq 1 $(PASSES)); do \
+	  $(CIEL) draw --design $(DESIGN) --build build || exit 1; \
+	  $(SIGNOFF) run signoff/sar10.toml --only pex > build/size/pex.log || { cat build/size/pex.log; exit 1; }; \
+	  $(CIEL) annotate $(EXTRACTED) --write $(EXTRACTION) || exit 1; \
+	  $(CIEL) size $(SPEC) --out build/size/next.toml || exit 1; \
+	  if cmp -s build/size/next.toml $(DESIGN); then echo "size: fixed point after $$pass passes"; exit 0; fi; \
+	  cp build/size/next.toml $(DESIGN); \
+	done; \
+	echo "size: no fixed point in $(PASSES) passes"; exit 1
 
 test: draw
 	$(BIN)/python -m pytest -q
-	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/sar10.toml
+	$(SIGNOFF) run signoff/sar10.toml
 
 unit: | $(BIN)/activate
 	$(BIN)/python -m pytest -q
 
 signoff: draw
-	PATH=$(abspath $(BIN)):$$PATH signoff run signoff/sar10.toml
+	$(SIGNOFF) run signoff/sar10.toml
 
 clean:
 	rm -rf build

@@ -9,9 +9,9 @@ design file by separate code. Each side has
 - an LSB array of 31 units and one termination unit on node B (bits 4 to 0, termination to VCM),
 - the attenuation capacitor Ca, one MIM with its top plate on node B and its bottom plate on node A.
 
-The unit is 10 x 10 um (151.6 fF at the typical corner). Ca is (32C + CPB)/31 with CPB estimated at
-30 fF for each side, which gives 157.46 fF, drawn as 10 x 10.39 um (157.48 fF). Both values are
-provisional until the sizing tool derives them.
+The unit and Ca come from ``ciel-bridge size`` (doc/sizing.rst). The unit is 9.25 x 9.25 um (129.8 fF
+at the typical corner), and Ca is 9.25 x 9.56 um (134.15 fF), the fixed point of sizing from the
+extraction of the array itself.
 
 Ports
 -----
@@ -71,14 +71,15 @@ Layers and routing
 - The dummy pads are bridged into a TopMetal1 ring and joined to the Metal5 ring through TopVia1 in the
   gaps. A substrate tap under every dummy of the top and bottom rows is stacked up to the VSS plate.
 
-The pitch is 11.8 um (10 um MIM, MIM.c and Mn.f), and the array measures 217.22 x 118.92 um.
-``bridge.array_area_um2`` gives the same area from the pitch without drawing, for the sizing tool.
+The pitch is the unit plus 1.8 um (MIM.c and Mn.f), 11.05 um, and the array measures 203.68 x 111.42
+um. ``bridge.array_area_um2`` gives the same area from the pitch without drawing, for the sizing tool.
 
 Figures
 -------
 
-All figures below come from ``signoff run signoff/sar10.toml`` of this commit, on 2026-12-19, and
-its tt extraction (lumped capacitance).
+All figures below come from ``signoff run signoff/sar10.toml`` of this commit (``make test``, on
+2026-12-19), its tt extraction (lumped capacitance) and ``ciel-bridge annotate`` on that extraction with
+the tt MIM fit.
 
 .. list-table::
    :header-rows: 1
@@ -90,31 +91,36 @@ its tt extraction (lumped capacitance).
      - pass
      - 180 cap_cmim, the 52 shorted dummies dropped by LVS
    * - area
-     - 25,832 um2
+     - 22,681 um2
      - the dac_area stretch row asks for 15,000 um2 and stays unmet (finding R12)
    * - unit fringe, top to own bottom plate
-     - 1.70 to 1.90 fF
-     - MSB units 1.90 fF, LSB units 1.70 fF
-   * - A-to-B capacitance besides Ca
-     - 2.50 fF
+     - 0.96 fF (LSB units), 1.14 fF (MSB units)
+     - mean per unit beyond the MIM
+   * - A-to-B capacitance besides Ca's MIM
+     - 1.89 fF
      - Ca's own plate fringe, its landing strip and the pads around it
-   * - CPB (node B to VSS)
-     - 28.8 fF
-     - against an estimate of 30 fF
-   * - node A to VSS
-     - 31.0 fF
+   * - CPB
+     - 26.94 fF
+     - 26.85 fF of it to VSS
+   * - CPA (node A besides the MSB array and Ca)
+     - 29.10 fF
      - a gain term only
    * - switching LSB plate to node A
-     - 0.022 fF (bit 2) and 0.001 fF (bit 3)
-     - worth 0.15/1024 of alpha together
+     - 0.025 fF (bit 2) and 0.002 fF (bit 3)
+     - worth about 0.2/1024 of alpha together
+   * - MSB plate to node B
+     - 0.087 fF (bit 9), 0.003 fF (bits 7 and 8)
+     - counts through Ca
    * - termination plate to node A
-     - 0.28 fF
+     - 0.26 fF
      - static, no effect on the weights
 
 The own bench ``cdac_alpha`` holds node A at VCM and node B at its reset reference through bench switches,
 releases them, and steps the bottom plates of each bit of both sides in turn by VREFP - VREFN. The weight
 of a bit is the top-plate step divided by that step, and alpha = (sum of MSB weights)/(32 x sum of LSB
-weights) for each side. The row own_cdac_alpha holds |1 - alpha| of each side to 1/64.
+weights) for each side. The row own_cdac_alpha holds |1 - alpha| of each side to 1/64. A post script
+(benches/cdac_alpha.py) reduces the same extracted netlist with the corner's MIM fit, predicts alpha and
+prints the difference, which own_cdac_alpha_model holds to 1/1024.
 
 .. list-table::
    :header-rows: 1
@@ -123,28 +129,25 @@ weights) for each side. The row own_cdac_alpha holds |1 - alpha| of each side to
      - alpha, P side
      - alpha, N side
    * - tt
-     - 0.99624
-     - 0.99624
+     - 0.999941
+     - 0.999949
    * - ss_hot
-     - 0.99602
-     - 0.99602
+     - 0.999845
+     - 0.999845
    * - ss_cold
-     - 0.99601
-     - 0.99602
+     - 0.999845
+     - 0.999841
    * - ff_hot
-     - 0.99651
-     - 0.99652
+     - 1.000068
+     - 1.000068
    * - ff_cold
-     - 0.99652
-     - 0.99651
+     - 1.000068
+     - 1.000068
 
-Alpha sits 0.38% below 1 because the extracted network adds 2.5 fF from node A to node B and 1.7 to
-1.9 fF of fringe to every unit, which the hand value of Ca does not carry. The sizing tool will fold
-these into the effective Ca from the extraction. A reduction of the tt extraction by hand (the
-capacitances listed above, every bit weight from the MSB and LSB totals) gives 0.99639, 1.5e-4 above the
-bench. The reduction by the tool is the alpha_model row's task.
+Alpha moves by 2.2e-4 over the cap corners, because the wiring part of CPB does not follow the MIM
+density. The prediction error is at most 5.1e-6 at any corner (doc/sizing.rst).
 
-On the schematic netlist the bench gives 0.993905 at the typical corner, within 1e-6 of the ideal
-relation (32C + Ca)/(32Ca) with the model card's capacitances, and 1.04435 with Ca 5% small
-(tests/test_cdac_bench.py). The planted fault cdac_ca_small draws Ca 5% small through the design file
-and is caught by own_cdac_alpha at 0.0431.
+On the schematic netlist the bench agrees with the ideal relation (32C + Ca)/(32Ca) of the model card's
+capacitances within 5e-6 (tests/test_cdac_bench.py), and Ca 5% small raises alpha above 1.04. The
+planted fault cdac_ca_small draws Ca 5% small through the design file (l 9.08 um) and is caught by
+own_cdac_alpha at 0.050.

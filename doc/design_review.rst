@@ -27,25 +27,30 @@ First review
      - A
      - Size the drivers from a large-signal transient of the MSB/2 step at ss_cold and ss_hot, cap wcs.
        The MOS tables carry a source-bulk axis and the triode resistance.
-     - Not built. The settling bench at five corners (sar10:spec:dac_settling), a tool test of the driver
-       sizing against one ngspice transient, and the table's resistance within 5% of a direct operating
-       point (unbuilt:tool:sizing).
+     - The MOS tables carry the source-bulk axis and the triode resistance. At ss_cold, 0.88 V of drive
+       and 0.2 V of source-bulk bias the table gives 135.9 ohm for 13 um of nmos, 2.6% below a direct
+       operating point (test_nmos_on_resistance_matches_a_direct_point_at_ss_cold, doc/kit.rst). This
+       holds for 1 um fingers; one 13 um finger has 93.8 ohm. The driver sizing and the settling bench
+       are not built (unbuilt:tool:sizing, sar10:spec:dac_settling).
    * - R2
      - The alpha prediction misses Ca's own plate fringe and couplings from LSB plates into node A, each
        counted 32 times. The clean design would miss alpha_model by 5.3/1024.
      - A
      - Reduce the extracted network of each side to nodes A and B and apply the gain relation to the
        effective values. Ca's neighbours are dummies or MSB units.
-     - The array keeps switching LSB plates away from Ca and node A (tests/test_placement.py). The
-       extraction shows 2.5 fF from node A to node B besides Ca and at most 0.022 fF from an LSB plate
-       into node A (doc/cdac.rst). The reduction itself is not built (sar10:spec:alpha_model,
-       unbuilt:tool:annotate).
+     - ``annotate`` reduces each side to nodes A and B, and the same code sizes Ca. On a hand netlist
+       with 0.84 fF from A to B and 0.3 fF from an LSB plate into A the prediction is within 1/4096 of
+       ngspice, and a copy without the coupling term misses (tests/test_annotate.py). On the extracted
+       array own_cdac_alpha_model holds the prediction within 5.1e-6 at five corners, and the fault
+       cdac_drop_cpb fails it (doc/sizing.rst). alpha_model on the core waits for the core
+       (sar10:spec:alpha_model).
    * - R3
      - The node-B reset junctions (4 to 7 fF) reach the extraction only as device geometry, worth 0.11%
        of alpha.
      - A
      - Take the junction capacitance from the MOS tables at the node-B bias and add it per side.
-     - Not built: the reset switches and the tables do not exist (unbuilt:tool:annotate,
+     - Not built. The MOS tables hold cjd and cjs, but the reset switches do not exist, and annotate
+       refuses a MOS device on node A or B until it reads their junction term (unbuilt:tool:annotate,
        sar10:spec:alpha_model).
    * - R4
      - The bootstrapped switch sees a Vgd of 1.83 to 1.96 V at ff_hot when it closes on an old sample.
@@ -69,8 +74,11 @@ First review
      - A
      - The fixed-point check is a sign-off bench command on $SIGNOFF_NETLIST that fails without it; the
        mcop bench measures its own inputs.
-     - Not built (unbuilt:tool:annotate, unbuilt:tool:mcop). The cdac_alpha bench already measures its
-       own weights on the netlist that the sign-off extracts.
+     - The command bench ``fixed_point`` annotates $SIGNOFF_NETLIST in the sign-off and fails without it
+       (own_ca_fixed_point, 0.109 steps; tests/test_annotate.py and tests/test_bench_scripts.py for the
+       missing netlist). The fault ca_off_fixed_point draws Ca four steps off and fails it. The cdac_alpha
+       bench and its post script measure their own weights. The mcop bench is not built
+       (unbuilt:tool:mcop).
    * - R7
      - The transient-noise cross-check is circular and leaves the latch out. At ss_hot a gain of 4 and a
        5 fF latch put the total at 0.30 LSB.
@@ -110,8 +118,9 @@ First review
      - C
      - The area model uses the generator's pitch; shields only where needed. The stretch rows stay as
        written.
-     - tests/test_area.py holds the area model to the drawn bounding box. The shields take two gaps, so
-       the array is 25,832 um2, printed against dac_area as a missed stretch row.
+     - tests/test_area.py holds the area model to the drawn bounding box, and sizing ranks its unit
+       candidates by that model. The smallest unit that meets dnl, 9.25 um, gives 22,681 um2, printed
+       against dac_area as a missed stretch row.
 
 Second review
 -------------

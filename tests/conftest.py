@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,6 +12,14 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from ciel_bridge.design import load  # noqa: E402
 
+HAND_DESIGN = ROOT / "tests" / "cases" / "design_hand.toml"
+
+
+def edited(text, old, new):
+    """text with the first `old` replaced; `old` must be there."""
+    assert old in text, old
+    return text.replace(old, new, 1)
+
 
 @pytest.fixture(scope="session")
 def design():
@@ -18,8 +27,14 @@ def design():
 
 
 @pytest.fixture(scope="session")
+def hand_design():
+    return load(HAND_DESIGN)
+
+
+@pytest.fixture(scope="session")
 def design_text():
-    return (ROOT / "design" / "sar10.toml").read_text()
+    """The hand-written design of tests/cases, which the reader's tests edit."""
+    return HAND_DESIGN.read_text()
 
 
 def run_ngspice(deck_text, folder):
@@ -30,9 +45,40 @@ def run_ngspice(deck_text, folder):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    # ngspice starts a second thread unless num_threads is set, whatever OMP_NUM_THREADS says
+    spiceinit = Path(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
                             timeout=300)
     return result.returncode, result.stdout + result.stderr
+
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def bench_deck(netlist, cap_corner="cap_typ"):
+    body = (ROOT / "benches" / "cdac_alpha.sp").read_text().split("\n", 1)[1]
+    return "\n".join([
+        "* cdac_alpha on a schematic netlist",
+        f".lib cornerCAP.lib {cap_corner}",
+        ".param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6",
+        netlist,
+        body,
+    ])
+
+
+def figures(output):
+    found = {}
+    for name, value in FIGURE.findall(output):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def run_bench(netlist, folder, cap_corner="cap_typ"):
+    code, output = run_ngspice(bench_deck(netlist, cap_corner), folder)
+    printed = figures(output)
+    if code != 0 or "alpha_p" not in printed or "alpha_n" not in printed:
+        raise RuntimeError(f"cdac_alpha did not print alpha (exit {code}):\n{output[-2000:]}")
+    return printed

@@ -30,12 +30,12 @@ def test_area_model_follows_a_larger_unit(tmp_path, design_text):
     assert array_area_um2(bigger) == pytest.approx((right - left) * (top - bottom), abs=0.01)
 
 
-def test_pitch_hand_figure(design):
+def test_pitch_hand_figure(hand_design):
     # 18 x 10 sites at 11.8 um, plus the shield gap (1.52 um) both ways, two Ca landings
     # (1.56 um each) and Ca's extra 0.39 um at both ends of the row
     width = 18 * 10 + 17 * 1.8 + 1.2 + 1.52 + 2 * 1.56 + 2 * 0.39
     height = 10 * 10 + 9 * 1.8 + 1.2 + 1.52
-    assert array_area_um2(design) == pytest.approx(width * height, abs=0.01)
+    assert array_area_um2(hand_design) == pytest.approx(width * height, abs=0.01)
 
 
 @pytest.mark.parametrize("lengths", [(10.39, 10.6), (10.6, 10.39)])

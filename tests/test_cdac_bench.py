@@ -1,46 +1,17 @@
-import re
-
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import run_bench
 from ciel_bridge.bridge import ideal_alpha
 from ciel_bridge.netlist import cdac_netlist
 
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-
-
-def bench_deck(netlist, cap_corner="cap_typ"):
-    body = (ROOT / "benches" / "cdac_alpha.sp").read_text().split("\n", 1)[1]
-    return "\n".join([
-        "* cdac_alpha on a schematic netlist",
-        f".lib cornerCAP.lib {cap_corner}",
-        ".param vdd=1.2 vrefp=1.0 vrefn=0.2 vcm=0.6",
-        netlist,
-        body,
-    ])
-
-
-def figures(output):
-    found = {}
-    for name, value in FIGURE.findall(output):
-        found.setdefault(name, []).append(float(value))
-    return found
-
-
-def run_bench(netlist, folder, cap_corner="cap_typ"):
-    code, output = run_ngspice(bench_deck(netlist, cap_corner), folder)
-    printed = figures(output)
-    if code != 0 or "alpha_p" not in printed or "alpha_n" not in printed:
-        raise RuntimeError(f"cdac_alpha did not print alpha (exit {code}):\n{output[-2000:]}")
-    return printed
-
 
 def test_alpha_equals_the_hand_figure_on_the_schematic(tmp_path, design):
+    # the transient leaves a few parts in 10^6 on alpha, and ngspice prints seven digits
     printed = run_bench(cdac_netlist(design), tmp_path)
     c = design.unit.capacitance_ff()
     for side in ("p", "n"):
         expected = ideal_alpha(c, design.ca[side].capacitance_ff(), 0.0)
-        assert printed[f"alpha_{side}"][0] == pytest.approx(expected, abs=2e-6)
+        assert printed[f"alpha_{side}"][0] == pytest.approx(expected, abs=5e-6)
     assert printed["alpha_error"] == pytest.approx([abs(1 - printed["alpha_p"][0]), abs(1 - printed["alpha_n"][0])],
                                                   abs=1e-7)
     # one weight against the hand figure: bit 9 of the P side, C_msb16 / C_total of node A
@@ -64,16 +35,17 @@ def test_small_ca_gives_wide_codes(tmp_path, design):
     for side in ("p", "n"):
         expected = ideal_alpha(c, small[side], 0.0)
         assert expected > 1.04
-        assert printed[f"alpha_{side}"][0] == pytest.approx(expected, abs=2e-6)
+        assert printed[f"alpha_{side}"][0] == pytest.approx(expected, abs=5e-6)
 
 
 def test_cap_corner_leaves_alpha_of_an_ideal_bridge_nearly_alone(tmp_path, design):
     """At cap wcs the area term grows by 10 % and the perimeter term does not."""
     printed = run_bench(cdac_netlist(design), tmp_path, "cap_wcs")
     ca = design.ca["p"]
-    c = 1.1 * 1.5 * 100 + 0.04 * 40
+    unit = design.unit
+    c = 1.1 * 1.5 * unit.w_um * unit.l_um + 0.08 * (unit.w_um + unit.l_um)
     ca_ff = 1.1 * 1.5 * ca.w_um * ca.l_um + 0.08 * (ca.w_um + ca.l_um)
-    assert printed["alpha_p"][0] == pytest.approx(ideal_alpha(c, ca_ff, 0.0), abs=2e-6)
+    assert printed["alpha_p"][0] == pytest.approx(ideal_alpha(c, ca_ff, 0.0), abs=5e-6)
 
 
 def test_garbled_netlist_fails(tmp_path, design):

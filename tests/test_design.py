@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, edited
 from ciel_bridge import cli, kit
 from ciel_bridge.design import DesignError, parse
 
@@ -12,15 +12,9 @@ def tomllib_loads(text):
     return tomllib.loads(text)
 
 
-def edited(text, old, new):
-    assert old in text, old
-    return text.replace(old, new, 1)
-
-
 BAD_CASES = [
     ("missing key", lambda t: edited(t, "bus_pitch_um = 1.2", ""), "missing key 'bus_pitch_um'"),
-    ("negative size", lambda t: edited(t, "[unit]\n# provisional: hand estimate from matching (1 %/sqrt(um2), DNL yield near 100 um2)\nw_um = 10.0",
-                                        "[unit]\nw_um = -10.0"), "not a positive size"),
+    ("negative size", lambda t: edited(t, "[unit]\nw_um = 10.0", "[unit]\nw_um = -10.0"), "not a positive size"),
     ("zero size", lambda t: edited(t, "bridge_width_um = 3.0", "bridge_width_um = 0"), "not a positive size"),
     ("off grid", lambda t: edited(t, "l_um = 10.39", "l_um = 10.392"), "off the 0.005 um grid"),
     ("wrong kit", lambda t: edited(t, 'kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit 'nokit' is not supported"),
@@ -63,12 +57,12 @@ def test_smallest_step_is_accepted(design_text):
     assert design.ca["p"].l_um == 10.395
 
 
-def test_committed_ca_follows_the_gain_relation(design):
+def test_hand_ca_follows_the_gain_relation(hand_design):
     """Ca = (32 C + CPB)/31 for the stated CPB, within one 5 nm step of l."""
     for side in ("p", "n"):
-        ca = design.ca[side]
+        ca = hand_design.ca[side]
         step_ff = kit.mim_capacitance_ff(ca.w_um, ca.l_um + kit.GRID_UM) - ca.capacitance_ff()
-        assert abs(ca.capacitance_ff() - design.ca_target_ff(side)) <= step_ff / 2
+        assert abs(ca.capacitance_ff() - hand_design.ca_target_ff(side)) <= step_ff / 2
 
 
 def test_unit_capacitance_matches_the_model_card():

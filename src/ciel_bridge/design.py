@@ -37,7 +37,7 @@ class Design:
     msb_bits: int
     lsb_bits: int
     unit: Capacitor
-    cpb_estimate_ff: dict
+    cpb_ff: dict
     ca: dict
     placement: Placement
 
@@ -46,9 +46,9 @@ class Design:
         return self.msb_bits + self.lsb_bits
 
     def ca_target_ff(self, side):
-        """Ca = (2^m C + CPB)/(2^m - 1), the bridge gain relation with CPB."""
+        """Ca = (2^m C + CPB)/(2^m - 1), the bridge gain relation with CPB, at the model card's MIM."""
         units = 2 ** self.lsb_bits
-        return (units * self.unit.capacitance_ff() + self.cpb_estimate_ff[side]) / (units - 1)
+        return (units * self.unit.capacitance_ff() + self.cpb_ff[side]) / (units - 1)
 
 
 SIDES = ("p", "n")
@@ -83,9 +83,7 @@ def _capacitor(table, where):
 
 
 def parse(data, name="design"):
-    kit_name = _get(data, "kit", name)
-    if kit_name != kit.KIT:
-        raise DesignError(f"{name}: kit '{kit_name}' is not supported; this tool draws for {kit.KIT}")
+    kit.require(_get(data, "kit", name), name, DesignError)
 
     bridge = _get(data, "bridge", name)
     msb_bits = _count(bridge, "msb_bits", "bridge")
@@ -96,9 +94,9 @@ def parse(data, name="design"):
     cpb = {}
     ca = {}
     for side in SIDES:
-        cpb_value = _get(_get(bridge, "cpb_estimate_ff", "bridge"), side, "bridge.cpb_estimate_ff")
+        cpb_value = _get(_get(bridge, "cpb_ff", "bridge"), side, "bridge.cpb_ff")
         if isinstance(cpb_value, bool) or not isinstance(cpb_value, (int, float)) or cpb_value < 0:
-            raise DesignError(f"bridge.cpb_estimate_ff.{side}: '{cpb_value}' is not a capacitance in fF")
+            raise DesignError(f"bridge.cpb_ff.{side}: '{cpb_value}' is not a capacitance in fF")
         cpb[side] = float(cpb_value)
         ca[side] = _capacitor(_get(_get(data, "ca", name), side, "ca"), f"ca.{side}")
 
@@ -124,11 +122,11 @@ def parse(data, name="design"):
 
     design = Design(
         name=str(data.get("name", name)),
-        kit=kit_name,
+        kit=kit.KIT,
         msb_bits=msb_bits,
         lsb_bits=lsb_bits,
         unit=_capacitor(_get(data, "unit", name), "unit"),
-        cpb_estimate_ff=cpb,
+        cpb_ff=cpb,
         ca=ca,
         placement=placement,
     )
@@ -145,14 +143,22 @@ def _check_ca(design):
             )
 
 
+def read_text(path, error=DesignError):
+    try:
+        return Path(path).read_text()
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror}") from problem
+
+
+def read_toml(path, error=DesignError):
+    """A TOML file as a dict; a missing or garbled file raises `error` naming the path."""
+    text = read_text(path, error)
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: {problem}") from problem
+
+
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: {error.strerror}") from error
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from error
-    return parse(data, name=path.stem)
+    return parse(read_toml(path), name=path.stem)

@@ -1,4 +1,9 @@
 KIT = "ihp-sg13g2"
+
+
+def require(name, where, error):
+    if name != KIT:
+        raise error(f"{where}: kit '{name}' is not supported; this tool works on {KIT}")
 GRID_UM = 0.005
 
 # GDS LAYERS (layer, datatype)
