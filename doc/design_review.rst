@@ -42,7 +42,8 @@ First review
        with 0.84 fF from A to B and 0.3 fF from an LSB plate into A the prediction is within 1/4096 of
        ngspice, and a copy without the coupling term misses (tests/test_annotate.py). On the extracted
        array own_cdac_alpha_model holds the prediction within 5.1e-6 at five corners, and the fault
-       cdac_drop_cpb fails it (doc/sizing.rst). alpha_model on the core waits for the core
+       cdac_drop_cpb fails it (doc/sizing.rst). The placement keeps switching LSB plates away from Ca
+       and node A (tests/test_placement.py). alpha_model on the core waits for the core
        (sar10:spec:alpha_model).
    * - R3
      - The node-B reset junctions (4 to 7 fF) reach the extraction only as device geometry, worth 0.11%

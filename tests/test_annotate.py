@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, run_bench
+from conftest import ROOT, edited, run_bench
 from ciel_bridge import annotate, bridge, cli, kit
 from ciel_bridge.annotate import ExtractionError
 from ciel_bridge.bridge import NetworkError
@@ -186,3 +186,33 @@ def test_fixed_point_command_fails_in_a_shell_without_a_netlist(tmp_path):
                             cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "ca_steps" not in result.stdout
+
+
+# SUMMARY FOR SIZING
+
+def test_summary_round_trip_keeps_the_network(tmp_path):
+    text = edited(hand_netlist(), "CAP BRP TOPP 155f", "XCAP BRP TOPP cap_cmim w=10u l=10.3u")
+    circuit = annotate.parse(text)
+    path = tmp_path / "summary.toml"
+    path.write_text(annotate.summary_text(circuit, bridge.cdac_sides(), "hand.spice"))
+    again = annotate.read_summary(path)
+    sides = bridge.cdac_sides()
+    first = annotate.network(circuit, kit.mim_capacitance_ff, sides)
+    second = annotate.network(again, kit.mim_capacitance_ff, sides)
+    for side in sides:
+        assert bridge.predicted_alpha(bridge.reduce_side(second, side)) == pytest.approx(
+            bridge.predicted_alpha(bridge.reduce_side(first, side)), abs=1e-9)
+
+
+@pytest.mark.parametrize("text,message", [
+    ('cell = "cdac"\n[[mim]]\nplus = "BRP"\nminus = "DP0"\nw_um = 10.0\n', "an entry lacks or garbles"),
+    ('cell = "cdac"\n[[mim]]\nplus = "BRP"\nminus = "DP0"\nw_um = 10.0\nl_um = "long"\ncount = 1\n',
+     "an entry lacks or garbles"),
+    ('cell = "cdac"\n[[wire]]\nfirst = "BRP"\nsecond = "VSS"\nff = 26.8\n', "no MIM device touches"),
+    ('cell = "cdac"\n[[mim]\n', "summary.toml"),
+], ids=["missing length", "garbled length", "no MIM", "garbled file"])
+def test_bad_summary_is_refused(tmp_path, text, message):
+    path = tmp_path / "summary.toml"
+    path.write_text(text)
+    with pytest.raises(ExtractionError, match=message):
+        annotate.read_summary(path)

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import __version__, annotate, bridge
+from . import __version__, annotate, bridge, kit
 from .bridge import NetworkError, array_area_um2
 from .characterise import KitError
 from .cdac_layout import draw
@@ -110,9 +110,8 @@ def command_fixed_point(args):
         reduced = bridge.reduce_side(network, side)
         target = bridge.next_ca_ff(reduced, spec.lsb_bits) - reduced.ca_other_ff
         drawn = design.ca[side.name]
-        length = (target - 2 * mim.perimeter_ff_per_um * drawn.w_um) / (
-            mim.area_ff_per_um2 * drawn.w_um + 2 * mim.perimeter_ff_per_um)
-        steps = abs(length - drawn.l_um) / 0.005
+        length = dac.exact_length_um(mim, drawn.w_um, target)
+        steps = abs(length - drawn.l_um) / kit.GRID_UM
         print(f"side {side.name}: committed Ca l {drawn.l_um:.3f} um, extraction asks for {length:.4f} um")
         print(f"ca_steps = {steps:.3f}")
     return 0

@@ -1,9 +1,4 @@
 KIT = "ihp-sg13g2"
-
-
-def require(name, where, error):
-    if name != KIT:
-        raise error(f"{where}: kit '{name}' is not supported; this tool works on {KIT}")
 GRID_UM = 0.005
 
 # GDS LAYERS (layer, datatype)
@@ -57,6 +52,11 @@ MIM_PERIMETER_FF_PER_UM = 0.04
 def mim_capacitance_ff(w_um, l_um, density_scale=1.0):
     """Capacitance of one cap_cmim as the kit's model computes it."""
     return density_scale * MIM_AREA_FF_PER_UM2 * w_um * l_um + MIM_PERIMETER_FF_PER_UM * 2 * (w_um + l_um)
+
+
+def require(name, where, error):
+    if name != KIT:
+        raise error(f"{where}: kit '{name}' is not supported; this tool works on {KIT}")
 
 
 def on_grid(value_um):

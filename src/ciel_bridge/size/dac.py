@@ -26,10 +26,14 @@ class Candidate:
         return not self.failures
 
 
+def exact_length_um(mim, w_um, target_ff):
+    """Length of a w-wide MIM that gives target_ff, off the grid."""
+    return (target_ff - 2 * mim.perimeter_ff_per_um * w_um) / (mim.area_ff_per_um2 * w_um + 2 * mim.perimeter_ff_per_um)
+
+
 def ca_length_um(mim, w_um, target_ff):
     """Length of a w-wide MIM that gives target_ff, on the drawing grid."""
-    length = (target_ff - 2 * mim.perimeter_ff_per_um * w_um) / (mim.area_ff_per_um2 * w_um + 2 * mim.perimeter_ff_per_um)
-    return kit.snap(length)
+    return kit.snap(exact_length_um(mim, w_um, target_ff))
 
 
 def drawn_unit(circuit, sides):
@@ -81,7 +85,8 @@ def evaluate(spec, side_um, mims, pelgrom_percent_um, extraction=None):
 
     # CA FROM THE EXTRACTION OR THE ESTIMATE
     ca, cpb, cpa = {}, {}, {}
-    if extraction is not None and drawn_unit(extraction, sides) == (side_um, side_um):
+    drawn = drawn_unit(extraction, sides) if extraction is not None else None
+    if drawn is not None and all(abs(length - side_um) < 1e-6 for length in drawn):
         source = "extraction"
         reduced = reduced_sides(extraction, sides, typical)
         for side in sides:
@@ -119,10 +124,11 @@ def evaluate(spec, side_um, mims, pelgrom_percent_um, extraction=None):
     # The nominal bridge is the reduced network where one exists, so that the Monte Carlo
     # starts from the alpha that the extraction predicts and not from the ideal one.
     halves = []
+    nominal = reduced_sides(extraction, sides, typical, ca) if source == "extraction" else None
     for side in sides:
         area = (side_um * side_um, ca[side.name].w_um * ca[side.name].l_um)
         if source == "extraction":
-            network = reduced_sides(extraction, sides, typical, ca)[side.name]
+            network = nominal[side.name]
             units_lsb = 2 ** spec.lsb_bits - 1
             halves.append(dnl.Bridge(
                 unit_ff=sum(network.lsb_to_b) / units_lsb, unit_area_um2=area[0],
