@@ -41,12 +41,6 @@ class Spec:
     def lsb_v(self):
         return 2 * (self.vrefp - self.vrefn) / 2 ** self.resolution
 
-    def corner(self, name):
-        for corner in self.corners:
-            if corner.name == name:
-                return corner
-        raise SpecError(f"{self.path}: no corner named {name}")
-
 
 def _get(table, key, where):
     if not isinstance(table, dict) or key not in table:
