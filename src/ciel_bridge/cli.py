@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import __version__, annotate, bridge, kit
+from . import __version__, annotate, bridge, comparator, kit
 from .bridge import NetworkError, array_area_um2
 from .characterise import KitError
 from .cdac_layout import draw
@@ -29,10 +29,15 @@ def command_draw(args):
     drawing.library.write_gds(gds)
     spice.write_text(netlist)
 
+    if design.comparator is None:
+        raise DesignError(f"{args.design}: no [comparator] section; run ciel-bridge size")
+    comparator_spice = out / "netlist" / "comparator.spice"
+    comparator_spice.write_text(comparator.netlist(design.comparator))
+
     left, bottom, right, top = layout.bbox()
     print(f"cdac: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2 drawn, "
           f"{array_area_um2(design):.0f} um2 from the pitch")
-    print(f"wrote {gds} and {spice}")
+    print(f"wrote {gds}, {spice} and {comparator_spice}")
     return 0
 
 

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import comparator, kit
 
 
 class DesignError(ValueError):
@@ -40,6 +40,7 @@ class Design:
     cpb_ff: dict
     ca: dict
     placement: Placement
+    comparator: object = None
 
     @property
     def bits(self):
@@ -129,9 +130,19 @@ def parse(data, name="design"):
         cpb_ff=cpb,
         ca=ca,
         placement=placement,
+        comparator=_comparator(data),
     )
     _check_ca(design)
     return design
+
+
+def _comparator(data):
+    if "comparator" not in data:
+        return None
+    try:
+        return comparator.parse(data["comparator"])
+    except comparator.ComparatorError as problem:
+        raise DesignError(str(problem)) from problem
 
 
 def _check_ca(design):
