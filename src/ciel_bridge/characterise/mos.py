@@ -5,10 +5,10 @@ from .corners import KitError
 from .output import read_columns
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-QUANTITIES = ("ids", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cjd", "cjs", "sid", "vth")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "cgg", "cgsol", "cgdol", "cjd", "cjs", "sid", "vth", "vdss")
 UNITS = {
     "ids": "A/um", "gm": "S/um", "gmb": "S/um", "gds": "S/um", "cgg": "F/um", "cgsol": "F/um",
-    "cgdol": "F/um", "cjd": "F/um", "cjs": "F/um", "sid": "A2/Hz/um", "vth": "V",
+    "cgdol": "F/um", "cjd": "F/um", "cjs": "F/um", "sid": "A2/Hz/um", "vth": "V", "vdss": "V",
 }
 
 # GRID (V, um)

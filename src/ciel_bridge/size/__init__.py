@@ -2,7 +2,8 @@ from pathlib import Path
 
 from .. import annotate
 from ..design import parse
-from . import dac
+from ..design import read_toml
+from . import comparator, dac
 from .spec import SpecError, read  # noqa: F401
 
 
@@ -30,7 +31,7 @@ def _reason(chosen, candidates, spec):
     return text
 
 
-def design_text(spec, chosen, candidates, mims, pelgrom_percent_um):
+def design_text(spec, chosen, candidates, mims, pelgrom_percent_um, comparator_text=""):
     typical = mims[spec.sizing_corner]
     if chosen.ca_source == "extraction":
         ca_reason = (f"alpha = 1 at {spec.sizing_corner} from the reduced network of the last extraction "
@@ -87,7 +88,7 @@ def design_text(spec, chosen, candidates, mims, pelgrom_percent_um):
     for candidate in candidates:
         verdict = "meets every row" if candidate.passes else "misses " + ", ".join(candidate.failures)
         lines.append(f'"{candidate.side_um:.2f}" = "{candidate.area_um2:.0f} um2, {verdict}"')
-    text = "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n" + comparator_text
 
     import tomllib
     parse(tomllib.loads(text), name=spec.name)
@@ -99,7 +100,9 @@ def size(spec_path, tables, out=None, root=None, progress=print):
     mims = {corner.name: tables.mim(corner.name) for corner in spec.corners}
     pelgrom = tables.mim_mismatch.pelgrom_percent_um
     candidates, chosen = size_dac(spec, mims, pelgrom, progress)
-    text = design_text(spec, chosen, candidates, mims, pelgrom)
+    target = comparator.read_target(spec, read_toml(spec.path, SpecError))
+    sized = comparator.size_preamp(tables, spec.corners, target, progress)
+    text = design_text(spec, chosen, candidates, mims, pelgrom, comparator.section(sized, target))
     out = Path(out) if out else (Path(root) if root else Path.cwd()) / "design" / f"{spec.name}.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
