@@ -58,6 +58,13 @@ def command_size(args):
     return 0
 
 
+def command_study(args):
+    from .study import write
+    for path in write(_tables(args.kit), args.out):
+        print(f"wrote {path}")
+    return 0
+
+
 def report(circuit, mim, sides, lsb_bits=5):
     """Lines of the annotate report, and the reduced network of each side."""
     network = annotate.network(circuit, mim.capacitance_ff, sides)
@@ -142,6 +149,11 @@ def main(argv=None):
     sub.add_argument("--design", default="design/sar10.toml")
     sub.add_argument("--build", default="build")
     sub.set_defaults(run=command_draw)
+
+    sub = commands.add_parser("study", help="plot gm/ID and ft of the MOS tables as SVG")
+    sub.add_argument("--kit", default=KIT_DIR)
+    sub.add_argument("--out", default="doc/figures")
+    sub.set_defaults(run=command_study)
 
     sub = commands.add_parser("annotate", help="reduce an extracted array to the bridge and predict alpha")
     sub.add_argument("netlist")

@@ -109,6 +109,9 @@ class MosTable:
         expected = (len(QUANTITIES),) + tuple(len(axis) for axis in self.axes)
         if data.shape != expected:
             raise KitError(f"{device} table at {corner}: shape {data.shape}, not {expected}")
+        if not np.all(np.isfinite(data)):
+            bad = QUANTITIES[int(np.argwhere(~np.isfinite(data))[0][0])]
+            raise KitError(f"{device} table at {corner}: {bad} holds values that are not numbers")
         self._interpolators = {}
 
     def _point(self, vgs, vds, vsb, l_um):

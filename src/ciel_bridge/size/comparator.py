@@ -12,6 +12,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 LATCH_ROLES = ("clock_p", "clock_n", "latch_tail", "latch_input", "latch_p", "latch_n", "reset", "nor_p", "nor_n")
 BISECTIONS = 40
+CURRENT_TOLERANCE = 0.01     # of a solved branch current
 ROUNDING_MARGIN = 0.02       # on each figure in the search, so that whole fingers still meet the target
 TIME_SLACK = 0.10           # of the least time constant found, where the target's can't be met
 TRIALS = 20                  # candidates tried with whole fingers before giving up
@@ -194,8 +195,11 @@ def latch_input_f(pmos, source_gate_v, target):
     return device.w_um * np.asarray(pmos.value("cgg", source_gate_v, source_gate_v, 0.0, device.l_um))
 
 
-def operating_point(tables, corner, preamp, target):
-    """Bias voltages and per-finger small-signal values of every preamplifier in `preamp` (arrays) at one corner."""
+def operating_point(tables, corner, preamp, target, strict=True):
+    """Bias voltages and per-finger small-signal values of every preamplifier in `preamp` (arrays) at one corner.
+
+    Where the tables can't carry a branch's current the point raises, or with strict False is marked unsolved.
+    """
     nmos, pmos = tables.mos("nmos", corner.name), tables.mos("pmos", corner.name)
     finger = target.finger_um
     vdd, vcm = corner.vdd, target.vcm
@@ -223,9 +227,12 @@ def operating_point(tables, corner, preamp, target):
     tail_v = _bisect(pair_excess, 0.0, min(vcm, nmos.axes[2][-1]), shape)
     tail_a = tail_current(tail_v)
     out_v = output(tail_a / 2)
+    bias_a = preamp.bias_fingers * _finger(nmos, "ids", bias_v, bias_v, 0.0, preamp.tail_l_um, finger)
+    solved = (_converged(corner.name, "the bias diode", bias_a, target.ibias_a, strict)
+              & _converged(corner.name, "the input pair", pair_excess(tail_v) + tail_a / 2, tail_a / 2, strict))
     vgs_in, vds_in, source_drain = vcm - tail_v, out_v - tail_v, vdd - out_v
 
-    point = {"corner": corner.name, "temp": corner.temp, "bias_v": bias_v, "tail_v": tail_v, "output_v": out_v,
+    point = {"corner": corner.name, "temp": corner.temp, "solved": solved, "bias_v": bias_v, "tail_v": tail_v, "output_v": out_v,
              "tail_a": tail_a}
     for quantity in ("ids", "gm", "gds", "sid", "cgdol", "cjd"):
         point[f"input_{quantity}"] = _finger(nmos, quantity, vgs_in, vds_in, tail_v, preamp.input_l_um, finger)
@@ -234,7 +241,22 @@ def operating_point(tables, corner, preamp, target):
     point["tail_margin_v"] = tail_v - np.asarray(nmos.value("vdss", bias_v, tail_v, 0.0, preamp.tail_l_um))
     point["pair_margin_v"] = vds_in - np.asarray(nmos.value("vdss", vgs_in, vds_in, tail_v, preamp.input_l_um))
     point["latch_f"] = latch_input_f(pmos, source_drain, target)
+    for key, value in point.items():
+        if strict and not isinstance(value, str) and not np.all(np.isfinite(value)):
+            raise KitError(f"tables at {corner.name}: {key} of the preamplifier is not a number; the tables are damaged")
     return point
+
+
+def _converged(corner, part, current, wanted, strict=True):
+    """Whether the solved current is the wanted one; where strict, raise unless it is everywhere."""
+    current, wanted = np.asarray(current), np.broadcast_to(wanted, np.shape(current))
+    good = np.abs(current - wanted) <= CURRENT_TOLERANCE * np.abs(wanted)
+    bad = ~good
+    if strict and np.any(bad):
+        index = np.argwhere(bad)[0] if np.ndim(bad) else ()
+        raise KitError(f"tables at {corner}: {part} carries {float(current[tuple(index)]) * 1e6:.3g} uA, not "
+                       f"{float(wanted[tuple(index)]) * 1e6:.3g} uA, anywhere on the grid")
+    return good
 
 
 def drain_scale(fingers):
@@ -345,7 +367,7 @@ def passes(corner_figures, corner_points, target, margin=0.0, time_constant=None
             ok = ok & (result["time_constant_s"] * (1 + margin) <= limit)
         ok = (ok & (result["gain"] >= target.gain * (1 + margin))
               & (result["noise_lsb"] * (1 + margin) <= target.noise_lsb)
-              & (point["tail_margin_v"] >= target.tail_margin_v)
+              & point["solved"] & (point["tail_margin_v"] >= target.tail_margin_v)
               & (point["pair_margin_v"] >= target.pair_margin_v))
     return ok
 
@@ -366,7 +388,7 @@ def size_preamp(tables, corners, target, progress=print):
     grid = _fingers(currents, input_l, input_j, tail_l, tail_j, load_l, load_j, ratios, target)
     points, results = {}, {}
     for corner in corners:
-        point = operating_point(tables, corner, reference, target)
+        point = operating_point(tables, corner, reference, target, strict=False)
         points[corner.name] = point
         results[corner.name] = figures(point, grid, target)
     shape = np.broadcast(input_l, ratios, currents).shape

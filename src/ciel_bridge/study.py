@@ -1,0 +1,120 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+LENGTHS_UM = (0.13, 0.25, 0.5, 1.0)
+COLOURS = ("#1f77b4", "#d62728", "#2ca02c", "#9467bd")
+VDS_V = 0.6
+WIDTH, HEIGHT = 560, 380
+LEFT, RIGHT, TOP, BOTTOM = 70, 130, 40, 55
+
+
+def curves(table, l_um):
+    """gm/ID, current density (A/um) and ft (Hz) of one length at vds 0.6 V and no body bias, over the table's vgs."""
+    vgs = table.axes[0]
+    current = np.asarray(table.value("ids", vgs, VDS_V, 0.0, l_um))
+    keep = current > 1e-10
+    vgs, current = vgs[keep], current[keep]
+    gm = np.asarray(table.value("gm", vgs, VDS_V, 0.0, l_um))
+    cgg = np.asarray(table.value("cgg", vgs, VDS_V, 0.0, l_um))
+    return gm / current, current, gm / (2 * math.pi * cgg)
+
+
+def _ticks(low, high, log):
+    if log:
+        return [10.0 ** power for power in range(math.ceil(math.log10(low)), math.floor(math.log10(high)) + 1)]
+    step = 10 ** math.floor(math.log10((high - low) / 4))
+    for factor in (1, 2, 5, 10):
+        if (high - low) / (step * factor) <= 6:
+            step *= factor
+            break
+    return list(np.arange(math.ceil(low / step) * step, high + step / 2, step))
+
+
+def _label(value, log):
+    if log:
+        return f"1e{int(round(math.log10(value)))}"
+    return f"{value:g}"
+
+
+def svg(title, x_label, y_label, series, x_log=False, y_log=False, note=""):
+    """A line plot as SVG text; series are (name, x, y) with finite positive values where an axis is log."""
+    xs = np.concatenate([x for _, x, _ in series])
+    ys = np.concatenate([y for _, _, y in series])
+    x_low, x_high = float(xs.min()), float(xs.max())
+    y_low, y_high = float(ys.min()), float(ys.max())
+    if not y_log:
+        y_low = 0.0
+
+    def scale(value, low, high, log, start, end):
+        if log:
+            value, low, high = math.log10(value), math.log10(low), math.log10(high)
+        return start + (value - low) / (high - low) * (end - start)
+
+    def px(value):
+        return scale(value, x_low, x_high, x_log, LEFT, WIDTH - RIGHT)
+
+    def py(value):
+        return scale(value, y_low, y_high, y_log, HEIGHT - BOTTOM, TOP)
+
+    parts = [
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" font-family="sans-serif" '
+        'font-size="11">',
+        f"<!-- {note} -->" if note else "",
+        f'<rect width="{WIDTH}" height="{HEIGHT}" fill="white"/>',
+        f'<text x="{WIDTH / 2 - RIGHT / 2}" y="22" text-anchor="middle" font-size="13">{title}</text>',
+        f'<rect x="{LEFT}" y="{TOP}" width="{WIDTH - LEFT - RIGHT}" height="{HEIGHT - TOP - BOTTOM}" fill="none" '
+        'stroke="black"/>',
+    ]
+    for tick in _ticks(x_low, x_high, x_log):
+        x = px(tick)
+        parts.append(f'<line x1="{x:.1f}" y1="{TOP}" x2="{x:.1f}" y2="{HEIGHT - BOTTOM}" stroke="#dddddd"/>')
+        parts.append(f'<text x="{x:.1f}" y="{HEIGHT - BOTTOM + 15}" text-anchor="middle">{_label(tick, x_log)}</text>')
+    for tick in _ticks(y_low, y_high, y_log):
+        y = py(tick)
+        parts.append(f'<line x1="{LEFT}" y1="{y:.1f}" x2="{WIDTH - RIGHT}" y2="{y:.1f}" stroke="#dddddd"/>')
+        parts.append(f'<text x="{LEFT - 6}" y="{y + 4:.1f}" text-anchor="end">{_label(tick, y_log)}</text>')
+    parts.append(f'<text x="{(LEFT + WIDTH - RIGHT) / 2}" y="{HEIGHT - 15}" text-anchor="middle">{x_label}</text>')
+    parts.append(f'<text x="16" y="{(TOP + HEIGHT - BOTTOM) / 2}" text-anchor="middle" '
+                 f'transform="rotate(-90 16 {(TOP + HEIGHT - BOTTOM) / 2})">{y_label}</text>')
+    for index, (name, x, y) in enumerate(series):
+        colour = COLOURS[index % len(COLOURS)]
+        dash = ' stroke-dasharray="5,3"' if index >= len(COLOURS) else ""
+        path = " L ".join(f"{px(a):.1f} {py(b):.1f}" for a, b in zip(x, y))
+        parts.append(f'<path d="M {path}" fill="none" stroke="{colour}" stroke-width="1.5"{dash}/>')
+        legend_y = TOP + 12 + 16 * index
+        parts.append(f'<line x1="{WIDTH - RIGHT + 10}" y1="{legend_y - 4}" x2="{WIDTH - RIGHT + 30}" '
+                     f'y2="{legend_y - 4}" stroke="{colour}" stroke-width="1.5"{dash}/>')
+        parts.append(f'<text x="{WIDTH - RIGHT + 34}" y="{legend_y}">{name}</text>')
+    parts.append("</svg>")
+    return "\n".join(part for part in parts if part) + "\n"
+
+
+def write(tables, out, corners=("tt", "ss_cold"), label="ciel-bridge study"):
+    """gm/ID against current density, and ft against gm/ID, of both devices; one SVG each, named in `out`."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for device in ("nmos", "pmos"):
+        density, speed = [], []
+        for corner in corners:
+            table = tables.mos(device, corner)
+            for l_um in LENGTHS_UM:
+                ratio, current, ft = curves(table, l_um)
+                name = f"{corner} {l_um:g} um"
+                density.append((name, current * 1e6, ratio))
+                keep = ratio > 3
+                speed.append((name, ratio[keep], ft[keep] / 1e9))
+        note = (f"Generated by `{label}` from the kit tables in build/kit; drain-source voltage {VDS_V} V, "
+                "no body bias, one 1 um finger")
+        plots = {
+            f"{device}_gm_id_density.svg": svg(f"sg13_lv_{device}: gm/ID against current density", "ID/W (uA/um)",
+                                               "gm/ID (1/V)", density, x_log=True, note=note),
+            f"{device}_ft_gm_id.svg": svg(f"sg13_lv_{device}: ft against gm/ID", "gm/ID (1/V)", "ft (GHz)", speed,
+                                          y_log=True, note=note),
+        }
+        for name, text in plots.items():
+            (out / name).write_text(text)
+            written.append(out / name)
+    return written
