@@ -33,6 +33,11 @@ def command_draw(args):
         raise DesignError(f"{args.design}: no [comparator] section; run ciel-bridge size")
     comparator_spice = out / "netlist" / "comparator.spice"
     comparator_spice.write_text(comparator.netlist(design.comparator))
+    from .comparator.layout import draw as draw_comparator
+    try:
+        print(draw_comparator(args.design, out / "gds" / "comparator.gds"))
+    except comparator.ComparatorError as problem:
+        raise DesignError(f"{args.design}: {problem}") from problem
 
     left, bottom, right, top = layout.bbox()
     print(f"cdac: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2 drawn, "

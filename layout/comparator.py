@@ -1,0 +1,1254 @@
+import math
+import sys
+import tomllib
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+from ciel_bridge.comparator import PORTS, parse  # noqa: E402
+
+
+class LayoutError(RuntimeError):
+    """A comparator that can't be drawn."""
+
+
+class CrowdedError(LayoutError):
+    """No room for a wire; placing it earlier, or spreading the rows, may help."""
+
+    def __init__(self, message, task=None):
+        super().__init__(message)
+        self.task = task
+
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+}
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# SG13_dev MOS PCELL (nm)
+FINGER_BASE = 380            # finger pitch less the gate length
+COLUMN_LEFT = 70
+COLUMN = 160
+POLY_LEFT = 340
+ACTIVE_TAIL = 300            # active past the last finger pitch
+
+# RULES AND CHOICES (nm)
+GRID = 5
+CONT = 160
+CONT_PITCH = 340
+CONT_ENCLOSURE = 70          # Cnt.c, Cnt.d
+VIA = 190
+VIA_SPACE = 220
+VIA_REACH = 145              # via centre to the end of its wire, endcap included
+WIRE = 260                   # Metal2 straps and pads
+TRACK = 200                  # Metal2 channel tracks
+MIN_TRACK = 720              # shortest track (M2.d)
+VERTICAL = 220               # Metal3
+VERTICAL_PITCH = 430
+PAIR_MARGIN = 250            # input pair verticals from the ends of their unit
+# more room between the units of routed rows, tried in turn: first within the widest row, then beyond
+SPREADS = ((0, True), (500, True), (1000, True), (2000, True), (4000, True), (2000, False), (4000, False))
+RETRIES = 12                 # wires that found no room, moved ahead of the others
+LINK_SLACK = 1500            # how far a link between channels may stray from where both tracks reach
+STUB = 210                   # Metal1 from a bar to a track
+PAD = 560                    # Metal2 landing pad, long enough for M2.d
+MIN_WIRE = 600               # shortest strap (M2.d)
+MIN_VERTICAL = 660           # shortest Metal3 (M3.d)
+BAR_MIN = 640                # shortest poly bar, which always holds a contact of the 340 nm grid
+UNIT_GAP = 500
+TRACK_PITCH = 500            # wires of one x may end on neighbouring tracks
+TRACK_MARGIN = 370           # channel bar to the nearest track centre
+BLOCK_GAP = 500              # Metal1 bars of two blocks
+RAIL_GAP = 220               # active to rail
+SHARED_TIE = 1000            # active to active across a rail over a tie
+SHARED_PLAIN = 840
+TIE_RAIL = 680               # a rail of one row over a tie, from the active
+PLAIN_RAIL = 620
+TIE_CENTRE = 500
+TIE = 300
+TIE_GAP = 300                # rail ties stop short of the spine ties
+GATE_BAR = (180, 440)        # above the tallest active of the row
+POLY_BAR = (160, 460)
+GATE_CONT = (230, 390)
+SHARED_GATE = 620
+PSD_TIE = 30
+PSD_PMOS = (180, 300)        # across and along the fingers
+NWELL_PMOS = 310
+NWELL_NTAP = 240
+SPINE = 400
+SPINE_MARGIN = 400
+SPINE_APART = 800            # the ptap under the VSS spine clears the NWell (NW.f)
+SPACE = {"Metal1": (180, 220, 300), "Metal2": (210, 240, 390), "Metal3": (210, 240, 390)}
+
+SUPPLIES = ("VDD", "VSS")
+SPLIT = ("PP", "PN")         # routed as a left and a right half in the load channel, and joined there
+MIRROR = {"PP": "PN", "PN": "PP", "INP": "INN", "INN": "INP", "XA": "XB", "XB": "XA", "QA": "QB", "QB": "QA",
+          "SP": "SN", "SN": "SP", "COMPP": "COMPN", "COMPN": "COMPP"}
+SIDES = {"L": "R", "R": "L", "J": "J", None: None}
+NESTING = ("COMPP", "COMPN", "SP", "SN", "PP", "PN", "XA", "XB", "QA", "QB")   # the last nests innermost
+
+
+def snap(value):
+    return int(math.floor(value / GRID + 1e-9)) * GRID
+
+
+def split(total, parts):
+    return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
+
+
+def group(net, tag):
+    return (net, tag if net in SPLIT else None)
+
+
+def mirrored(group_key):
+    net, tag = group_key
+    return (MIRROR.get(net, net), SIDES[tag])
+
+
+def gap(a, b):
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
+
+
+# DEVICES
+
+@dataclass(frozen=True)
+class Size:
+    fingers: int
+    finger: int
+    length: int
+
+    @property
+    def pitch(self):
+        return FINGER_BASE + self.length
+
+    def width(self, fingers=None):
+        return (self.fingers if fingers is None else fingers) * self.pitch + ACTIVE_TAIL
+
+
+def sizes(comparator):
+    found = {}
+    for role, mos in comparator.devices.items():
+        finger = round(mos.w_um * 1000 / mos.fingers)
+        length = round(mos.l_um * 1000)
+        if finger % 10 or length % GRID:
+            raise LayoutError(f"{role}: a finger of {finger} nm or a length of {length} nm is off the grid")
+        found[role] = Size(mos.fingers, finger, length)
+    return found
+
+
+@dataclass
+class Unit:
+    name: str
+    kind: str
+    fingers: int
+    finger: int
+    length: int
+    gate: str
+    rail: str
+    strap: str
+    mirror: bool = False
+    tag: str = None
+    x: int = 0
+    strap_extent: tuple = None
+    bar_extent: tuple = None
+
+    @classmethod
+    def of(cls, name, kind, size, fingers, gate, rail, strap, mirror=False, tag=None):
+        return cls(name, kind, fingers, size.finger, size.length, gate, rail, strap, mirror, tag)
+
+    @property
+    def pitch(self):
+        return FINGER_BASE + self.length
+
+    @property
+    def width(self):
+        return self.fingers * self.pitch + ACTIVE_TAIL
+
+    @property
+    def middle(self):
+        return self.finger // 2 // GRID * GRID
+
+    def columns(self):
+        return [(COLUMN_LEFT + index * self.pitch, COLUMN_LEFT + COLUMN + index * self.pitch)
+                for index in range(self.fingers + 1)]
+
+    def gates(self):
+        return [(POLY_LEFT + index * self.pitch, POLY_LEFT + index * self.pitch + self.length)
+                for index in range(self.fingers)]
+
+    def strap_span(self):
+        centres = [(x0 + x1) // 2 for x0, x1 in self.columns()[1::2]]
+        low, high = widened(min(centres) - VIA_REACH, max(centres) + VIA_REACH, MIN_WIRE)
+        shift = max(0, high - self.width) if high - low <= self.width else 0
+        return low - shift, high - shift
+
+    def bar_span(self):
+        gates = self.gates()
+        return widened(gates[0][0], gates[-1][1], BAR_MIN)
+
+    def global_x(self, x0, x1):
+        if self.mirror:
+            return self.x + self.width - x1, self.x + self.width - x0
+        return self.x + x0, self.x + x1
+
+
+def widened(low, high, least):
+    if high - low >= least:
+        return low, high
+    low -= snap((least - (high - low)) / 2)
+    return low, max(high, low + least)
+
+
+@dataclass
+class Row:
+    name: str
+    units: list
+    up: bool
+    kind: str
+    routed: bool
+    base: int = 0
+    rail_y: tuple = None
+    tie_y: int = None
+    fixed: bool = False
+
+    @property
+    def tallest(self):
+        return max(unit.finger for unit in self.units)
+
+    @property
+    def supply(self):
+        nets = {unit.rail for unit in self.units}
+        return nets.pop() if len(nets) == 1 and nets <= set(SUPPLIES) else None
+
+    @property
+    def width(self):
+        return sum(unit.width for unit in self.units) + UNIT_GAP * (len(self.units) - 1)
+
+    @property
+    def extent(self):
+        return max(unit.x + unit.width for unit in self.units) - min(unit.x for unit in self.units)
+
+    def place(self, extra=0, limit=None):
+        if self.fixed:
+            return
+        gap = UNIT_GAP + (extra if self.routed else 0)
+        if limit and len(self.units) > 1 and self.width + (len(self.units) - 1) * (gap - UNIT_GAP) > limit:
+            gap = max(UNIT_GAP, snap((limit - self.width) / (len(self.units) - 1)) + UNIT_GAP)
+        x = -snap((self.width + (len(self.units) - 1) * (gap - UNIT_GAP)) / 2)
+        for unit in self.units:
+            unit.x = x
+            x += unit.width + gap
+
+    def y(self, y0, y1):
+        return (self.base + y0, self.base + y1) if self.up else (self.base - y1, self.base - y0)
+
+    def box(self, unit, x0, y0, x1, y1):
+        gx0, gx1 = unit.global_x(x0, x1)
+        gy0, gy1 = self.y(y0, y1)
+        return gx0, gy0, gx1, gy1
+
+    def gate_bar_y(self):
+        return self.y(self.tallest + GATE_BAR[0], self.tallest + GATE_BAR[1])
+
+    def strap_y(self, unit):
+        return self.y(unit.middle, unit.middle)[0]
+
+    def edge(self, upper):
+        """Outer Metal1 edge of the side that faces up (upper) or down."""
+        gate_side = upper == self.up
+        if gate_side:
+            low, high = self.gate_bar_y()
+        else:
+            low, high = self.rail_y
+        return high if upper else low
+
+    def rail_segments(self):
+        segments = []
+        for unit in self.units:
+            if segments and segments[-1][2] == unit.rail:
+                segments[-1][1] = unit.x + unit.width
+            else:
+                segments.append([unit.x, unit.x + unit.width, unit.rail])
+        return [tuple(segment) for segment in segments]
+
+
+# CHANNELS
+
+@dataclass
+class Pin:
+    group: tuple
+    kind: str                # bar, strap or point
+    low: int
+    high: int
+    side: int                # -1 from below the channel, +1 from above
+    row: Row = None
+    unit: Unit = None
+    bar: str = None          # gate or rail
+
+
+@dataclass
+class Channel:
+    name: str
+    pins: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    count: int = 0
+    low: int = 0
+
+    def hull(self, key):
+        pins = [pin for pin in self.pins if pin.group == key]
+        return min(pin.low for pin in pins), max(pin.high for pin in pins)
+
+    @property
+    def height(self):
+        return 2 * TRACK_MARGIN + (self.count - 1) * TRACK_PITCH if self.count else BLOCK_GAP
+
+    def track_y(self, key):
+        return self.low + TRACK_MARGIN + self.tracks[key] * TRACK_PITCH
+
+    def add_row_pins(self, row, side):
+        if not row.routed:
+            return
+        if (side < 0) == row.up:
+            for unit in row.units:
+                x0, x1 = unit.global_x(*unit.bar_span())
+                self.pins.append(Pin(group(unit.gate, unit.tag), "bar", x0 + STUB // 2, x1 - STUB // 2, side,
+                                     row, unit, "gate"))
+                x0, x1 = unit.global_x(*unit.strap_span())
+                self.pins.append(Pin(group(unit.strap, unit.tag), "strap", x0 + VIA_REACH, x1 - VIA_REACH, side,
+                                     row, unit))
+        else:
+            for x0, x1, net in row.rail_segments():
+                if net not in SUPPLIES:
+                    tag = next(unit.tag for unit in row.units if unit.rail == net)
+                    self.pins.append(Pin(group(net, tag), "bar", x0 + STUB // 2, x1 - STUB // 2, side, row,
+                                         None, "rail"))
+
+    def assign(self):
+        spans, score = {}, defaultdict(float)
+        for pin in self.pins:
+            low, high = widened(pin.low - VIA_REACH, pin.high + VIA_REACH, MIN_TRACK)
+            old = spans.get(pin.group, (low, high))
+            spans[pin.group] = (min(old[0], low), max(old[1], high))
+            score[pin.group] += pin.side
+        counts = defaultdict(int)
+        for pin in self.pins:
+            counts[pin.group] += 1
+        self.spans = spans
+        order = sorted(spans, key=lambda key: (score[key] / counts[key], min(key[0], MIRROR.get(key[0], key[0])),
+                                               key[0], str(key[1])))
+        tracks = []
+
+        def fits(index, span):
+            return all(gap((span[0], 0, span[1], 0), (other[0], 0, other[1], 0)) >= SPACE["Metal2"][1]
+                       for other in tracks[index])
+
+        def place(keys):
+            index = 0
+            while True:
+                if index == len(tracks):
+                    tracks.append([])
+                if all(fits(index, spans[key]) for key in keys):
+                    for key in keys:
+                        tracks[index].append(spans[key])
+                        self.tracks[key] = index
+                    return
+                index += 1
+
+        pairs = []
+        for key in order:
+            if key in self.tracks:
+                continue
+            twin = mirrored(key)
+            if twin != key and twin in spans and twin not in self.tracks:
+                a, b = spans[key], spans[twin]
+                if gap((a[0], 0, a[1], 0), (b[0], 0, b[1], 0)) >= SPACE["Metal2"][1]:
+                    place([key, twin])
+                else:
+                    place([key])
+                    place([twin])
+                    pairs.append((key, twin))
+            else:
+                place([key])
+        self.count = len(tracks)
+
+        # Mirror twins on tracks of their own nest around each other, the most sensitive innermost, so that
+        # each twin sees mirror images of its neighbours. Tracks that are their own mirror image go around.
+        paired = {self.tracks[key] for pair in pairs for key in pair}
+        if not pairs or len(paired) != 2 * len(pairs):
+            return
+        pairs.sort(key=lambda pair: NESTING.index(pair[0][0]) if pair[0][0] in NESTING else -1)
+        nest = [self.tracks[b] for _, b in pairs[:-1]] + [self.tracks[key] for key in pairs[-1]] + [
+            self.tracks[a] for a, _ in reversed(pairs[:-1])]
+        others = [index for index in range(self.count) if index not in paired]
+        middle = sum(paired) / len(paired)
+        below = [index for index in others if index < middle]
+        above = [index for index in others if index >= middle]
+        new_index = {old: new for new, old in enumerate(below + nest + above)}
+        self.tracks = {key: new_index[index] for key, index in self.tracks.items()}
+
+
+# PLAN
+
+@dataclass
+class Plan:
+    rows: list
+    joints: list
+    channels: list
+    links: list
+    verticals: dict
+    tail_rows: list
+    input_rows: list
+    load_channel: Channel
+    externals: list
+    bottom: int = 0
+    top: int = 0
+    joins: dict = None
+
+    @property
+    def core_width(self):
+        return max(row.extent for row in self.rows)
+
+
+def rows_needed(size, target, even=False):
+    if even and size.fingers > 1:
+        choices = range(2, size.fingers + 1, 2)
+    else:
+        choices = range(1, size.fingers + 1)
+    for count in choices:
+        if size.width(math.ceil(size.fingers / count)) <= target:
+            return count
+    return choices[-1]
+
+
+def latch_rows(size):
+    half = size["latch_tail"].fingers // 2
+    centre = []
+    if half:
+        centre.append(Unit.of("XL0.0", "pmos", size["latch_tail"], half, "CLKB", "VDD", "LTAIL"))
+    centre.append(Unit.of("XCP", "pmos", size["clock_p"], size["clock_p"].fingers, "CLKC", "VDD", "CLKB"))
+    centre.append(Unit.of("XL0.1", "pmos", size["latch_tail"], size["latch_tail"].fingers - half, "CLKB", "VDD",
+                          "LTAIL", mirror=True))
+
+    def unit(name, role, kind, gate, rail, strap, mirror=False, tag=None):
+        return Unit.of(name, kind, size[role], size[role].fingers, gate, rail, strap, mirror, tag)
+
+    vdd_row = [unit("XS1", "nor_p", "pmos", "QA", "VDD", "SP")] + centre + [
+        unit("XS5", "nor_p", "pmos", "QB", "VDD", "SN", True)]
+    stack_row = [
+        unit("XS2", "nor_p", "pmos", "COMPN", "SP", "COMPP"),
+        unit("XL3", "latch_p", "pmos", "QB", "XA", "QA"),
+        unit("XL1", "latch_input", "pmos", "PP", "XA", "LTAIL", tag="L"),
+        unit("XL2", "latch_input", "pmos", "PN", "XB", "LTAIL", True, "R"),
+        unit("XL4", "latch_p", "pmos", "QA", "XB", "QB", True),
+        unit("XS6", "nor_p", "pmos", "COMPP", "SN", "COMPN", True),
+    ]
+    nmos_row = [
+        unit("XS3", "nor_n", "nmos", "QA", "VSS", "COMPP"),
+        unit("XS4", "nor_n", "nmos", "COMPN", "VSS", "COMPP"),
+        unit("XR3", "reset", "nmos", "CLKB", "VSS", "QA"),
+        unit("XL5", "latch_n", "nmos", "QB", "VSS", "QA"),
+        unit("XR1", "reset", "nmos", "CLKB", "VSS", "XA"),
+        unit("XCN", "clock_n", "nmos", "CLKC", "VSS", "CLKB"),
+        unit("XR2", "reset", "nmos", "CLKB", "VSS", "XB", True),
+        unit("XL6", "latch_n", "nmos", "QA", "VSS", "QB", True),
+        unit("XR4", "reset", "nmos", "CLKB", "VSS", "QB", True),
+        unit("XS8", "nor_n", "nmos", "COMPP", "VSS", "COMPN", True),
+        unit("XS7", "nor_n", "nmos", "QB", "VSS", "COMPN", True),
+    ]
+    return (Row("vdd", vdd_row, True, "pmos", True), Row("stack", stack_row, False, "pmos", True),
+            Row("nmos", nmos_row, False, "nmos", True))
+
+
+def pair_rows(pair, target):
+    """Rows of the input pair and the x of each net's verticals through them.
+
+    Rows hold A|B or B|A (A = XM1, B = XM2) in the order X Y Y X, a cross-coupled quad: the pair shares its
+    centroid in both directions, and the block is its own mirror image once PP and PN swap. A pair too small
+    for that falls back to ABBA by rows."""
+    least = 2 * PAIR_MARGIN + 4 * VERTICAL_PITCH
+    feasible = [count for count in range(2, pair.fingers + 1, 2) if pair.width(pair.fingers // count) >= least]
+    if not feasible:
+        return pair_rows_by_row(pair, target)
+    fitting = [count for count in feasible
+               if 2 * pair.width(math.ceil(pair.fingers / count)) + UNIT_GAP <= target]
+    count = fitting[0] if fitting else feasible[-1]
+    rows, used = [], {"XM1": 0, "XM2": 0}
+    for index, fingers in enumerate(split(pair.fingers, count)):
+        left = "XM1" if index % 4 in (0, 3) else "XM2"
+        units = []
+        for name, mirror in ((left, False), ("XM2" if left == "XM1" else "XM1", True)):
+            gate, strap = ("INP", "PN") if name == "XM1" else ("INN", "PP")
+            unit = Unit.of(f"{name}.{used[name]}", "nmos", pair, fingers, gate, "TAIL", strap, mirror=mirror)
+            used[name] += 1
+            unit.x = UNIT_GAP // 2 if mirror else -UNIT_GAP // 2 - unit.width
+            units.append(unit)
+        rows.append(Row(f"pair.{index}", units, index % 2 == 1, "nmos", False, fixed=True))
+
+    # verticals, spread over the part of the left half that every row covers, and mirrored
+    low = max(row.units[0].x for row in rows) + PAIR_MARGIN
+    high = -UNIT_GAP // 2 - PAIR_MARGIN
+    step = (high - low) // 4 // GRID * GRID
+    inp, pn, inn, pp, tail = (low + index * step for index in range(5))
+    verticals = {"INP": [inp, -inn], "INN": [inn, -inp], "PN": [pn, -pp], "PP": [pp, -pn], "TAIL": [tail, -tail],
+                 "IBIAS": [0]}
+    return rows, verticals
+
+
+def pair_rows_by_row(pair, target):
+    parts = split(pair.fingers, rows_needed(pair, target, even=True))
+    used = {"XM1": 0, "XM2": 0}
+    rows = []
+    for index in range(2 * len(parts)):
+        name = "XM1" if index % 4 in (0, 3) else "XM2"
+        gate, strap = ("INP", "PN") if name == "XM1" else ("INN", "PP")
+        unit = Unit.of(f"{name}.{used[name]}", "nmos", pair, parts[used[name]], gate, "TAIL", strap)
+        used[name] += 1
+        rows.append(Row(unit.name, [unit], index % 2 == 1, "nmos", False))
+    step = max(VERTICAL_PITCH + 70, min(1500, snap(target / 10)))
+    verticals = {"IBIAS": [0], "TAIL": [-step, step], "PP": [-2 * step, 4 * step], "PN": [2 * step, -4 * step],
+                 "INP": [-3 * step], "INN": [3 * step]}
+    return rows, verticals
+
+
+def plan(size, target, spread=(0, False)):
+    vdd_row, stack_row, nmos_row = latch_rows(size)
+
+    # tail and bias
+    tail, bias = size["tail"], size["bias"]
+    tail_parts = split(tail.fingers, rows_needed(tail, target))
+    bias_parts = split(bias.fingers, rows_needed(bias, target))
+    tail_units = [Unit.of(f"XMT.{index}", "nmos", tail, fingers, "IBIAS", "VSS", "TAIL")
+                  for index, fingers in enumerate(tail_parts)]
+    bias_units = [Unit.of(f"XMB.{index}", "nmos", bias, fingers, "IBIAS", "VSS", "IBIAS")
+                  for index, fingers in enumerate(bias_parts)]
+    middle = len(tail_units) // 2
+    tail_rows = [Row(unit.name, [unit], index % 2 == 0, "nmos", False)
+                 for index, unit in enumerate(tail_units[:middle] + bias_units + tail_units[middle:])]
+
+    input_rows, verticals = pair_rows(size["input"], target)
+
+    # loads and cross pair
+    load, cross = size["load"], size["cross"]
+    count = 1
+    while count < min(load.fingers, cross.fingers):
+        widest = 2 * (load.width(math.ceil(load.fingers / count)) + cross.width(math.ceil(cross.fingers / count)))
+        if widest + 3 * UNIT_GAP <= target:
+            break
+        count += 1
+    load_rows = []
+    for index, (load_fingers, cross_fingers) in enumerate(zip(split(load.fingers, count), split(cross.fingers, count))):
+        units = [
+            Unit.of(f"XM4.{index}", "pmos", load, load_fingers, "PP", "VDD", "PP", tag="L"),
+            Unit.of(f"XM6.{index}", "pmos", cross, cross_fingers, "PN", "VDD", "PP", tag="L"),
+            Unit.of(f"XM5.{index}", "pmos", cross, cross_fingers, "PP", "VDD", "PN", True, "R"),
+            Unit.of(f"XM3.{index}", "pmos", load, load_fingers, "PN", "VDD", "PN", True, "R"),
+        ]
+        load_rows.append(Row(f"load.{index}", units, index % 2 == 1, "pmos", True))
+
+    # stack, bottom to top
+    rows, joints, channels = [], [], []
+
+    def add(row, joint=None):
+        if rows:
+            joints.append(joint)
+        rows.append(row)
+
+    for index, row in enumerate(tail_rows):
+        add(row, ("gate",) if index % 2 else ("rail", True))
+    for index, row in enumerate(input_rows):
+        add(row, ("gap",) if index == 0 else (("rail", False) if index % 2 else ("gate",)))
+    load_channel = Channel("load.0")
+    channels.append(load_channel)
+    add(load_rows[0], ("channel", load_channel))
+    for index, row in enumerate(load_rows[1:], start=1):
+        if index % 2:
+            add(row, ("rail", True))
+        else:
+            channels.append(Channel(f"load.{index}"))
+            add(row, ("channel", channels[-1]))
+    if load_rows[-1].up:
+        channels.append(Channel("load.top"))
+        add(vdd_row, ("channel", channels[-1]))
+    else:
+        add(vdd_row, ("rail", True))
+    channels.append(Channel("latch.gate"))
+    add(stack_row, ("channel", channels[-1]))
+    channels.append(Channel("latch.rail"))
+    add(nmos_row, ("channel", channels[-1]))
+
+    extra, capped = spread
+    limit = max(row.width for row in rows) if capped else None
+    for row in rows:
+        row.place(extra, limit)
+    for index, joint in enumerate(joints):
+        if joint[0] == "channel":
+            joint[1].add_row_pins(rows[index], -1)
+            joint[1].add_row_pins(rows[index + 1], +1)
+
+    # the PP and PN verticals land on a track that joins the halves of their net
+    externals = [(group(net, "J"), x) for net in SPLIT for x in verticals[net]]
+    for key, x in externals:
+        load_channel.pins.append(Pin(key, "point", x, x, -1))
+
+    # links: between the channels that a group reaches, and from each half of PP and PN to its join
+    links = []
+
+    def link(first, first_key, second, second_key):
+        a, b = first.hull(first_key), second.hull(second_key)
+        low, high = max(a[0], b[0]), min(a[1], b[1])
+        preferred = (low + high) // 2
+        if low > high:
+            low, high = high - LINK_SLACK, low + LINK_SLACK
+        else:
+            # a join track stretches to its half; between channels, either track may stretch
+            reach = a if first is second else (min(a[0], b[0]), max(a[1], b[1]))
+            low, high = max(low - LINK_SLACK, reach[0]), min(high + LINK_SLACK, reach[1])
+        first.pins.append(Pin(first_key, "point", low, high, +1 if first is not second else -1))
+        second.pins.append(Pin(second_key, "point", low, high, -1))
+        links.append((first_key, first, second_key, second, low, high, preferred))
+
+    for key in [group(net, side) for net in SPLIT for side in "LR"]:
+        if any(pin.group == key for pin in load_channel.pins):
+            link(load_channel, key, load_channel, group(key[0], "J"))
+    reach = defaultdict(list)
+    for channel in channels:
+        for key in dict.fromkeys(pin.group for pin in channel.pins):
+            reach[key].append(channel)
+    for key, chain in reach.items():
+        for lower, upper in zip(chain, chain[1:]):
+            link(lower, key, upper, key)
+    for channel in channels:
+        channel.assign()
+
+    result = Plan(rows, joints, channels, links, verticals, tail_rows, input_rows, load_channel, externals)
+    stack(result)
+    return result
+
+
+def rail_height(row):
+    return TIE_RAIL if row.supply else PLAIN_RAIL
+
+
+def stack(plan):
+    rows = plan.rows
+    first = rows[0]
+    first.base = 0
+    first.rail_y = first.y(-TIE_RAIL, -RAIL_GAP)
+    first.tie_y = first.y(-TIE_CENTRE, -TIE_CENTRE)[0]
+    for index, joint in enumerate(plan.joints):
+        lower, upper = rows[index], rows[index + 1]
+        kind = joint[0]
+        if kind == "gate":
+            upper.base = lower.base + lower.tallest + upper.tallest + SHARED_GATE
+        elif kind == "rail":
+            upper.base = lower.base + (SHARED_TIE if joint[1] else SHARED_PLAIN)
+            lower.rail_y = upper.rail_y = (lower.base + RAIL_GAP, upper.base - RAIL_GAP)
+            if joint[1]:
+                lower.tie_y = upper.tie_y = lower.base + TIE_CENTRE
+        else:
+            if not lower.up:
+                lower.rail_y = lower.y(-rail_height(lower), -RAIL_GAP)
+                if lower.supply:
+                    lower.tie_y = lower.base + TIE_CENTRE
+            low = lower.edge(upper=True)
+            height = joint[1].height if kind == "channel" else BLOCK_GAP
+            if kind == "channel":
+                joint[1].low = low
+            bottom = low + height
+            if upper.up:
+                upper.base = bottom + rail_height(upper)
+                upper.rail_y = upper.y(-rail_height(upper), -RAIL_GAP)
+                if upper.supply:
+                    upper.tie_y = upper.base - TIE_CENTRE
+            else:
+                upper.base = bottom + upper.tallest + GATE_BAR[1]
+    last = rows[-1]
+    if last.rail_y is None:
+        last.rail_y = last.y(-TIE_RAIL, -RAIL_GAP)
+        last.tie_y = last.base + TIE_CENTRE
+    plan.joins = {"INP": first.rail_y[0] - TRACK_MARGIN, "INN": first.rail_y[0] - TRACK_MARGIN - TRACK_PITCH}
+    plan.bottom = plan.joins["INN"] - VIA_REACH
+    plan.top = last.rail_y[1]
+
+
+def choose(size):
+    latch = max(row.width for row in latch_rows(size))
+    widest = max(size["tail"].width(), size["input"].width(), size["bias"].width(),
+                 2 * (size["load"].width() + size["cross"].width()) + 3 * UNIT_GAP)
+    best = None
+    for step in range(61):
+        target = latch + (max(widest, latch) - latch) * step // 60
+        candidate = plan(size, target)
+        width = candidate.core_width + 2 * (SPINE_MARGIN + SPINE_APART + SPINE)
+        height = candidate.top - candidate.bottom
+        cost = width * height * (1 + max(0, max(width, height) / min(width, height) - 2) / 4)
+        if best is None or cost < best[0]:
+            best = (cost, target)
+    return best[1]
+
+
+# DRAWING
+
+class Index:
+    """Metal boxes by net, so that a new box never lands too near another net."""
+    BUCKET = 4000
+
+    def __init__(self, normal, wide, above, merging=True):
+        self.normal, self.wide, self.above, self.merging = normal, wide, above, merging
+        self.buckets = defaultdict(list)
+
+    def keys(self, box, margin=0):
+        for i in range((box[0] - margin) // self.BUCKET, (box[2] + margin) // self.BUCKET + 1):
+            for j in range((box[1] - margin) // self.BUCKET, (box[3] + margin) // self.BUCKET + 1):
+                yield i, j
+
+    def space(self, a, b):
+        wide = min(a[2] - a[0], a[3] - a[1]) > self.above or min(b[2] - b[0], b[3] - b[1]) > self.above
+        return self.wide if wide else self.normal
+
+    def clash(self, box, net):
+        for key in self.keys(box, self.wide):
+            for other, other_net in self.buckets.get(key, ()):
+                apart = gap(box, other)
+                if apart < self.space(box, other) and (other_net != net or apart > 0 or
+                                                       not self.merging and box != other):
+                    return other, other_net
+        return None
+
+    def add(self, box, net):
+        for key in self.keys(box):
+            self.buckets[key].append((box, net))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("comparator")
+        self.index = {name: Index(*space) for name, space in SPACE.items()}
+        self.index.update({name: Index(VIA_SPACE, VIA_SPACE, VIA, False) for name in ("Via1", "Via2")})
+        self.cells = {}
+        self.pmos_active = []
+        self.ntaps = []
+        self.nmos_active = []
+
+    def layer(self, name, datatype=None):
+        number, default = LAYERS[name]
+        return self.layout.layer(number, default if datatype is None else datatype)
+
+    def box(self, name, box, net=None, check=True):
+        x0, y0, x1, y1 = box
+        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        if any(value % GRID for value in box):
+            raise LayoutError(f"{name} box {box} is off the {GRID} nm grid")
+        self.top.shapes(self.layer(name)).insert(pya.Box(*box))
+        if name in self.index and net is not None:
+            if check and (hit := self.index[name].clash(box, net)):
+                raise LayoutError(f"{name} of {net} at {box} comes too near {hit[1]} at {hit[0]}")
+            self.index[name].add(box, net)
+        return box
+
+    def via(self, name, x, y):
+        self.box(name, via_box(x, y), "via")
+
+    def pin(self, name, box, text):
+        if any(value % GRID for value in box):
+            raise LayoutError(f"pin {text} at {box} is off the {GRID} nm grid")
+        self.top.shapes(self.layer(name, PIN_DATATYPE)).insert(pya.Box(*box))
+        centre = pya.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        self.top.shapes(self.layer(name, TEXT_DATATYPE)).insert(pya.Text(text, pya.Trans(centre)))
+
+    def pcell(self, unit):
+        key = (unit.kind, unit.fingers, unit.finger, unit.length)
+        if key not in self.cells:
+            parameters = {"w": f"{unit.fingers * unit.finger / 1000:g}u", "l": f"{unit.length / 1000:g}u",
+                          "ng": unit.fingers}
+            cell = self.layout.create_cell(unit.kind, "SG13_dev", parameters)
+            if cell is None:
+                raise LayoutError(f"KLayout can't create the SG13_dev {unit.kind} PCell {parameters}; "
+                                  "KLAYOUT_PATH must hold the kit's klayout folder")
+            check_pcell(self.layout, cell, unit)
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def landing(self, x, y, net):
+        """Metal3 down to Metal1: Via1, a Metal2 pad and Via2 stacked."""
+        self.via("Via1", x, y)
+        self.box("Metal2", (x - PAD // 2, y - WIRE // 2, x + PAD // 2, y + WIRE // 2), net)
+        self.via("Via2", x, y)
+
+    def free(self, name, net, box, vias):
+        if self.index[name].clash(box, net):
+            return False
+        return not any(self.index[via].clash(via_box(x, y), "via") for via, x, y in vias)
+
+    def search(self, name, net, low, high, preferred, shape, vias=lambda x: (), fits=None):
+        """First centre from preferred outwards, within low..high, where shape(x) and its vias fit."""
+        preferred = min(max(snap(preferred), low), high)
+        sign = -1 if preferred > 0 else 1
+        for step in range(0, 2 * (high - low) // GRID + 2):
+            offset = (step + 1) // 2 * 2 * GRID * (1 if step % 2 else -1) * sign
+            x = preferred + offset
+            if low <= x <= high and (fits(x) if fits else self.free(name, net, shape(x), vias(x))):
+                return x
+        hit = self.index[name].clash(shape(preferred), net) or ("vias", "")
+        raise CrowdedError(f"no room on {name} for {net} between {low} and {high} nm; {hit[1]} is at {hit[0]}")
+
+
+def check_pcell(layout, cell, unit):
+    def boxes(name):
+        region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+        return sorted({(box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in region.each())})
+
+    columns = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("Metal1")})
+    gates = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("GatPoly")})
+    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox()
+    expected = (0, 0, unit.width, unit.finger)
+    if (columns != unit.columns() or gates != unit.gates()
+            or (active.left, active.bottom, active.right, active.top) != expected):
+        raise LayoutError(f"the {unit.kind} PCell of {unit.fingers} x {unit.finger} nm / {unit.length} nm is not "
+                          "drawn as this script expects")
+
+
+def transform(row, unit):
+    if row.up:
+        if unit.mirror:
+            return pya.Trans(pya.Trans.M90, unit.x + unit.width, row.base)
+        return pya.Trans(pya.Trans.R0, unit.x, row.base)
+    if unit.mirror:
+        return pya.Trans(pya.Trans.R180, unit.x + unit.width, row.base)
+    return pya.Trans(pya.Trans.M0, unit.x, row.base)
+
+
+def draw_unit(drawing, row, unit):
+    cell = drawing.pcell(unit)
+    drawing.top.insert(pya.CellInstArray(cell.cell_index(), transform(row, unit)))
+    active = row.box(unit, 0, 0, unit.width, unit.finger)
+    (drawing.pmos_active if unit.kind == "pmos" else drawing.nmos_active).append(active)
+    tallest = row.tallest
+
+    # source and drain columns
+    for index, (x0, x1) in enumerate(unit.columns()):
+        net = unit.rail if index % 2 == 0 else unit.strap
+        drawing.index["Metal1"].add(row.box(unit, x0, 0, x1, unit.finger), net)
+        if index % 2 == 0:
+            drawing.box("Metal1", row.box(unit, x0, -RAIL_GAP - 50, x1, 0), net)
+
+    # strap
+    middle = unit.middle
+    for x0, x1 in unit.columns()[1::2]:
+        centre = (x0 + x1) // 2
+        drawing.box("Metal1", row.box(unit, centre - STUB // 2, middle - VIA_REACH, centre + STUB // 2,
+                                      middle + VIA_REACH), unit.strap)
+        gx = unit.global_x(centre, centre)[0]
+        drawing.via("Via1", gx, row.y(middle, middle)[0])
+    s0, s1 = unit.strap_span()
+    x0, y0, x1, y1 = row.box(unit, s0, middle - WIRE // 2, s1, middle + WIRE // 2)
+    if unit.strap_extent:
+        x0, x1 = min(x0, unit.strap_extent[0]), max(x1, unit.strap_extent[1])
+    drawing.box("Metal2", (x0, y0, x1, y1), unit.strap)
+
+    # gate
+    for x0, x1 in unit.gates():
+        if unit.finger < tallest:
+            drawing.box("GatPoly", row.box(unit, x0, unit.finger, x1, tallest + POLY_BAR[0] + 40))
+    g0, g1 = unit.bar_span()
+    drawing.box("GatPoly", row.box(unit, g0, tallest + POLY_BAR[0], g1, tallest + POLY_BAR[1]))
+    bar = row.box(unit, g0, tallest + GATE_BAR[0], g1, tallest + GATE_BAR[1])
+    cy0, cy1 = row.y(tallest + GATE_CONT[0], tallest + GATE_CONT[1])
+    first = math.ceil((bar[0] + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
+    last = math.floor((bar[2] - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
+    if first > last:
+        raise LayoutError(f"{unit.name}: no gate contact fits")
+    for index in range(first, last + 1):
+        centre = index * CONT_PITCH
+        drawing.box("Cont", (centre - CONT // 2, cy0, centre + CONT // 2, cy1))
+    if unit.bar_extent:
+        bar = (min(bar[0], unit.bar_extent[0]), bar[1], max(bar[2], unit.bar_extent[1]), bar[3])
+    drawing.box("Metal1", bar, unit.gate)
+
+
+def draw_rails(drawing, plan):
+    """Every rail before the devices, as the union of the pieces of the rows that share it."""
+    pieces = defaultdict(list)
+    tail = plan.verticals["TAIL"]
+    for row in plan.rows:
+        for x0, x1, net in row.rail_segments():
+            if row in plan.input_rows:
+                x0, x1 = min(x0, min(tail) - VIA_REACH), max(x1, max(tail) + VIA_REACH)
+            pieces[row.rail_y, net].append((x0, x1))
+    for ((y0, y1), net), spans in sorted(pieces.items()):
+        spans.sort()
+        merged = [list(spans[0])]
+        for x0, x1 in spans[1:]:
+            if x0 <= merged[-1][1] + UNIT_GAP:
+                merged[-1][1] = max(merged[-1][1], x1)
+            else:
+                merged.append([x0, x1])
+        for x0, x1 in merged:
+            drawing.box("Metal1", (x0, y0, x1, y1), net)
+
+
+def draw_preamp(drawing, plan):
+    landings = defaultdict(set)         # (net, x) -> (y, on Metal1)
+    tail = plan.verticals["TAIL"]
+
+    for row in plan.tail_rows + plan.input_rows:
+        alone = len(row.units) == 1
+        for unit in row.units:
+            reach = {}
+            for role, net in (("strap", unit.strap), ("bar", unit.gate)):
+                xs = [x for x in plan.verticals.get(net, ()) if alone or unit.x <= x <= unit.x + unit.width]
+                if not xs:
+                    raise LayoutError(f"{unit.name}: no vertical reaches its {role} of {net}")
+                reach[role] = xs
+                extent = (min(xs) - VIA_REACH, max(xs) + VIA_REACH)
+                setattr(unit, f"{role}_extent", extent)
+            draw_unit(drawing, row, unit)
+            for x in reach["strap"]:
+                landings[unit.strap, x].add((row.strap_y(unit), False))
+            bar = row.gate_bar_y()
+            for x in reach["bar"]:
+                landings[unit.gate, x].add(((bar[0] + bar[1]) // 2, True))
+    for row in plan.input_rows:
+        for x in tail:
+            landings["TAIL", x].add(((row.rail_y[0] + row.rail_y[1]) // 2, True))
+
+    # verticals; the two halves of INP, INN, PP and PN are joined on Metal2, below the tail or in the load channel
+    channel = plan.load_channel
+    tracks = defaultdict(list)
+    for key, x in plan.externals:
+        tracks[key[0], x].append(channel.track_y(key))
+    pair_low = min(y for (net, _), found in landings.items() if net in SPLIT for y, _ in found)
+    pair_high = max(y for ys in tracks.values() for y in ys)
+    for (net, x), found in sorted(landings.items()):
+        ys = [y for y, _ in found]
+        low, high = min(ys), max(ys)
+        if net in PORTS:
+            low = plan.bottom
+        if net in plan.joins and len(plan.verticals[net]) > 1:
+            drawing.via("Via2", x, plan.joins[net])
+        if net in SPLIT:
+            low, high = pair_low, pair_high
+            for y in tracks[net, x]:
+                drawing.via("Via2", x, y)
+        drawing.box("Metal3", (x - VERTICAL // 2, low - (0 if low == plan.bottom else VIA_REACH),
+                               x + VERTICAL // 2, high + VIA_REACH), net)
+        for y, metal1 in sorted(found):
+            if metal1:
+                drawing.landing(x, y, net)
+            else:
+                drawing.via("Via2", x, y)
+    for net, y in plan.joins.items():
+        xs = plan.verticals[net]
+        if len(xs) < 2:
+            continue
+        low, high = widened(min(xs) - VIA_REACH, max(xs) + VIA_REACH, MIN_TRACK)
+        drawing.box("Metal2", (low, y - TRACK // 2, high, y + TRACK // 2), net)
+    for net in ("IBIAS", "INP", "INN"):
+        x = min(plan.verticals[net])
+        drawing.pin("Metal3", (x - VERTICAL // 2, plan.bottom, x + VERTICAL // 2, plan.bottom + VERTICAL), net)
+
+
+@dataclass
+class Task:
+    """One wire from a pin to its track, or between the tracks of two channels, placed at the first free x."""
+    layer: str
+    key: tuple
+    low: int
+    high: int
+    preferred: int
+    ys: tuple
+    owners: list
+    below: bool = True       # Metal1 stubs: the bar lies below the track
+
+    def shape(self, x):
+        y0, y1 = self.ys
+        if self.layer == "Metal3":
+            low, high = widened(min(y0, y1) - VIA_REACH, max(y0, y1) + VIA_REACH, MIN_VERTICAL)
+            return (x - VERTICAL // 2, low, x + VERTICAL // 2, high)
+        bar, track = self.ys
+        if self.below:
+            return (x - STUB // 2, bar, x + STUB // 2, track + VIA_REACH)
+        return (x - STUB // 2, track - VIA_REACH, x + STUB // 2, bar)
+
+    def vias(self, x):
+        if self.layer == "Metal3":
+            return [("Via2", x, self.ys[0]), ("Via2", x, self.ys[1])]
+        return [("Via1", x, self.ys[1])]
+
+    @property
+    def origin(self):
+        """Where the wire starts, alike for mirror twins: a pin's y, or the channels that a link joins."""
+        return tuple(owner[0] for owner in self.owners) if len(self.owners) > 1 else (self.owners[0][0], self.ys[0])
+
+    @property
+    def signature(self):
+        return self.layer, self.origin, self.key, self.low, self.high
+
+    @property
+    def twin(self):
+        return self.layer, self.origin, mirrored(self.key), -self.high, -self.low
+
+
+def via_box(x, y):
+    return (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def vias_apart(first, second):
+    return all((xa, ya) == (xb, yb) or gap(via_box(xa, ya), via_box(xb, yb)) >= VIA_SPACE
+               for (_, xa, ya), (_, xb, yb) in zip(first, second))
+
+
+def apart(drawing, layer, a, net_a, b, net_b):
+    distance = gap(a, b)
+    if net_a == net_b and distance <= 0:
+        return True
+    return distance >= drawing.index[layer].space(a, b)
+
+
+def place_tasks(drawing, tasks, first=()):
+    """Narrowest windows first, and those that failed before ahead of all. Mirror twins (the same wire for the
+    mirrored net) are placed together at x and -x."""
+    by_signature = {task.signature: task for task in tasks}
+    if len(by_signature) != len(tasks):
+        raise LayoutError("two wires of the router are not told apart")
+    done = set()
+    placed = []
+    for task in sorted(tasks, key=lambda task: (task.signature not in first, task.high - task.low,
+                                                 abs(task.low + task.high), task.low + task.high, task.ys)):
+        if task.signature in done:
+            continue
+        twin = by_signature.get(task.twin)
+        pair = twin is not None and twin is not task and twin.signature not in done
+        net = task.key[0]
+
+        def fits(x):
+            if not drawing.free(task.layer, net, task.shape(x), task.vias(x)):
+                return False
+            if not pair:
+                return True
+            other = -x
+            if not (twin.low <= other <= twin.high):
+                return False
+            if not drawing.free(twin.layer, twin.key[0], twin.shape(other), twin.vias(other)):
+                return False
+            return (apart(drawing, task.layer, task.shape(x), net, twin.shape(other), twin.key[0])
+                    and vias_apart(task.vias(x), twin.vias(other)))
+
+        try:
+            try:
+                x = drawing.search(task.layer, net, task.low, task.high, task.preferred, task.shape, task.vias, fits)
+            except CrowdedError:
+                if not pair:
+                    raise
+                pair = False
+                x = drawing.search(task.layer, net, task.low, task.high, task.preferred, task.shape, task.vias)
+        except CrowdedError as error:
+            raise CrowdedError(str(error), task.signature) from None
+        wires = [(task, x)] + ([(twin, -x)] if pair else [])
+        # a net that is its own mirror image gets a second wire at -x, so that it loads both halves alike
+        if (twin is task and x and drawing.free(task.layer, net, task.shape(-x), task.vias(-x))
+                and apart(drawing, task.layer, task.shape(x), net, task.shape(-x), net)
+                and vias_apart(task.vias(x), task.vias(-x))):
+            wires.append((task, -x))
+        for item, position in wires:
+            drawing.box(item.layer, item.shape(position), item.key[0])
+            for layer, vx, vy in item.vias(position):
+                drawing.via(layer, vx, vy)
+            done.add(item.signature)
+            placed.append((item, position))
+    return placed
+
+
+def route(drawing, plan, first=()):
+    placed = defaultdict(list)
+    for key, x in plan.externals:
+        placed[plan.load_channel.name, key].append(x)
+
+    # links between channels and jumpers from straps
+    tasks = []
+    for key, lower, other, upper, low, high, preferred in plan.links:
+        tasks.append(Task("Metal3", key, low, high, preferred, (lower.track_y(key), upper.track_y(other)),
+                          [(lower.name, key), (upper.name, other)]))
+    for channel in plan.channels:
+        for pin in channel.pins:
+            if pin.kind == "strap":
+                tasks.append(Task("Metal3", pin.group, pin.low, pin.high, sum(channel.hull(pin.group)) // 2,
+                                  (pin.row.strap_y(pin.unit), channel.track_y(pin.group)),
+                                  [(channel.name, pin.group)]))
+    for task, x in place_tasks(drawing, tasks, first):
+        for owner in task.owners:
+            placed[owner].append(x)
+
+    # stubs from gate bars and rails
+    tasks = []
+    for channel in plan.channels:
+        for pin in channel.pins:
+            if pin.kind == "bar":
+                y0, y1 = pin.row.gate_bar_y() if pin.bar == "gate" else pin.row.rail_y
+                tasks.append(Task("Metal1", pin.group, pin.low, pin.high, sum(channel.hull(pin.group)) // 2,
+                                  ((y0 + y1) // 2, channel.track_y(pin.group)), [(channel.name, pin.group)],
+                                  pin.side < 0))
+    for task, x in place_tasks(drawing, tasks, first):
+        placed[task.owners[0]].append(x)
+
+    # tracks
+    for channel in plan.channels:
+        for key in channel.tracks:
+            xs = placed[channel.name, key]
+            if not xs:
+                raise LayoutError(f"{key[0]} has nothing to join in channel {channel.name}")
+            low, high = widened(min(xs) - VIA_REACH, max(xs) + VIA_REACH, MIN_TRACK)
+            span = channel.spans[key]
+            if low < span[0]:
+                low, high = span[0], span[0] + (high - low)
+            if high > span[1]:
+                low, high = span[1] - (high - low), span[1]
+            y = channel.track_y(key)
+            drawing.box("Metal2", (low, y - TRACK // 2, high, y + TRACK // 2), key[0])
+            channel.spans[key] = (low, high)
+
+
+def draw_tie(drawing, kind, x0, x1, y0, y1, select=None):
+    box = drawing.box("Activ", (x0, y0, x1, y1))
+    if kind == "ptap":
+        sx0, sx1 = (-select, select) if select else (x0 - PSD_TIE, x1 + PSD_TIE)
+        drawing.box("pSD", (sx0, y0 - PSD_TIE, sx1, y1 + PSD_TIE))
+    else:
+        drawing.ntaps.append(box)
+    horizontal = x1 - x0 >= y1 - y0
+    low, high = (x0, x1) if horizontal else (y0, y1)
+    first = math.ceil((low + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
+    last = math.floor((high - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
+    middle = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
+    middle = middle // GRID * GRID
+    for index in range(first, last + 1):
+        c = index * CONT_PITCH
+        if horizontal:
+            drawing.box("Cont", (c - CONT // 2, middle - CONT // 2, c + CONT // 2, middle + CONT // 2))
+        else:
+            drawing.box("Cont", (middle - CONT // 2, c - CONT // 2, middle + CONT // 2, c + CONT // 2))
+
+
+def draw(size):
+    """The layout of the most compact plan; rows that can't be routed are spread further apart."""
+    target = choose(size)
+    for spread in SPREADS:
+        first = []
+        for _ in range(RETRIES):
+            try:
+                return draw_plan(plan(size, target, spread), first)
+            except CrowdedError as error:
+                crowded = error
+                if error.task is None or error.task in first:
+                    break
+                first.append(error.task)
+    raise crowded
+
+
+def draw_plan(chosen, first=()):
+    drawing = Drawing()
+    draw_rails(drawing, chosen)
+    draw_preamp(drawing, chosen)
+    routed = [row for row in chosen.rows if row.routed]
+    for row in routed:
+        for unit in row.units:
+            draw_unit(drawing, row, unit)
+    route(drawing, chosen, first)
+
+    # PMOS select
+    for row in routed:
+        if row.kind == "pmos":
+            x0 = min(unit.x for unit in row.units) - PSD_PMOS[0]
+            x1 = max(unit.x + unit.width for unit in row.units) + PSD_PMOS[0]
+            y0, y1 = row.y(-PSD_PMOS[1], row.tallest + PSD_PMOS[1])
+            drawing.box("pSD", (x0, y0, x1, y1))
+    # supply spines, each over a tie, and the rails out to them
+    core = drawing.top.bbox()
+    half = max(-core.left, core.right)
+    vdd_x = snap(half + SPINE_MARGIN + SPINE // 2)
+    vss_x = vdd_x + SPINE_APART
+    bottom, top = chosen.bottom, chosen.top
+
+    supply_rows = [row for row in chosen.rows if row.supply]
+    for row in supply_rows:
+        reach = vss_x if row.supply == "VSS" else vdd_x
+        drawing.box("Metal1", (-reach - SPINE // 2, row.rail_y[0], reach + SPINE // 2, row.rail_y[1]), row.supply)
+    ties = {(row.supply, row.tie_y) for row in supply_rows}
+    for net, y in sorted(ties):
+        reach = (vss_x if net == "VSS" else vdd_x) - TIE // 2 - TIE_GAP
+        draw_tie(drawing, "ptap" if net == "VSS" else "ntap", -reach, reach, y - TIE // 2, y + TIE // 2,
+                 vss_x + TIE // 2 + PSD_TIE)
+    vdd_rails = [row.rail_y for row in supply_rows if row.supply == "VDD"]
+    vdd_low = min([box[1] - NWELL_PMOS + NWELL_NTAP for box in drawing.pmos_active] + [y0 for y0, _ in vdd_rails])
+    vdd_high = max([box[3] + NWELL_PMOS - NWELL_NTAP for box in drawing.pmos_active] + [y1 for _, y1 in vdd_rails])
+    for sign in (-1, 1):
+        drawing.box("Metal1", (sign * vss_x - SPINE // 2, bottom, sign * vss_x + SPINE // 2, top), "VSS")
+        draw_tie(drawing, "ptap", sign * vss_x - TIE // 2, sign * vss_x + TIE // 2, bottom + PSD_TIE, top - PSD_TIE)
+        drawing.box("Metal1", (sign * vdd_x - SPINE // 2, vdd_low, sign * vdd_x + SPINE // 2, vdd_high), "VDD")
+        draw_tie(drawing, "ntap", sign * vdd_x - TIE // 2, sign * vdd_x + TIE // 2, vdd_low, vdd_high)
+
+    # NWell
+    well = pya.Region()
+    for box in drawing.pmos_active:
+        well.insert(pya.Box(*box).enlarged(NWELL_PMOS, NWELL_PMOS))
+    for box in drawing.ntaps:
+        well.insert(pya.Box(*box).enlarged(NWELL_NTAP, NWELL_NTAP))
+    bound = well.bbox()
+    nwell = (bound.left, bound.bottom, bound.right, bound.top)
+    drawing.box("NWell", nwell)
+    for box in drawing.nmos_active:
+        if gap(box, nwell) < NWELL_PMOS:
+            raise LayoutError(f"an NMOS active at {box} is within {NWELL_PMOS} nm of the NWell")
+
+    # ports
+    middle = snap((vdd_low + vdd_high) / 2)
+    drawing.pin("Metal1", (-vdd_x - SPINE // 2, middle - SPINE // 2, -vdd_x + SPINE // 2, middle + SPINE // 2), "VDD")
+    middle = snap((bottom + top) / 2)
+    drawing.pin("Metal1", (-vss_x - SPINE // 2, middle - SPINE // 2, -vss_x + SPINE // 2, middle + SPINE // 2), "VSS")
+    for net in ("CLKC", "COMPP", "COMPN"):
+        channel = next(channel for channel in reversed(chosen.channels) if (net, None) in channel.tracks)
+        low, high = channel.spans[net, None]
+        y = channel.track_y((net, None))
+        x = low + VIA_REACH if net != "COMPN" else high - VIA_REACH
+        drawing.pin("Metal2", (x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2), net)
+    labelled = {shape.text.string for layer in drawing.layout.layer_indexes()
+                for shape in drawing.top.shapes(layer).each(pya.Shapes.STexts)}
+    if labelled != set(PORTS):
+        raise LayoutError(f"ports labelled {sorted(labelled)}, expected {list(PORTS)}")
+    return drawing, chosen
+
+
+def main():
+    design_path, gds_path = globals().get("design"), globals().get("gds")
+    if not design_path or not gds_path:
+        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
+    path = Path(design_path)
+    if not path.is_file():
+        raise LayoutError(f"{design_path}: no such design file")
+    table = tomllib.loads(path.read_text())
+    comparator = parse(table.get("comparator"), f"{design_path} [comparator]")
+    drawing, chosen = draw(sizes(comparator))
+    if len(drawing.layout.top_cells()) != 1:
+        raise LayoutError("the layout has more than one top cell")
+    out = Path(gds_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # without KLayout's context cell, which would stand beside comparator as a second top cell
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    drawing.layout.write(str(out), options)
+    box = drawing.top.dbbox()
+    print(f"comparator: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
+          f"{len(chosen.rows)} rows, wrote {out}")
+
+
+main()
