@@ -9,7 +9,7 @@ EXTRACTION := design/sar10.extraction.toml
 EXTRACTED := build/signoff/sar10/netlists/cdac.spice
 PASSES := 6
 
-.PHONY: all kit design draw redraw size test unit signoff probes clean
+.PHONY: all kit design draw redraw size test unit signoff probes study clean
 
 all: draw
 
@@ -57,6 +57,10 @@ unit: | $(BIN)/activate
 
 signoff: draw
 	$(SIGNOFF) run signoff/sar10.toml
+
+# the gm/ID plots of doc/comparator.rst
+study: kit
+	$(CIEL) study --out doc/figures
 
 clean:
 	rm -rf build

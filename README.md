@@ -2,9 +2,11 @@
 
 ciel-bridge sizes and draws bridge-DAC SAR converters on IHP SG13G2 at 1.2 V, with sg13_lv MOS devices and cap_cmim capacitors. Its first design is the core of a 10-bit differential SAR converter: a 5+5 bridge capacitor DAC on each side with an attenuation capacitor Ca, a static preamplifier with a dynamic comparator, and bootstrapped sampling switches.
 
-The tool characterises the kit with ngspice, sizes the DAC from a target in specs/, draws the layouts and reads the extraction back to correct the attenuation capacitor. doc/kit.rst and doc/sizing.rst describe these steps.
+The tool characterises the kit with ngspice, sizes the DAC and the comparator from a target in specs/, draws the layouts and reads the extraction back to correct the attenuation capacitor. doc/kit.rst and doc/sizing.rst describe these steps.
 
 The first cell is `cdac`, the differential bridge array. Each side has an MSB array of 31 units on node A, an LSB array of 31 units and a termination unit on node B, and Ca between the two nodes, all drawn from one MIM unit (9.25 x 9.25 um as sized now). The four top-plate nets each take one quadrant of an 8 x 16 grid, joined on TopMetal1, with grounded TopMetal1 shield lines in the middle row and column gaps and a ring of dummy units around the array. The N side is the P side turned by 180 degrees. doc/cdac.rst describes the cell and gives its figures.
+
+The second cell is `comparator`: a static NMOS-input preamplifier with a diode and cross-coupled PMOS load, sized by gm/ID from the tool's tables, followed by a PMOS-input StrongARM latch and a NOR SR latch. doc/comparator.rst describes it, its sizing and its benches.
 
 ## Set-up
 
@@ -22,8 +24,9 @@ The project needs the `signoff` command, with ngspice, Magic, Netgen and KLayout
 | command | does |
 |---|---|
 | `ciel-bridge characterise` | MIM and MOS tables of every corner of the limits, in build/kit |
-| `ciel-bridge size specs/sar10.toml` | the unit, Ca and the area choice, written to design/sar10.toml |
-| `ciel-bridge draw` | reads design/sar10.toml, writes build/gds/cdac.gds and build/netlist/cdac.spice |
+| `ciel-bridge size specs/sar10.toml` | the unit, Ca and the area choice, and the comparator's preamplifier by gm/ID, written to design/sar10.toml |
+| `ciel-bridge draw` | reads design/sar10.toml, writes the GDS of the array and the comparator in build/gds (the comparator through KLayout) and their netlists in build/netlist |
+| `ciel-bridge study` | gm/ID against current density and ft against gm/ID from the MOS tables, as SVG in doc/figures |
 | `ciel-bridge annotate EXTRACTED.spice` | C, Ca, CPB, the couplings and the predicted alpha of each side, and the next Ca; `--write` stores the summary that sizing reads |
 | `ciel-bridge fixed-point [EXTRACTED.spice]` | steps between the committed Ca and the one an extraction asks for ($SIGNOFF_NETLIST by default) |
 
