@@ -1,0 +1,659 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+from scipy.stats import norm
+
+from .. import spice
+from ..design import load as load_design
+
+ROOT = Path(__file__).resolve().parents[3]
+DESIGN = ROOT / "design" / "sar10.toml"
+BOLTZMANN = 1.380649e-23
+CELL = "comparator"
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+CODES = 1024
+
+# TESTBENCH
+LOAD_F = 10e-15              # SAR logic on COMPP and COMPN
+FREQUENCIES = "dec 50 1k 100g"
+PERIOD = 7.5e-9
+RISE = 0.5e-9                # first CLKC edge; cycle 0 is a warm-up
+EDGE = 20e-12
+HIGH = 3.0e-9
+DEADLINE = 2.0e-9
+READ = 2.75e-9               # last print point before CLKC falls
+PRINT_STEP = 0.25e-9
+MAX_STEP = 0.1e-9
+
+# NOISE SOURCES
+LATCH_STEP = 10e-12
+CHARGE_SCALE = 1e-15         # volts of the charge waveform per coulomb, inverted
+
+# TRANSITION SEARCH (LSB)
+SEARCH_SPAN = 4.0
+SEARCH_POINTS = 16
+SEARCH_PASSES = 2
+WINDOW_OFFSET = 0.1
+
+# DECISIONS
+GRID = (0.03, 0.07, 0.15, 0.32)   # LSB either side of the noiseless transition
+COPIES = 8
+COUNTED_CYCLES = 16
+MIN_DECISIONS = 1000
+MIN_MIXED_OFFSETS = 2
+MAX_SIGMA_ERROR = 0.2             # standard error of the fitted sigma, relative
+
+FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|not available or has zero length|"
+                   r"no such vector|can't find|unknown subckt|Unknown model", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchError(RuntimeError):
+    """A noise run that could not give its figure."""
+
+
+class FitError(BenchError):
+    """Decisions that don't pin down a transition."""
+
+
+# CORNER
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    lsb_v: float
+    seed: int
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+def corner_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+
+    def get(name):
+        value = environment.get(name)
+        if value is None or value == "":
+            raise BenchError(f"{name} is not set; run the bench through signoff")
+        return value
+
+    def number(name):
+        try:
+            return float(get(name))
+        except ValueError:
+            raise BenchError(f"{name}={environment[name]!r} is not a number") from None
+
+    header, netlist = Path(get("SIGNOFF_HEADER")).resolve(), Path(get("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    seed = environment.get("SIGNOFF_SEED") or "1"
+    if not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED={seed!r} is not a whole number")
+    return Corner(get("SIGNOFF_CORNER"), number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
+                  2 * (number("SIGNOFF_VREFP") - number("SIGNOFF_VREFN")) / CODES, int(seed),
+                  Path(get("SIGNOFF_DIR")), header, netlist)
+
+
+def bias_current(design=DESIGN):
+    comparator = load_design(design).comparator
+    if comparator is None:
+        raise BenchError(f"{design} has no [comparator] section")
+    return comparator.ibias_ua * 1e-6
+
+
+# NETLIST
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+
+    def probe(self, quantity, instance="xdut"):
+        return f"@n.{instance}.{self.name.lower()}.n{self.model.lower()}[{quantity}]"
+
+
+def subckt_devices(text, cell=CELL):
+    """The subcircuit calls inside .subckt CELL, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"a continuation line opens the netlist: {raw[:80]!r}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    inside, found, closed = False, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside:
+                raise BenchError(f".subckt {words[1] if len(words) > 1 else ''} opens inside .subckt {cell}")
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif head == ".ends" and inside:
+            inside, closed = False, True
+        elif inside and head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 2:
+                raise BenchError(f"can't read the device line {line[:80]!r}")
+            if nodes[-1].lower() in (NMOS, PMOS):
+                if len(nodes) != 5:
+                    raise BenchError(f"{words[0]}: {len(nodes) - 1} terminals where a MOS has 4: {line[:80]!r}")
+                found.append(Device(words[0], *nodes[:4], nodes[4].lower()))
+    if inside:
+        raise BenchError(f".subckt {cell} has no .ends")
+    if not closed:
+        raise BenchError(f"the netlist holds no .subckt {cell}")
+    if not found:
+        raise BenchError(f".subckt {cell} holds no {NMOS} or {PMOS}")
+    return found
+
+
+def find(devices, model, gate, drain=None, source=None):
+    """Every device of the model on these nets (the fingers of one device in an extraction)."""
+    matches = [device for device in devices if device.model == model and device.gate.lower() == gate.lower()
+               and (drain is None or device.drain.lower() == drain.lower())
+               and (source is None or device.source.lower() == source.lower())]
+    where = ", ".join(f"{role} {net}" for role, net in (("gate", gate), ("drain", drain), ("source", source)) if net)
+    if not matches:
+        raise BenchError(f"no {model} with {where} in .subckt {CELL}")
+    if len({(device.drain.lower(), device.source.lower()) for device in matches}) > 1:
+        raise BenchError(f"the {model} devices with {where} do not share drain and source: "
+                         f"{', '.join(device.name for device in matches)}")
+    return matches
+
+
+@dataclass(frozen=True)
+class Roles:
+    input: list        # nmos, gate INP
+    input_n: list      # nmos, gate INN
+    loads: list        # pmos on the drain of the INP device, source VDD
+    latch_a: list      # pmos, gate PP, source LTAIL
+    latch_b: list      # pmos, gate PN, source LTAIL
+
+
+def roles(netlist_text):
+    devices = subckt_devices(netlist_text)
+    first = find(devices, NMOS, "INP")
+    loads = [device for device in devices if device.model == PMOS and device.drain.lower() == first[0].drain.lower()
+             and device.source.lower() == "vdd"]
+    if not loads:
+        raise BenchError(f"no {PMOS} load from VDD on {first[0].drain}, the drain of {first[0].name}")
+    return Roles(first, find(devices, NMOS, "INN"), loads,
+                 find(devices, PMOS, "PP", source="LTAIL"), find(devices, PMOS, "PN", source="LTAIL"))
+
+
+# NGSPICE OUTPUT
+
+def read_figures(text, names, where):
+    """{name: value} of the 'name = number' lines that ngspice printed, each exactly once."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise BenchError(f"{where}: {name} is printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"{where}: can't read {line.strip()[:120]!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {match[2]}")
+        found[name] = value
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise BenchError(f"{where}: ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def read_columns(path, names):
+    """wrdata columns (wr_singlescale, wr_vecnames) as {name: array}, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: ngspice did not write it")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data")
+    header = [name.lower() for name in lines[0].split()]
+    if header[1:] != [name.lower() for name in names]:
+        raise BenchError(f"{path}: the header names {header[1:6]}..., not the {len(names)} vectors asked for")
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(header) for row in rows):
+        raise BenchError(f"{path}: ragged columns")
+    try:
+        values = np.array([[float(field) for field in row] for row in rows])
+    except ValueError:
+        raise BenchError(f"{path}: a line that is not numbers") from None
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: a value that is not finite")
+    return {name: values[:, index] for index, name in enumerate(header)}
+
+
+def simulate(deck, folder):
+    try:
+        output = spice.run(deck, folder)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    fatal = FATAL.search(output)
+    if fatal:
+        raise BenchError(f"ngspice in {folder}: {fatal[0]}\n{spice.tail(output)}")
+    return output
+
+
+def include_lines(corner):
+    return [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+
+
+def probe_sum(devices, quantity, instance="xdut"):
+    return " + ".join(device.probe(quantity, instance) for device in devices)
+
+
+# PREAMPLIFIER
+
+@dataclass(frozen=True)
+class Preamp:
+    gain: float
+    f3db: float
+    output_v2: float         # integrated output noise, V^2
+    input_gm: float
+    input_sid: float
+    load_sid: float
+    drain_response: float    # integral of |Z|^2 over the sweep, Z from one input device's drain current to the output
+
+    @property
+    def input_v2(self):
+        return self.output_v2 / self.gain ** 2
+
+    @property
+    def load_share(self):
+        return self.load_sid / self.input_sid
+
+
+def preamp_deck(corner, found, output, ibias):
+    """.op, .ac and .noise with the latch in reset and a differential input of 1, then .ac from a unit
+    current across the INP device's drain and source."""
+    drain, source = found.input[0].drain.lower(), found.input[0].source.lower()
+    return "\n".join([
+        f"* comparator preamplifier noise at {corner.name}, latch in reset",
+        *include_lines(corner),
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vinp inp 0 dc {vcm} ac 0.5",
+        "vinn inn 0 dc {vcm} ac 0.5 180",
+        "vclkc clkc 0 0",
+        f"ibias vdd ibias {ibias:.6g}",
+        f"ccompp compp 0 {LOAD_F:g}",
+        f"ccompn compn 0 {LOAD_F:g}",
+        f"xdut vdd vss inp inn clkc ibias compp compn {CELL}",
+        f"idrain xdut.{drain} xdut.{source} dc 0 ac 0",
+        ".control",
+        "op",
+        f"let input_gm = {probe_sum(found.input, 'gm')}",
+        f"let input_sid = {probe_sum(found.input, 'sid')}",
+        f"let load_sid = {probe_sum(found.loads, 'sid')}",
+        "print input_gm input_sid load_sid",
+        f"ac {FREQUENCIES}",
+        "let differential = v(xdut.pp) - v(xdut.pn)",
+        "meas ac gain find vm(differential) at=1k",
+        "let half_power = gain/sqrt(2)",
+        "meas ac f3db when vm(differential)=half_power fall=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"noise {output} vinp {FREQUENCIES}",
+        "setplot noise2",
+        "print onoise_total",
+        "alter vinp acmag=0",
+        "alter vinn acmag=0",
+        "alter idrain acmag=1",
+        f"ac {FREQUENCIES}",
+        "let transimpedance = v(xdut.pp) - v(xdut.pn)",
+        "wrdata drain.txt vm(transimpedance)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def power_integral(frequency, magnitude):
+    """Integral of |H|^2 over the sweep, trapezoids in log frequency."""
+    frequency, magnitude = np.asarray(frequency, float), np.asarray(magnitude, float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError("the .ac sweep is not a rising list of frequencies")
+    return float(np.trapezoid(magnitude ** 2 * frequency, np.log(frequency)))
+
+
+def run_preamp(corner, found, output, ibias, folder):
+    text = simulate(preamp_deck(corner, found, output, ibias), folder)
+    values = read_figures(text, ("gain", "f3db", "onoise_total", "input_gm", "input_sid", "load_sid"),
+                          f"{folder}/run.log")
+    drain = read_columns(Path(folder) / "drain.txt", ["vm(transimpedance)"])
+    if values["gain"] <= 1 or values["input_gm"] <= 0 or values["input_sid"] <= 0 or values["load_sid"] <= 0:
+        raise BenchError(f"{folder}: gain {values['gain']:.3g}, gm {values['input_gm']:.3g} S, sid "
+                         f"{values['input_sid']:.3g} and load sid {values['load_sid']:.3g} A2/Hz make no amplifier")
+    return Preamp(values["gain"], values["f3db"], values["onoise_total"] ** 2, values["input_gm"],
+                  values["input_sid"], values["load_sid"],
+                  power_integral(drain["frequency"], drain["vm(transimpedance)"]))
+
+
+def hand_mean_square(kelvin, gamma, load_share, gain, load_f):
+    """2kT gamma (1 + L)/(A CL) at the input, L the loads' drain noise over the input device's (1/A for a diode load)."""
+    return 2 * BOLTZMANN * kelvin * gamma * (1 + load_share) / (gain * load_f)
+
+
+def hand_ratio(preamp, kelvin):
+    gamma = preamp.input_sid / (4 * BOLTZMANN * kelvin * preamp.input_gm)
+    load_f = preamp.input_gm / (2 * math.pi * preamp.gain * preamp.f3db)
+    return preamp.input_v2 / hand_mean_square(kelvin, gamma, preamp.load_share, preamp.gain, load_f)
+
+
+# NOISE WAVEFORMS
+
+def charge_points(rng, density, windows, step):
+    """(time, charge) corners of a white current of one-sided density `density` (A^2/Hz), a new Gaussian
+    value every `step` inside each window and none outside; a value held for T has density 2 sigma^2 T."""
+    if density < 0 or step <= 0:
+        raise BenchError(f"a noise density of {density:g} A2/Hz with a step of {step:g} s")
+    sigma = math.sqrt(density / (2 * step))
+    times, charges, total, last = [0.0], [0.0], 0.0, 0.0
+    for start, end in windows:
+        if start <= last or end <= start:
+            raise BenchError(f"noise window {start:g} to {end:g} s overlaps or runs backwards")
+        count = max(1, round((end - start) / step))
+        increments = np.cumsum(rng.standard_normal(count) * sigma * step)
+        times += list(start + step * np.arange(count + 1))
+        charges += [total, *(total + increments)]
+        total += increments[-1]
+        last = times[-1]
+    return np.array(times), np.array(charges)
+
+
+def noise_source(name, plus, minus, times, charges):
+    """A current from plus to minus that delivers exactly the charge waveform: a capacitor driven by the
+    waveform, its current copied by an F source. The charge reaches the nodes whatever the time steps."""
+    pairs = [f"{time:.7e},{charge / CHARGE_SCALE:.6e}" for time, charge in zip(times, charges)]
+    rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "\n".join([
+        f"bq{name} q{name} 0 v=pwl(time,",
+        *(f"+ {row}," if index < len(rows) - 1 else f"+ {row})" for index, row in enumerate(rows)),
+        f"vq{name} q{name} r{name} 0",
+        f"cq{name} r{name} 0 {CHARGE_SCALE:g}",
+        f"fq{name} {plus} {minus} vq{name} 1",
+    ])
+
+
+# LATCH DECISIONS
+
+@dataclass(frozen=True)
+class Source:
+    plus: str
+    minus: str
+    density: float
+    step: float
+    windows: tuple
+
+
+def rise(cycle):
+    return RISE + cycle * PERIOD
+
+
+def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
+    """One comparator per offset on a shared CLKC at the bit cycle; sources[k] lists instance k's noise.
+    Node names in sources take {x} for the instance (x3.xa)."""
+    lines = [
+        f"* comparator decisions at {corner.name}",
+        *include_lines(corner),
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vcm cm 0 {vcm}",
+        f"vclkc clkc 0 pulse(0 {{vdd}} {RISE:g} {EDGE:g} {EDGE:g} {HIGH - EDGE:g} {PERIOD:g})",
+    ]
+    for index, offset in enumerate(offsets_lsb):
+        half = offset * corner.lsb_v / 2
+        lines += [
+            f"vinp{index} inp{index} cm dc {half:.6e}",
+            f"vinn{index} inn{index} cm dc {-half:.6e}",
+            f"ibias{index} vdd ibias{index} {ibias:.6g}",
+            f"ccompp{index} compp{index} 0 {LOAD_F:g}",
+            f"ccompn{index} compn{index} 0 {LOAD_F:g}",
+            f"x{index} vdd vss inp{index} inn{index} clkc ibias{index} compp{index} compn{index} {CELL}",
+        ]
+    for index, chosen in enumerate(sources):
+        for number, (source, (times, charges)) in enumerate(chosen):
+            lines.append(noise_source(f"{index}_{number}", source.plus.format(x=f"x{index}"),
+                                      source.minus.format(x=f"x{index}"), times, charges))
+
+    outputs = decision_vectors(len(offsets_lsb))
+    stop = rise(cycles - 1) + READ + PRINT_STEP
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(outputs + list(probes))}",
+              f"tran {PRINT_STEP:g} {stop:.6g} 0 {MAX_STEP:g}"]
+    if probes:
+        lines.append(f"wrdata probes.txt {' '.join(probes)}")
+    lines += [f"linearize {' '.join(outputs)}", f"wrdata decisions.txt {' '.join(outputs)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decision_vectors(count):
+    return [f"v({name})" for index in range(count)
+            for name in (f"compp{index}", f"compn{index}", f"x{index}.qa", f"x{index}.qb")]
+
+
+def read_decisions(path, count, cycles, vdd, strict=True):
+    """The StrongARM's decision (QB above QA, so COMPP high) for each listed cycle and instance, read just
+    before CLKC falls, and how many COMPP/COMPN pairs were not yet settled at the deadline.
+    Near the transition a decision can outlast the deadline at a slow corner; it still counts, but a latch
+    still open when CLKC falls fails a strict read. Otherwise the sign of QB - QA stands for it."""
+    columns = read_columns(path, decision_vectors(count))
+    time = columns["time"]
+
+    def state(cycle, after):
+        moment = rise(cycle) + after
+        row = np.flatnonzero(np.abs(time - moment) < 1e-3 * PRINT_STEP)
+        if row.size != 1:
+            raise BenchError(f"{path}: no point at {moment * 1e9:.3f} ns")
+        output = np.array([columns[f"v(compp{index})"][row[0]] - columns[f"v(compn{index})"][row[0]]
+                           for index in range(count)])
+        latch = np.array([columns[f"v(x{index}.qb)"][row[0]] - columns[f"v(x{index}.qa)"][row[0]]
+                          for index in range(count)])
+        return output, latch
+
+    decisions = np.zeros((len(cycles), count), dtype=bool)
+    late = 0
+    for row, cycle in enumerate(cycles):
+        output, latch = state(cycle, READ)
+        if strict and np.any(np.abs(latch) < vdd / 2):
+            index = int(np.argmin(np.abs(latch)))
+            raise BenchError(f"{path}: instance {index} has not decided {READ * 1e9:.2f} ns into cycle {cycle} "
+                             f"(QB - QA {latch[index]:.3f} V)")
+        decisions[row] = latch > 0
+        output, latch = state(cycle, DEADLINE)
+        settled = (np.abs(output) >= vdd / 2) & ((output > 0) == decisions[row])
+        late += int(np.count_nonzero(~settled))
+    return decisions, late
+
+
+def find_transition(corner, ibias, folder):
+    """The input offset (LSB) where the noiseless comparator turns, by nested grids. Each comparator decides
+    once, from the operating point, because at the bit cycle the previous decision moves the next threshold."""
+    low, high = -SEARCH_SPAN, SEARCH_SPAN
+    for search in range(SEARCH_PASSES):
+        offsets = np.linspace(low, high, SEARCH_POINTS)
+        run = Path(folder) / f"search{search}"
+        simulate(latch_deck(corner, offsets, 1, ibias), run)
+        decisions = read_decisions(run / "decisions.txt", len(offsets), [0], corner.vdd, strict=False)[0][0]
+        if decisions.all() or not decisions.any():
+            raise BenchError(f"COMPP is {'high' if decisions.all() else 'low'} for every offset from {low:.3f} "
+                             f"to {high:.3f} LSB")
+        turn = int(np.argmax(decisions))
+        if decisions[:turn].any() or not decisions[turn:].all():
+            raise BenchError(f"COMPP does not rise once with the offset from {low:.3f} to {high:.3f} LSB: "
+                             f"{''.join('1' if decision else '0' for decision in decisions)}")
+        low, high = offsets[turn - 1], offsets[turn]
+    return (low + high) / 2
+
+
+@dataclass(frozen=True)
+class LatchPoint:
+    window: float       # noise window after the CLKC edge, s
+    sid_a: float        # device with gate PP, A^2/Hz
+    sid_b: float        # device with gate PN
+    gm_a: float
+    gm_b: float
+
+
+def latch_point(corner, found, ibias, centre, folder):
+    """Noise window and the integration operating point of the StrongARM input pair.
+    The window closes once a comparator WINDOW_OFFSET from the transition has swung its latch by VDD/2.
+    The operating point is taken where each input device's current peaks after CLKC rises."""
+    offsets = [centre - WINDOW_OFFSET, centre, centre + WINDOW_OFFSET]
+    names = {side: devices for side, devices in (("a", found.latch_a), ("b", found.latch_b))}
+    probes = [f"v(x{index}.{net})" for index in (0, 2) for net in ("qa", "qb")]
+    probes += [device.probe(quantity, "x1") for devices in names.values() for device in devices
+               for quantity in ("ids", "gm", "sid")]
+    simulate(latch_deck(corner, offsets, 2, ibias, probes=probes), folder)
+    columns = read_columns(Path(folder) / "probes.txt", probes)
+    time = columns["time"]
+    start = rise(1)
+
+    window = 0.0
+    for index in (0, 2):
+        swing = np.abs(columns[f"v(x{index}.qa)"] - columns[f"v(x{index}.qb)"])
+        after = np.flatnonzero((time >= start) & (swing >= corner.vdd / 2))
+        if after.size == 0 or time[after[0]] - start > DEADLINE:
+            raise BenchError(f"{folder}: the latch takes more than {DEADLINE * 1e9:.1f} ns at "
+                             f"{WINDOW_OFFSET} LSB from the transition")
+        window = max(window, time[after[0]] - start)
+
+    inside = np.flatnonzero((time >= start) & (time <= start + window))
+    point = {}
+    for side, devices in names.items():
+        def total(quantity):
+            return sum(columns[device.probe(quantity, "x1").lower()] for device in devices)
+        peak = inside[np.argmax(np.abs(total("ids")[inside]))]
+        point[side] = (total("sid")[peak], total("gm")[peak])
+        if not point[side][0] > 0 or not point[side][1] > 0:
+            raise BenchError(f"{folder}: latch device {devices[0].name} has sid {point[side][0]:.3g} and gm "
+                             f"{point[side][1]:.3g} at its peak current")
+    return LatchPoint(window, point["a"][0], point["b"][0], point["a"][1], point["b"][1])
+
+
+def latch_sources(found, point):
+    """Drain-source noise of the StrongARM input pair over each counted cycle's window."""
+    windows = tuple((rise(cycle), rise(cycle) + point.window) for cycle in range(COUNTED_CYCLES + 1))
+    a, b = found.latch_a[0], found.latch_b[0]
+    return [Source(f"{{x}}.{a.drain}".lower(), f"{{x}}.{a.source}".lower(), point.sid_a, LATCH_STEP, windows),
+            Source(f"{{x}}.{b.drain}".lower(), f"{{x}}.{b.source}".lower(), point.sid_b, LATCH_STEP, windows)]
+
+
+def decision_offsets(centre):
+    grid = sorted([-step for step in GRID] + list(GRID))
+    return [centre + step for step in grid for _ in range(COPIES)]
+
+
+@dataclass(frozen=True)
+class Decisions:
+    offsets: np.ndarray
+    high: np.ndarray
+    previous: np.ndarray     # the same comparator's decision a cycle before
+    late: int                # still open at the deadline
+
+
+def noisy_decisions(corner, ibias, sources, centre, folder):
+    """Every counted cycle's decisions with the given noise on every instance."""
+    offsets = decision_offsets(centre)
+    rng = np.random.default_rng(corner.seed)
+    waveforms = [[(source, charge_points(rng, source.density, source.windows, source.step)) for source in sources]
+                 for _ in offsets]
+    cycles = COUNTED_CYCLES + 1
+    simulate(latch_deck(corner, offsets, cycles, ibias, waveforms), folder)
+    decisions, late = read_decisions(Path(folder) / "decisions.txt", len(offsets), range(cycles), corner.vdd)
+    return Decisions(np.tile(offsets, cycles - 1), decisions[1:].ravel(), decisions[:-1].ravel(), late)
+
+
+# PROBIT FIT
+
+@dataclass(frozen=True)
+class Transition:
+    offset: float
+    sigma: float
+    memory: float         # threshold shift toward the previous decision
+    offset_error: float
+    sigma_error: float
+    decisions: int
+
+
+def fit_transition(offsets, decisions, previous=None):
+    """Maximum-likelihood P(high) = Phi((x - offset - memory s)/sigma), s = +1 after a high decision and -1
+    after a low one; without `previous` the memory term is left out."""
+    offsets = np.asarray(offsets, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if offsets.shape != decisions.shape or offsets.ndim != 1:
+        raise FitError(f"{offsets.shape} offsets for {decisions.shape} decisions")
+    signs = None if previous is None else np.where(np.asarray(previous, dtype=bool), 1.0, -1.0)
+    if signs is not None and signs.shape != offsets.shape:
+        raise FitError(f"{signs.shape} previous decisions for {offsets.shape} decisions")
+    if offsets.size < MIN_DECISIONS:
+        raise FitError(f"{offsets.size} decisions, fewer than {MIN_DECISIONS}")
+    levels = np.unique(offsets)
+    mixed = [level for level in levels if 0 < decisions[offsets == level].mean() < 1]
+    if len(mixed) < MIN_MIXED_OFFSETS:
+        raise FitError(f"only {len(mixed)} offsets gave both decisions, so sigma is not resolved; "
+                       f"{MIN_MIXED_OFFSETS} are needed")
+
+    def shifted(parameters):
+        return offsets - parameters[0] - (0.0 if signs is None else parameters[2] * signs)
+
+    def cost(parameters):
+        z = shifted(parameters) / math.exp(parameters[1])
+        return -(norm.logcdf(z[decisions]).sum() + norm.logcdf(-z[~decisions]).sum())
+
+    start = [float(np.mean(mixed)), math.log((levels[-1] - levels[0]) / 4)] + ([0.0] if signs is not None else [])
+    result = minimize(cost, start, method="Nelder-Mead",
+                      options={"xatol": 1e-9, "fatol": 1e-10, "maxiter": 8000, "maxfev": 16000})
+    if not result.success:
+        raise FitError(f"the likelihood did not converge: {result.message}")
+    offset, sigma = float(result.x[0]), math.exp(result.x[1])
+    memory = float(result.x[2]) if signs is not None else 0.0
+    if not levels[0] <= offset <= levels[-1]:
+        raise FitError(f"the fitted transition {offset:.4f} lies outside the offsets {levels[0]:.4f} to "
+                       f"{levels[-1]:.4f}")
+
+    # expected information of (offset, sigma, memory)
+    z = shifted(result.x) / sigma
+    probability = np.clip(norm.cdf(z), 1e-300, 1 - 1e-16)
+    weight = norm.pdf(z) ** 2 / (probability * (1 - probability)) / sigma ** 2
+    slopes = np.stack([np.ones_like(z), z] + ([signs] if signs is not None else []))
+    covariance = np.linalg.inv((slopes * weight) @ slopes.T)
+    offset_error, sigma_error = math.sqrt(covariance[0, 0]), math.sqrt(covariance[1, 1])
+    if sigma_error > MAX_SIGMA_ERROR * sigma:
+        raise FitError(f"sigma {sigma:.4f} has a standard error of {sigma_error:.4f}, more than "
+                       f"{MAX_SIGMA_ERROR:.0%} of it; the offsets miss the transition")
+    return Transition(offset, sigma, memory, offset_error, sigma_error, int(offsets.size))
+
+
+# FIGURES
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

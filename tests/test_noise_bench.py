@@ -1,0 +1,399 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from conftest import ROOT, edited
+from ciel_bridge import comparator
+from ciel_bridge.benches import comparator_noise as bench
+from ciel_bridge.benches.comparator_noise import BenchError, FitError
+
+EXTRACTED = """* comparator, as an extraction lists it
+.subckt comparator VDD VSS INP INN CLKC IBIAS COMPP COMPN
+X0 PN INP TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=16
+X1 PN INP TAIL VSS sg13_lv_nmos w=16u l=0.75u ng=16
+X2 PP INN TAIL VSS sg13_lv_nmos w=32u l=0.75u ng=32
+X3 PN PN VDD VDD sg13_lv_pmos w=5u l=0.25u
++ ng=5
+X4 PN PP VDD VDD sg13_lv_pmos w=4u l=0.25u ng=4
+X5 XA PP LTAIL VDD sg13_lv_pmos w=4u l=0.13u ng=4
+X6 XB PN LTAIL VDD sg13_lv_pmos w=4u l=0.13u ng=4
+X7 LTAIL CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
+C0 PP VSS 1.2f
+.ends comparator
+"""
+
+
+# DEVICE FINDER
+
+def test_finder_names_the_roles_of_the_drawn_netlist(design):
+    found = bench.roles(comparator.netlist(design.comparator))
+    assert [device.name for device in found.input] == ["XM1"]
+    assert [device.name for device in found.input_n] == ["XM2"]
+    assert sorted(device.name for device in found.loads) == ["XM3", "XM5"]
+    assert [device.name for device in found.latch_a] == ["XL1"]
+    assert [device.name for device in found.latch_b] == ["XL2"]
+    assert found.latch_a[0].drain == "XA" and found.latch_a[0].source == "LTAIL"
+
+
+def test_finder_keeps_every_finger_of_a_renumbered_device():
+    found = bench.roles(EXTRACTED)
+    assert [device.name for device in found.input] == ["X0", "X1"]
+    assert [device.name for device in found.loads] == ["X3", "X4"]
+    assert bench.probe_sum(found.input, "sid") == ("@n.xdut.x0.nsg13_lv_nmos[sid] + "
+                                                  "@n.xdut.x1.nsg13_lv_nmos[sid]")
+    assert found.latch_b[0].probe("gm", "x4") == "@n.x4.x6.nsg13_lv_pmos[gm]"
+
+
+@pytest.mark.parametrize("line", ["X0 PN INP", "X5 XA PP LTAIL", "X6 XB PN LTAIL", "X2 PP INN"])
+def test_finder_fails_when_a_device_is_missing(line):
+    text = "\n".join(row for row in EXTRACTED.splitlines() if not row.startswith(line)
+                     and not (line == "X0 PN INP" and row.startswith("X1 PN INP")))
+    with pytest.raises(BenchError, match="no sg13_lv"):
+        bench.roles(text)
+
+
+def test_finder_fails_without_a_load():
+    text = edited(edited(EXTRACTED, "X3 PN PN VDD VDD", "X3 PN PN VX VDD"), "X4 PN PP VDD VDD", "X4 PN PP VX VDD")
+    with pytest.raises(BenchError, match="no sg13_lv_pmos load"):
+        bench.roles(text)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace(".ends comparator\n", ""), "no .ends"),
+    (lambda text: text.replace(".subckt comparator", ".subckt other"), "no .subckt comparator"),
+    (lambda text: edited(text, "X5 XA PP LTAIL VDD", "X5 XA PP LTAIL"), "3 terminals"),
+    (lambda text: "+ w=1u\n" + text, "continuation line opens"),
+    (lambda text: edited(text, "X1 PN INP TAIL", "X1 PN INP TAIL2"), "do not share drain and source"),
+    (lambda text: "\n".join(row for row in text.splitlines() if not row.startswith(("X", "+"))), "holds no"),
+])
+def test_finder_fails_on_a_garbled_netlist(damage, message):
+    with pytest.raises(BenchError, match=message):
+        bench.roles(damage(EXTRACTED))
+
+
+# NGSPICE OUTPUT
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+input_gm = 1.069681e-03
+gain                =  8.458860e+00
+f3db                =  4.310978e+08
+onoise_total = 1.656415e-03
+"""
+
+
+def test_figures_are_read_by_name():
+    values = bench.read_figures(LOG, ("gain", "f3db", "onoise_total", "input_gm"), "log")
+    assert values == {"gain": 8.45886, "f3db": 4.310978e8, "onoise_total": 1.656415e-3, "input_gm": 1.069681e-3}
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("onoise_total = 1.656415e-03\n", ""), "printed no onoise_total"),
+    (LOG.replace("8.458860e+00", "8.45886o+00"), "can't read"),
+    (LOG.replace("1.656415e-03", "nan"), "onoise_total is nan"),
+    (LOG + "gain = 8.5\n", "gain is printed twice"),
+    ("", "printed no"),
+])
+def test_a_missing_or_garbled_figure_fails(text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.read_figures(text, ("gain", "f3db", "onoise_total"), "log")
+
+
+def write_decisions(path, vdd, cycles, times=None):
+    """A decisions.txt of one instance: (COMPP - COMPN, QB - QA) at the deadline and before CLKC falls."""
+    if times is None:
+        times = [bench.rise(cycle) + moment for cycle in range(len(cycles)) for moment in (bench.DEADLINE, bench.READ)]
+    values = [pair for cycle in cycles for pair in cycle]
+    rows = [" ".join(["time"] + bench.decision_vectors(1))]
+    for moment, (output, latch) in zip(times, values):
+        rows.append(f"{moment:.9e} {vdd / 2 + output / 2:.6e} {vdd / 2 - output / 2:.6e} "
+                    f"{vdd / 2 - latch / 2:.6e} {vdd / 2 + latch / 2:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+HIGH = (1.2, 1.2)
+LOW = (-1.2, -1.2)
+
+
+def test_decisions_are_read_before_clkc_falls(tmp_path):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (LOW, LOW), ((0.3, 0.2), (1.1, 1.0))])
+    decisions, late = bench.read_decisions(path, 1, range(3), 1.2)
+    assert decisions[:, 0].tolist() == [True, False, True]
+    assert late == 1
+
+
+@pytest.mark.parametrize("read", [(1.2, 0.55), (-1.2, -0.55)])
+def test_a_latch_still_open_when_clkc_falls_fails(tmp_path, read):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, read)])
+    with pytest.raises(BenchError, match="has not decided 2.75 ns into cycle 1"):
+        bench.read_decisions(path, 1, range(2), 1.2)
+    decisions, late = bench.read_decisions(path, 1, range(2), 1.2, strict=False)
+    assert decisions[1, 0] == (read[1] > 0)
+
+
+@pytest.mark.parametrize("deadline", [(0.5, 1.2), (-1.2, 1.2), (-1.2, -1.2)])
+def test_an_output_unsettled_at_the_deadline_is_late(tmp_path, deadline):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (deadline, (0.3, 1.2))])
+    decisions, late = bench.read_decisions(path, 1, range(2), 1.2)
+    assert decisions[:, 0].tolist() == [True, True]
+    assert late == 1
+
+
+def test_a_missing_read_point_fails(tmp_path):
+    times = [bench.rise(0) + bench.DEADLINE, bench.rise(0) + bench.READ, bench.rise(1), bench.rise(1) + bench.READ]
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, HIGH)], times)
+    with pytest.raises(BenchError, match="no point at"):
+        bench.read_decisions(path, 1, range(2), 1.2)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("v(compp0)", "v(comp0)"), "header names"),
+    (lambda text: text.replace("1.2", "1.x", 1), "not numbers"),
+    (lambda text: text.rsplit(" ", 1)[0] + "\n", "ragged"),
+    (lambda text: text.splitlines()[0], "no data"),
+])
+def test_garbled_columns_fail(tmp_path, damage, message):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, HIGH)])
+    path.write_text(damage(path.read_text()))
+    with pytest.raises(BenchError, match=message):
+        bench.read_decisions(path, 1, range(2), 1.2)
+
+
+def test_columns_that_ngspice_never_wrote_fail(tmp_path):
+    with pytest.raises(BenchError, match="did not write"):
+        bench.read_columns(tmp_path / "decisions.txt", ["v(a)"])
+
+
+# CORNER
+
+ENVIRONMENT = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125", "SIGNOFF_VREFP": "1.0",
+               "SIGNOFF_VREFN": "0.2", "SIGNOFF_SEED": ""}
+
+
+def signoff_environment(tmp_path, netlist=EXTRACTED):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(netlist)
+    return dict(ENVIRONMENT, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+
+
+def test_corner_comes_from_the_signoff_environment(tmp_path):
+    corner = bench.corner_from_environment(signoff_environment(tmp_path))
+    assert (corner.name, corner.vdd, corner.kelvin, corner.seed) == ("ss_hot", 1.08, 398.15, 1)
+    assert corner.lsb_v == pytest.approx(1.5625e-3)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_VREFN", None, "SIGNOFF_VREFN is not set"),
+    ("SIGNOFF_TEMP", "hot", "is not a number"),
+    ("SIGNOFF_SEED", "x1", "not a whole number"),
+    ("SIGNOFF_NETLIST", "/nowhere/cells.spice", "does not exist"),
+])
+def test_a_missing_or_garbled_corner_fails(tmp_path, name, value, message):
+    environment = signoff_environment(tmp_path)
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+    with pytest.raises(BenchError, match=message):
+        bench.corner_from_environment(environment)
+
+
+@pytest.mark.parametrize("script", ["noise.py", "trnoise.py"])
+@pytest.mark.parametrize("damage", ["no netlist", "garbled netlist"])
+def test_the_bench_exits_non_zero_on_bad_input(tmp_path, script, damage):
+    environment = signoff_environment(tmp_path, EXTRACTED.replace("X5 XA PP LTAIL VDD", "X5 XA PP"))
+    if damage == "no netlist":
+        del environment["SIGNOFF_NETLIST"]
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, capture_output=True,
+                            text=True, env=dict(os.environ, **environment))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# PROBIT FIT
+
+def exact(levels, counts, offset, sigma):
+    """Decisions whose share of highs at each level is the nearest to Phi((x - offset)/sigma)."""
+    offsets, decisions = [], []
+    for level, count in zip(levels, counts):
+        highs = round(count * norm.cdf((level - offset) / sigma))
+        offsets += [level] * count
+        decisions += [True] * highs + [False] * (count - highs)
+    return np.array(offsets), np.array(decisions)
+
+
+GRID = np.array(sorted([-step for step in bench.GRID] + list(bench.GRID)))
+
+
+def synthetic(rng, count, offset, sigma, memory=0.0, grid=GRID):
+    """Decisions of comparators that cycle at fixed offsets, each threshold moved by `memory` toward the
+    previous decision."""
+    per_level = count // len(grid)
+    offsets = np.repeat(grid, per_level)
+    previous = rng.random(offsets.size) < 0.5
+    cycles = []
+    for _ in range(2):
+        signs = np.where(previous, 1.0, -1.0)
+        current = offsets + rng.standard_normal(offsets.size) * sigma > offset + memory * signs
+        cycles.append((previous, current))
+        previous = current
+    return offsets, cycles[-1][1], cycles[-1][0]
+
+
+def test_fit_recovers_a_known_offset_and_sigma():
+    rng = np.random.default_rng(5)
+    offsets, decisions, _ = synthetic(rng, 40000, 0.013, 0.071)
+    fit = bench.fit_transition(offsets, decisions)
+    assert fit.offset == pytest.approx(0.013, abs=0.003)
+    assert fit.sigma == pytest.approx(0.071, rel=0.03)
+    assert fit.memory == 0.0
+
+
+def test_fit_error_matches_the_spread_of_repeated_fits():
+    rng = np.random.default_rng(6)
+    fits = [bench.fit_transition(*synthetic(rng, 1024, 0.0, 0.08)[:2]) for _ in range(150)]
+    sigmas = np.array([fit.sigma for fit in fits])
+    assert np.mean(sigmas) == pytest.approx(0.08, rel=0.03)
+    assert np.std(sigmas) == pytest.approx(np.mean([fit.sigma_error for fit in fits]), rel=0.2)
+
+
+def test_fit_separates_memory_from_noise():
+    rng = np.random.default_rng(7)
+    offsets, decisions, previous = synthetic(rng, 40000, 0.0, 0.05, memory=0.03)
+    split = bench.fit_transition(offsets, decisions, previous)
+    assert split.sigma == pytest.approx(0.05, rel=0.05)
+    assert split.memory == pytest.approx(0.03, abs=0.003)
+    assert bench.fit_transition(offsets, decisions).sigma > 0.055
+
+
+def test_fit_needs_1000_decisions():
+    offsets, decisions = exact(GRID, [125] * 8, 0.01, 0.08)
+    assert bench.fit_transition(offsets, decisions).sigma == pytest.approx(0.08, rel=0.02)
+    with pytest.raises(FitError, match="999 decisions, fewer than 1000"):
+        bench.fit_transition(offsets[1:], decisions[1:])
+
+
+def test_fit_needs_two_offsets_with_both_decisions():
+    levels = np.linspace(-0.35, 0.35, 8)
+    offsets, decisions = exact(levels, [125] * 8, -0.05, 0.02)
+    assert len({level for level in levels if 0 < decisions[offsets == level].mean() < 1}) == 1
+    with pytest.raises(FitError, match="only 1 offsets gave both decisions"):
+        bench.fit_transition(offsets, decisions)
+    offsets, decisions = exact(levels, [125] * 8, -0.05, 0.06)
+    assert len({level for level in levels if 0 < decisions[offsets == level].mean() < 1}) == 3
+    assert bench.fit_transition(offsets, decisions).offset == pytest.approx(-0.05, abs=0.003)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.31, False), (0.33, True)])
+def test_fit_refuses_a_transition_outside_the_offsets(offset, fails):
+    offsets, decisions = exact(GRID, [250] * 8, offset, 0.1)
+    if fails:
+        with pytest.raises(FitError, match="outside the offsets"):
+            bench.fit_transition(offsets, decisions)
+    else:
+        assert bench.fit_transition(offsets, decisions).offset == pytest.approx(offset, abs=0.005)
+
+
+@pytest.mark.parametrize("count, fails", [(26, True), (31, False)])
+def test_fit_limits_the_error_of_sigma(count, fails):
+    """Two informative offsets at one sigma; the rest of the 1000 decisions saturated far away."""
+    levels = [-0.5, -0.4, -0.3, -0.02, 0.02, 0.3, 0.4, 0.5]
+    offsets, decisions = exact(levels, [300, 200, 200 - count, count, count, 200 - count, 200, 300], 0.0, 0.02)
+    if fails:
+        with pytest.raises(FitError, match="standard error"):
+            bench.fit_transition(offsets, decisions)
+    else:
+        fit = bench.fit_transition(offsets, decisions)
+        assert 0.18 < fit.sigma_error / fit.sigma < bench.MAX_SIGMA_ERROR
+
+
+def test_fit_refuses_unequal_inputs():
+    offsets, decisions = exact(GRID, [125] * 8, 0.0, 0.08)
+    with pytest.raises(FitError, match="offsets for"):
+        bench.fit_transition(offsets, decisions[1:])
+    with pytest.raises(FitError, match="previous decisions"):
+        bench.fit_transition(offsets, decisions, decisions[1:])
+
+
+# HAND CHECKS
+
+def test_charge_source_density_in_an_rc(tmp_path):
+    """A current of one-sided density S into R || C gives a variance of S R/(4C); two-sided would halve it."""
+    resistance, capacitance, variance, count = 10e3, 100e-15, 1e-6, 40
+    density = 4 * capacitance * variance / resistance
+    rng = np.random.default_rng(3)
+    lines = ["* charge source into RC"]
+    for index in range(count):
+        times, charges = bench.charge_points(rng, density, ((10e-12, 40e-9),), 10e-12)
+        lines += [f"r{index} n{index} 0 {resistance:g}", f"c{index} n{index} 0 {capacitance:g}",
+                  bench.noise_source(str(index), "0", f"n{index}", times, charges)]
+    vectors = [f"v(n{index})" for index in range(count)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "tran 50p 40n 0 50p",
+              f"wrdata rc.txt {' '.join(vectors)}", ".endc", ".end"]
+    bench.simulate("\n".join(lines) + "\n", tmp_path)
+    columns = bench.read_columns(tmp_path / "rc.txt", vectors)
+    settled = columns["time"] > 5e-9
+    measured = np.mean([np.var(columns[vector][settled]) for vector in vectors])
+    assert measured == pytest.approx(variance, rel=0.15)
+
+
+def test_power_integral_of_a_single_pole():
+    pole = 4e8
+    frequency = np.logspace(3, 11, 401)
+    magnitude = 8.0 / np.sqrt(1 + (frequency / pole) ** 2)
+    hand = 64 * pole * (math.atan(1e11 / pole) - math.atan(1e3 / pole))
+    assert bench.power_integral(frequency, magnitude) == pytest.approx(hand, rel=2e-3)
+    with pytest.raises(BenchError, match="rising"):
+        bench.power_integral(frequency[::-1], magnitude[::-1])
+
+
+def test_ngspice_integrates_an_rc_to_kt_over_c(tmp_path):
+    """onoise_total is the rms of 4kTR/(1 + (f/fp)^2) from 1 kHz to 100 GHz, not its square."""
+    resistance, capacitance = 1e3, 1e-12
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    deck = "\n".join(["* resistor noise into a capacitor", "vin in 0 dc 0 ac 1", f"r1 in out {resistance:g}",
+                      f"c1 out 0 {capacitance:g}", ".control", f"noise v(out) vin {bench.FREQUENCIES}",
+                      "setplot noise2", "print onoise_total", ".endc", ".end"]) + "\n"
+    total = bench.read_figures(bench.simulate(deck, tmp_path), ["onoise_total"], "rc")["onoise_total"]
+    hand = 4 * bench.BOLTZMANN * 300.15 * resistance * pole * (math.atan(1e11 / pole) - math.atan(1e3 / pole))
+    assert total ** 2 == pytest.approx(hand, rel=0.01)
+
+
+def linear_pair(gm, gain, load_f, gamma, extra_share, output):
+    """A differential pair of transconductors into R || CL, its input noise 4kT gamma gm from a resistor whose
+    conductance a noiseless source cancels. R itself adds 4kT/R, as a diode load would; extra_share adds
+    more load noise, relative to the input device's."""
+    load = gain / gm
+    noise = 1 / (gamma * gm)
+    extra = 1 / (extra_share * gamma * gm)
+    lines = ["* linear differential pair", "vinp inp 0 dc 0 ac 0.5", "vinn inn 0 dc 0 ac 0.5 180"]
+    for side, gate in (("pn", "inp"), ("pp", "inn")):
+        lines += [f"g{side} {side} 0 {gate} 0 {gm:g}", f"r{side} {side} 0 {load:g}", f"c{side} {side} 0 {load_f:g}",
+                  f"rn{side} {side} 0 {noise:g}", f"gn{side} {side} 0 {side} 0 {-1 / noise:g}",
+                  f"rx{side} {side} 0 {extra:g}", f"gx{side} {side} 0 {side} 0 {-1 / extra:g}"]
+    lines += [".control", f"ac {bench.FREQUENCIES}", "let differential = v(pp) - v(pn)",
+              "meas ac gain find vm(differential) at=1k", "let half_power = gain/sqrt(2)",
+              "meas ac f3db when vm(differential)=half_power fall=1", f"noise {output} vinp {bench.FREQUENCIES}",
+              "setplot noise2", "print onoise_total", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("output, ratio", [("v(pp,pn)", 1.0), ("v(pp)", 0.5)])
+def test_hand_figure_of_a_linear_pair(tmp_path, output, ratio):
+    """The hand figure holds the differential .noise of a single-pole pair within 2%; one output alone
+    has half the mean square and falls below the row's 0.7."""
+    gm, gain, load_f, gamma, extra_share = 1e-3, 8.0, 50e-15, 0.8, 0.9
+    kelvin = 300.15
+    text = bench.simulate(linear_pair(gm, gain, load_f, gamma, extra_share, output), tmp_path)
+    values = bench.read_figures(text, ("gain", "f3db", "onoise_total"), "pair")
+    assert values["gain"] == pytest.approx(gain, rel=1e-3)
+    input_sid = 4 * bench.BOLTZMANN * kelvin * gamma * gm
+    load_sid = 4 * bench.BOLTZMANN * kelvin * gm / gain + extra_share * input_sid
+    preamp = bench.Preamp(values["gain"], values["f3db"], values["onoise_total"] ** 2, gm, input_sid, load_sid, 1.0)
+    assert bench.hand_ratio(preamp, kelvin) == pytest.approx(ratio, rel=0.02)
