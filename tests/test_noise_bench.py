@@ -104,49 +104,36 @@ def test_a_missing_or_garbled_figure_fails(text, message):
 
 
 def write_decisions(path, vdd, cycles, times=None):
-    """A decisions.txt of one instance: (COMPP - COMPN, QB - QA) at the deadline and before CLKC falls."""
+    """A decisions.txt of one instance: COMPP - COMPN at the deadline and at the end of each cycle."""
     if times is None:
         times = [bench.rise(cycle) + moment for cycle in range(len(cycles)) for moment in (bench.DEADLINE, bench.READ)]
-    values = [pair for cycle in cycles for pair in cycle]
+    values = [value for cycle in cycles for value in cycle]
     rows = [" ".join(["time"] + bench.decision_vectors(1))]
-    for moment, (output, latch) in zip(times, values):
-        rows.append(f"{moment:.9e} {vdd / 2 + output / 2:.6e} {vdd / 2 - output / 2:.6e} "
-                    f"{vdd / 2 - latch / 2:.6e} {vdd / 2 + latch / 2:.6e}")
+    for moment, output in zip(times, values):
+        rows.append(f"{moment:.9e} {vdd / 2 + output / 2:.6e} {vdd / 2 - output / 2:.6e}")
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-HIGH = (1.2, 1.2)
-LOW = (-1.2, -1.2)
+def test_decisions_are_read_at_the_end_of_the_cycle(tmp_path):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(1.2, 1.2), (-1.2, -1.2), (0.3, 1.1), (1.2, -1.2)])
+    decisions, late = bench.read_decisions(path, 1, range(4), 1.2)
+    assert decisions[:, 0].tolist() == [True, False, True, False]
+    assert late == 2
 
 
-def test_decisions_are_read_before_clkc_falls(tmp_path):
-    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (LOW, LOW), ((0.3, 0.2), (1.1, 1.0))])
-    decisions, late = bench.read_decisions(path, 1, range(3), 1.2)
-    assert decisions[:, 0].tolist() == [True, False, True]
-    assert late == 1
-
-
-@pytest.mark.parametrize("read", [(1.2, 0.55), (-1.2, -0.55)])
-def test_a_latch_still_open_when_clkc_falls_fails(tmp_path, read):
-    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, read)])
-    with pytest.raises(BenchError, match="has not decided 2.75 ns into cycle 1"):
+@pytest.mark.parametrize("final", [0.55, -0.55])
+def test_an_output_unsettled_at_the_end_of_the_cycle_fails(tmp_path, final):
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(1.2, 1.2), (1.2, final)])
+    with pytest.raises(BenchError, match="at the end of cycle 1, not a decision"):
         bench.read_decisions(path, 1, range(2), 1.2)
     decisions, late = bench.read_decisions(path, 1, range(2), 1.2, strict=False)
-    assert decisions[1, 0] == (read[1] > 0)
-
-
-@pytest.mark.parametrize("deadline", [(0.5, 1.2), (-1.2, 1.2), (-1.2, -1.2)])
-def test_an_output_unsettled_at_the_deadline_is_late(tmp_path, deadline):
-    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (deadline, (0.3, 1.2))])
-    decisions, late = bench.read_decisions(path, 1, range(2), 1.2)
-    assert decisions[:, 0].tolist() == [True, True]
-    assert late == 1
+    assert decisions[1, 0] == (final > 0)
 
 
 def test_a_missing_read_point_fails(tmp_path):
     times = [bench.rise(0) + bench.DEADLINE, bench.rise(0) + bench.READ, bench.rise(1), bench.rise(1) + bench.READ]
-    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, HIGH)], times)
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(1.2, 1.2), (1.2, 1.2)], times)
     with pytest.raises(BenchError, match="no point at"):
         bench.read_decisions(path, 1, range(2), 1.2)
 
@@ -158,7 +145,7 @@ def test_a_missing_read_point_fails(tmp_path):
     (lambda text: text.splitlines()[0], "no data"),
 ])
 def test_garbled_columns_fail(tmp_path, damage, message):
-    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(HIGH, HIGH), (HIGH, HIGH)])
+    path = write_decisions(tmp_path / "decisions.txt", 1.2, [(1.2, 1.2), (1.2, 1.2)])
     path.write_text(damage(path.read_text()))
     with pytest.raises(BenchError, match=message):
         bench.read_decisions(path, 1, range(2), 1.2)
@@ -214,6 +201,26 @@ def test_the_bench_exits_non_zero_on_bad_input(tmp_path, script, damage):
                             text=True, env=dict(os.environ, **environment))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# TRANSITION SEARCH
+
+@pytest.mark.parametrize("pattern, expected", [
+    ("0000011111", (3, 4)),
+    ("0000001011011111", (4, 10)),
+    ("0111111111", (-1, 0)),
+    ("0000000001", (7, 8)),
+])
+def test_search_brackets_every_turn(pattern, expected):
+    offsets = np.arange(len(pattern), dtype=float) - 1
+    decisions = [character == "1" for character in pattern]
+    assert bench.bracket(offsets, decisions) == (expected[0], expected[1])
+
+
+@pytest.mark.parametrize("pattern", ["0000000000", "1111111111", "1111100000", "1000000001", "0000011110"])
+def test_search_fails_without_a_rising_turn(pattern):
+    with pytest.raises(BenchError, match="does not go from low to high"):
+        bench.bracket(np.arange(len(pattern), dtype=float), [character == "1" for character in pattern])
 
 
 # PROBIT FIT

@@ -27,13 +27,13 @@ RISE = 0.5e-9                # first CLKC edge; cycle 0 is a warm-up
 EDGE = 20e-12
 HIGH = 3.0e-9
 DEADLINE = 2.0e-9
-READ = 2.75e-9               # last print point before CLKC falls
+READ = 7.25e-9               # last print point of the cycle, the SR latch holding the decision
 PRINT_STEP = 0.25e-9
-MAX_STEP = 0.1e-9
+MAX_STEP = 50e-12            # 0.1 ns let ngspice stall (time step too small) in a noisy regeneration at ff_hot
 
 # NOISE SOURCES
 LATCH_STEP = 10e-12
-CHARGE_SCALE = 1e-15         # volts of the charge waveform per coulomb, inverted
+CHARGE_SCALE = 1e-15         # F, so the charge waveform is charge/CHARGE_SCALE volts
 
 # TRANSITION SEARCH (LSB)
 SEARCH_SPAN = 4.0
@@ -359,7 +359,8 @@ def run_preamp(corner, found, output, ibias, folder):
 
 
 def hand_mean_square(kelvin, gamma, load_share, gain, load_f):
-    """2kT gamma (1 + L)/(A CL) at the input, L the loads' drain noise over the input device's (1/A for a diode load)."""
+    """2kT gamma (1 + L)/(A CL) at the input, L the loads' drain noise over the input device's.
+    A diode load alone gives L = 1/A; the cross-coupled pair adds its own noise and brings L near 1."""
     return 2 * BOLTZMANN * kelvin * gamma * (1 + load_share) / (gain * load_f)
 
 
@@ -456,62 +457,65 @@ def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
 
 
 def decision_vectors(count):
-    return [f"v({name})" for index in range(count)
-            for name in (f"compp{index}", f"compn{index}", f"x{index}.qa", f"x{index}.qb")]
+    return [f"v({name}{index})" for index in range(count) for name in ("compp", "compn")]
 
 
 def read_decisions(path, count, cycles, vdd, strict=True):
-    """The StrongARM's decision (QB above QA, so COMPP high) for each listed cycle and instance, read just
-    before CLKC falls, and how many COMPP/COMPN pairs were not yet settled at the deadline.
-    Near the transition a decision can outlast the deadline at a slow corner; it still counts, but a latch
-    still open when CLKC falls fails a strict read. Otherwise the sign of QB - QA stands for it."""
+    """COMPP high (True) for each listed cycle and instance, read at the end of the cycle, and how many
+    outputs had not yet settled to it at the deadline. Near the transition a decision can outlast the
+    deadline, so the output is read where the SR latch holds it. A strict read fails on an output
+    still unsettled there; otherwise its sign stands."""
     columns = read_columns(path, decision_vectors(count))
     time = columns["time"]
 
-    def state(cycle, after):
+    def output(cycle, after):
         moment = rise(cycle) + after
         row = np.flatnonzero(np.abs(time - moment) < 1e-3 * PRINT_STEP)
         if row.size != 1:
             raise BenchError(f"{path}: no point at {moment * 1e9:.3f} ns")
-        output = np.array([columns[f"v(compp{index})"][row[0]] - columns[f"v(compn{index})"][row[0]]
-                           for index in range(count)])
-        latch = np.array([columns[f"v(x{index}.qb)"][row[0]] - columns[f"v(x{index}.qa)"][row[0]]
-                          for index in range(count)])
-        return output, latch
+        return np.array([columns[f"v(compp{index})"][row[0]] - columns[f"v(compn{index})"][row[0]]
+                         for index in range(count)])
 
     decisions = np.zeros((len(cycles), count), dtype=bool)
     late = 0
     for row, cycle in enumerate(cycles):
-        output, latch = state(cycle, READ)
-        if strict and np.any(np.abs(latch) < vdd / 2):
-            index = int(np.argmin(np.abs(latch)))
-            raise BenchError(f"{path}: instance {index} has not decided {READ * 1e9:.2f} ns into cycle {cycle} "
-                             f"(QB - QA {latch[index]:.3f} V)")
-        decisions[row] = latch > 0
-        output, latch = state(cycle, DEADLINE)
-        settled = (np.abs(output) >= vdd / 2) & ((output > 0) == decisions[row])
-        late += int(np.count_nonzero(~settled))
+        final = output(cycle, READ)
+        if strict and np.any(np.abs(final) < vdd / 2):
+            index = int(np.argmin(np.abs(final)))
+            raise BenchError(f"{path}: COMPP{index} - COMPN{index} is {final[index]:.3f} V at the end of cycle "
+                             f"{cycle}, not a decision")
+        decisions[row] = final > 0
+        early = output(cycle, DEADLINE)
+        late += int(np.count_nonzero((np.abs(early) < vdd / 2) | ((early > 0) != decisions[row])))
     return decisions, late
 
 
 def find_transition(corner, ibias, folder):
     """The input offset (LSB) where the noiseless comparator turns, by nested grids. Each comparator decides
-    once, from the operating point, because at the bit cycle the previous decision moves the next threshold."""
+    once, from the operating point, where the SR latch starts between its states. Its state then moves
+    the threshold a little (as the previous decision does at the bit cycle), so the decisions may turn
+    more than once near the transition; the next grid spans every turn."""
     low, high = -SEARCH_SPAN, SEARCH_SPAN
     for search in range(SEARCH_PASSES):
         offsets = np.linspace(low, high, SEARCH_POINTS)
         run = Path(folder) / f"search{search}"
         simulate(latch_deck(corner, offsets, 1, ibias), run)
         decisions = read_decisions(run / "decisions.txt", len(offsets), [0], corner.vdd, strict=False)[0][0]
-        if decisions.all() or not decisions.any():
-            raise BenchError(f"COMPP is {'high' if decisions.all() else 'low'} for every offset from {low:.3f} "
-                             f"to {high:.3f} LSB")
-        turn = int(np.argmax(decisions))
-        if decisions[:turn].any() or not decisions[turn:].all():
-            raise BenchError(f"COMPP does not rise once with the offset from {low:.3f} to {high:.3f} LSB: "
-                             f"{''.join('1' if decision else '0' for decision in decisions)}")
-        low, high = offsets[turn - 1], offsets[turn]
+        low, high = bracket(offsets, decisions)
     return (low + high) / 2
+
+
+def bracket(offsets, decisions):
+    """The offsets on either side of every turn of COMPP, from the last low one before the first high
+    to the first high one after the last low."""
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions[0] or not decisions[-1]:
+        pattern = "".join("1" if decision else "0" for decision in decisions)
+        raise BenchError(f"COMPP does not go from low to high as the offset rises from {offsets[0]:.3f} to "
+                         f"{offsets[-1]:.3f} LSB: {pattern}")
+    first_high = int(np.argmax(decisions))
+    last_low = len(decisions) - 1 - int(np.argmax(~decisions[::-1]))
+    return offsets[first_high - 1], offsets[last_low + 1]
 
 
 @dataclass(frozen=True)
