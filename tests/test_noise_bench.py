@@ -330,24 +330,38 @@ def test_fit_refuses_unequal_inputs():
 
 # HAND CHECKS
 
-def test_charge_source_density_in_an_rc(tmp_path):
-    """A current of one-sided density S into R || C gives a variance of S R/(4C); two-sided would halve it."""
-    resistance, capacitance, variance, count = 10e3, 100e-15, 1e-6, 40
-    density = 4 * capacitance * variance / resistance
+def held_noise_variance(sigma, resistance, tau, step):
+    """Variance of R || C driven by Gaussian currents of rms sigma held for `step`, over the phase in a step."""
+    decay = math.exp(-step / tau)
+    phase = np.linspace(0, step, 2001)
+    share = (1 - np.exp(-phase / tau)) ** 2 + np.exp(-2 * phase / tau) * (1 - decay) ** 2 / (1 - decay ** 2)
+    return sigma ** 2 * resistance ** 2 * float(np.mean(share))
+
+
+def test_charge_source_density_in_a_fast_rc(tmp_path):
+    """A current of one-sided density S into R || C gives S R/(4C), less a few % for the 10 ps hold at
+    RC = 100 ps. Two-sided would halve it. Sampled at breakpoints, so every value is a solution point."""
+    resistance, capacitance, density, count = 10e3, 10e-15, 4e-23, 40
     rng = np.random.default_rng(3)
-    lines = ["* charge source into RC"]
+    lines = ["* charge sources into RC", f".option method={bench.METHOD}", "vtick tick 0 pulse(0 1 0 1p 1p 198p 400p)",
+             "rtick tick 0 1k"]
     for index in range(count):
-        times, charges = bench.charge_points(rng, density, ((10e-12, 40e-9),), 10e-12)
+        times, charges = bench.charge_points(rng, density, ((10e-12, 20e-9),), bench.LATCH_STEP)
         lines += [f"r{index} n{index} 0 {resistance:g}", f"c{index} n{index} 0 {capacitance:g}",
                   bench.noise_source(str(index), "0", f"n{index}", times, charges)]
     vectors = [f"v(n{index})" for index in range(count)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "tran 50p 40n 0 50p",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p 20n 0 {bench.MAX_STEP:g}",
               f"wrdata rc.txt {' '.join(vectors)}", ".endc", ".end"]
     bench.simulate("\n".join(lines) + "\n", tmp_path)
     columns = bench.read_columns(tmp_path / "rc.txt", vectors)
-    settled = columns["time"] > 5e-9
-    measured = np.mean([np.var(columns[vector][settled]) for vector in vectors])
-    assert measured == pytest.approx(variance, rel=0.15)
+    time = columns["time"]
+    chosen = (time > 1e-9) & (np.abs(time - np.round(time / 200e-12) * 200e-12) < 1e-16)
+    assert np.count_nonzero(chosen) > 90
+    measured = np.mean([np.var(columns[vector][chosen]) for vector in vectors])
+    sigma = math.sqrt(density / (2 * bench.LATCH_STEP))
+    hand = held_noise_variance(sigma, resistance, resistance * capacitance, bench.LATCH_STEP)
+    assert hand == pytest.approx(density * resistance / (4 * capacitance), rel=0.05)
+    assert measured == pytest.approx(hand, rel=0.1)
 
 
 def test_power_integral_of_a_single_pole():

@@ -30,6 +30,9 @@ DEADLINE = 2.0e-9
 READ = 7.25e-9               # last print point of the cycle, the SR latch holding the decision
 PRINT_STEP = 0.25e-9
 MAX_STEP = 50e-12            # 0.1 ns let ngspice stall (time step too small) in a noisy regeneration at ff_hot
+# Trapezoidal steps ring in the capacitor that carries a noise charge, and at 0.1 ns steps that doubled
+# the latch share at ff_hot. Gear's method damps the ringing.
+METHOD = "gear"
 
 # NOISE SOURCES
 LATCH_STEP = 10e-12
@@ -426,6 +429,7 @@ def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
     lines = [
         f"* comparator decisions at {corner.name}",
         *include_lines(corner),
+        f".option method={METHOD}",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vcm cm 0 {vcm}",
