@@ -86,8 +86,14 @@ First review
      - B
      - Preamplifier at 0.22 LSB with a gain of 8 or more; .noise against a hand figure within 30%;
        repeatable transient sources on the latch devices.
-     - Not built (sar10:spec:comparator_noise, unbuilt:cell:comparator). S3 adds the latch to the row's
-       figure.
+     - benches/noise.py (doc/sar10_core.rst). own_noise_hand holds .noise within 0.7 to 1.3 of
+       2kT gamma (1 + L)/(A CL), with L the loads' drain noise over the input device's, since the
+       cross-coupled load puts L near 1 rather than 1/A. On the schematic the ratio is 1.16 to 1.18 at five
+       corners and the gain 6.9 to 9.8. The fault noise_single_ended integrates v(PP) alone and fails it
+       at 0.38 to 0.40. The latch sources carry sid at the latch's integration point and repeat under the
+       sign-off seed; tests/test_noise_bench.py checks their density on an RC, the probit fit on synthetic
+       decisions and the hand figure on a linear pair. The extraction waits for the comparator layout
+       (sar10:spec:comparator_noise, sar10:spec:own_noise_hand).
    * - R8
      - With a 0.7 ns preamplifier time constant the output is 1.26 LSB off at the CLKC edge, and
        dac_settling reads only the top plate.
@@ -158,7 +164,10 @@ Second review
      - B
      - noise.input_lsb is the root sum of squares of the .noise result and the latch's share from the
        repeatable transient-noise bench at the same corner (doc/sar10_core.rst).
-     - Not built (sar10:spec:comparator_noise, unbuilt:cell:comparator). Checked by arithmetic only.
+     - noise.input_lsb is the root sum of squares of preamp_lsb and latch_lsb, the latch share from 1024
+       decisions at the 7.5 ns bit cycle. On the schematic it is 0.114 to 0.187 LSB at five corners, with
+       the latch at 0.048 to 0.085 LSB. The row waits for the comparator layout
+       (sar10:spec:comparator_noise).
    * - S4
      - The plan did not state the loop's sense. A set bit raises the P top plate, so a trial bit is kept
        when COMPP is low and the output code is NOT D.

@@ -568,7 +568,7 @@ def latch_point(corner, found, ibias, centre, folder):
 
 
 def latch_sources(found, point):
-    """Drain-source noise of the StrongARM input pair over each counted cycle's window."""
+    """Drain-source noise of the StrongARM input pair in every cycle's window, the warm-up's too."""
     windows = tuple((rise(cycle), rise(cycle) + point.window) for cycle in range(COUNTED_CYCLES + 1))
     a, b = found.latch_a[0], found.latch_b[0]
     return [Source(f"{{x}}.{a.drain}".lower(), f"{{x}}.{a.source}".lower(), point.sid_a, LATCH_STEP, windows),
@@ -585,7 +585,7 @@ class Decisions:
     offsets: np.ndarray
     high: np.ndarray
     previous: np.ndarray     # the same comparator's decision a cycle before
-    late: int                # still open at the deadline
+    late: int                # outputs not settled at the deadline, warm-up included
 
 
 def noisy_decisions(corner, ibias, sources, centre, folder):
