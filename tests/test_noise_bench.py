@@ -49,6 +49,18 @@ def test_finder_keeps_every_finger_of_a_renumbered_device():
     assert found.latch_b[0].probe("gm", "x4") == "@n.x4.x6.nsg13_lv_pmos[gm]"
 
 
+def test_finder_turns_fingers_that_the_extraction_lists_the_other_way_round():
+    """Magic may name either end of a finger its drain; the finder orients each on its source."""
+    text = edited(edited(EXTRACTED, "X1 PN INP TAIL VSS", "X1 TAIL INP PN VSS"), "X4 PN PP VDD VDD", "X4 VDD PP PN VDD")
+    text = edited(text, "X6 XB PN LTAIL VDD", "X6 LTAIL PN XB VDD")
+    found = bench.roles(text)
+    assert [(device.name, device.drain, device.source) for device in found.input] == [
+        ("X0", "PN", "TAIL"), ("X1", "PN", "TAIL")]
+    assert [(device.name, device.drain, device.source) for device in found.loads] == [
+        ("X3", "PN", "VDD"), ("X4", "PN", "VDD")]
+    assert (found.latch_b[0].drain, found.latch_b[0].source) == ("XB", "LTAIL")
+
+
 @pytest.mark.parametrize("line", ["X0 PN INP", "X5 XA PP LTAIL", "X6 XB PN LTAIL", "X2 PP INN"])
 def test_finder_fails_when_a_device_is_missing(line):
     text = "\n".join(row for row in EXTRACTED.splitlines() if not row.startswith(line)

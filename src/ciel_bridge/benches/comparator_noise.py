@@ -1,7 +1,7 @@
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -173,15 +173,29 @@ def subckt_devices(text, cell=CELL):
     return found
 
 
-def find(devices, model, gate, drain=None, source=None):
-    """Every device of the model on these nets (the fingers of one device in an extraction)."""
-    matches = [device for device in devices if device.model == model and device.gate.lower() == gate.lower()
-               and (drain is None or device.drain.lower() == drain.lower())
-               and (source is None or device.source.lower() == source.lower())]
+def oriented(device, source):
+    """The device with `source` as its source; an extraction may name either end of a finger the drain."""
+    if source is not None and device.drain.lower() == source.lower() and device.source.lower() != source.lower():
+        return replace(device, drain=device.source, source=device.drain)
+    return device
+
+
+def find(devices, model, gate, drain=None, source=None, every=False):
+    """Every device of the model on these nets (the fingers of one device in an extraction).
+
+    With `every`, each device of the model on the gate must be on `source`, else the netlist is refused.
+    """
+    matches = [oriented(device, source) for device in devices
+               if device.model == model and device.gate.lower() == gate.lower()]
+    if source is not None and not every:
+        matches = [device for device in matches if device.source.lower() == source.lower()]
+    if drain is not None:
+        matches = [device for device in matches if device.drain.lower() == drain.lower()]
     where = ", ".join(f"{role} {net}" for role, net in (("gate", gate), ("drain", drain), ("source", source)) if net)
     if not matches:
         raise BenchError(f"no {model} with {where} in .subckt {CELL}")
-    if len({(device.drain.lower(), device.source.lower()) for device in matches}) > 1:
+    if len({(device.drain.lower(), device.source.lower()) for device in matches}) > 1 or (
+            source is not None and matches[0].source.lower() != source.lower()):
         raise BenchError(f"the {model} devices with {where} do not share drain and source: "
                          f"{', '.join(device.name for device in matches)}")
     return matches
@@ -198,12 +212,12 @@ class Roles:
 
 def roles(netlist_text):
     devices = subckt_devices(netlist_text)
-    first = find(devices, NMOS, "INP")
-    loads = [device for device in devices if device.model == PMOS and device.drain.lower() == first[0].drain.lower()
-             and device.source.lower() == "vdd"]
+    first = find(devices, NMOS, "INP", source="TAIL", every=True)
+    loads = [oriented(device, "VDD") for device in devices if device.model == PMOS
+             and {device.drain.lower(), device.source.lower()} == {first[0].drain.lower(), "vdd"}]
     if not loads:
         raise BenchError(f"no {PMOS} load from VDD on {first[0].drain}, the drain of {first[0].name}")
-    return Roles(first, find(devices, NMOS, "INN"), loads,
+    return Roles(first, find(devices, NMOS, "INN", source="TAIL", every=True), loads,
                  find(devices, PMOS, "PP", source="LTAIL"), find(devices, PMOS, "PN", source="LTAIL"))
 
 
