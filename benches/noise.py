@@ -13,7 +13,7 @@ NOISE_OUTPUT = "v(xdut.pp,xdut.pn)"
 
 def main(preamp_only):
     started = time.monotonic()
-    corner = bench.corner_from_environment()
+    corner = bench.with_merged_fingers(bench.corner_from_environment())
     found = bench.roles(corner.netlist.read_text())
     ibias = bench.bias_current()
 

@@ -24,7 +24,7 @@ def preamp_sources(found, preamp):
 
 def main():
     started = time.monotonic()
-    corner = bench.corner_from_environment()
+    corner = bench.with_merged_fingers(bench.corner_from_environment())
     found = bench.roles(corner.netlist.read_text())
     ibias = bench.bias_current()
 

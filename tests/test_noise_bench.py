@@ -430,3 +430,101 @@ def test_hand_figure_of_a_linear_pair(tmp_path, output, ratio):
     load_sid = 4 * bench.BOLTZMANN * kelvin * gm / gain + extra_share * input_sid
     preamp = bench.Preamp(values["gain"], values["f3db"], values["onoise_total"] ** 2, gm, input_sid, load_sid, 1.0)
     assert bench.hand_ratio(preamp, kelvin) == pytest.approx(ratio, rel=0.02)
+
+
+# FINGER JOIN
+
+FINGERS = """.subckt comparator VDD VSS INP INN CLKC IBIAS COMPP COMPN
+X0 TAIL IBIAS VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.5u pre_layout=0
+X1 VSS IBIAS TAIL VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
+X2 PN INP TAIL VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
+X3 IBIAS IBIAS VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0
+C0 TAIL VSS 1f
+.ends comparator
+"""
+
+
+def test_tail_fingers_are_joined_with_their_junctions():
+    lines = bench.merge_fingers(FINGERS).splitlines()
+    tail = next(line for line in lines if line.startswith("X0 "))
+    assert tail.startswith("X0 TAIL IBIAS VSS VSS sg13_lv_nmos w=2e-06 ")
+    # X1 is listed the other way round, so its drain terms add to X0's source terms
+    assert "ad=3.8e-13" in tail and "as=5.3e-13" in tail and "pd=2.76e-06" in tail and "ps=4.06e-06" in tail
+    assert "ng=2" in tail and "pre_layout=0" in tail
+    assert not any(line.startswith("X1 ") for line in lines)
+    assert "X2 PN INP TAIL VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.5u pre_layout=0" in lines
+    assert any(line.startswith("X3 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1e-06") for line in lines)
+    assert "C0 TAIL VSS 1f" in lines
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: edited(text, "w=1u l=0.5u pre_layout=0\nX1", "w=1u l=0.5u m=2 pre_layout=0\nX1"), "m=2"),
+    (lambda text: edited(text, "ad=0.19p pd=1.38u as=0.34p", "ad=abc pd=1.38u as=0.34p"), "not a SPICE number"),
+    (lambda text: edited(text, "X1 VSS IBIAS TAIL VSS", "X1 VSS IBIAS TAIL"), "can't read"),
+])
+def test_finger_join_refuses_what_it_cant_read(damage, message):
+    with pytest.raises(BenchError, match=message):
+        bench.merge_fingers(damage(FINGERS))
+
+
+def single_fingers(netlist):
+    """The drawn netlist with every device split into fingers of its own, every other one turned round,
+    each with the single-finger drain and source the kit's model would give it, as an extraction lists them."""
+    out = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X") or "sg13_lv" not in line:
+            out.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.split("=") for word in words[6:])
+        count = int(values["ng"])
+        width = float(values["w"].rstrip("u")) / count
+        for finger in range(count):
+            ends = (drain, source) if finger % 2 == 0 else (source, drain)
+            out.append(f"{words[0]}_{finger} {ends[0]} {gate} {ends[1]} {bulk} {model} ad={width * 0.19:g}p "
+                       f"pd={2 * width + 0.38:g}u as={width * 0.19:g}p ps={2 * width + 0.38:g}u w={width:g}u "
+                       f"l={values['l']}")
+    return "\n".join(out) + "\n"
+
+
+JOIN_DECK = """* preamplifier, fingers apart or joined
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+{netlist}
+vdd vdd 0 1.08
+vip inp 0 dc 0.6 ac 0.5
+vin inn 0 dc 0.6 ac -0.5
+iib vdd ib 10u
+vclk clk 0 0
+xdut vdd 0 inp inn clk ib cp cn comparator
+.control
+op
+let tail_v = v(xdut.tail)
+print tail_v
+ac dec 20 1e3 1e11
+let d = mag(v(xdut.pp) - v(xdut.pn))
+meas ac gain find d at=1e3
+let corner = gain / sqrt(2)
+meas ac f3db when d=corner
+noise v(xdut.pp, xdut.pn) vip dec 20 1e3 1e11
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
+def test_joined_tail_leaves_the_preamplifier_as_it_was(tmp_path, design):
+    """Gain, bandwidth and noise of the split preamplifier, with and without the bias and tail joined."""
+    from conftest import run_ngspice
+    split = single_fingers(comparator.netlist(design.comparator))
+    figures = []
+    for name, netlist in (("apart", split), ("joined", bench.merge_fingers(split))):
+        code, output = run_ngspice(JOIN_DECK.format(netlist=netlist), tmp_path / name)
+        assert code == 0, output[-2000:]
+        figures.append(bench.read_figures(output, ["gain", "f3db", "onoise_total", "tail_v"], name))
+    apart, joined = figures
+    assert sum(line.count("sg13_lv") for line in bench.merge_fingers(split).splitlines()) < split.count("sg13_lv")
+    for name in apart:
+        assert joined[name] == pytest.approx(apart[name], rel=1e-3), name

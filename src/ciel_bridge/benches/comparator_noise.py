@@ -110,6 +110,94 @@ def corner_from_environment(environment=None):
                   Path(get("SIGNOFF_DIR")), header, netlist)
 
 
+COMMON_MODE_GATES = ("IBIAS",)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+            "a": 1e-18}
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def merge_fingers(text, gates=COMMON_MODE_GATES, cell=CELL):
+    """The netlist with the parallel fingers of each MOS device on one of `gates` joined into one device.
+
+    An extraction lists every finger as a device of its own, and the 190 fingers of the bias diode and
+    the tail make a transient of many comparators twice as slow. Fingers on the same gate, bulk, length
+    and pair of drain and source nets are joined: w, ad, as, pd and ps add up (drain and source terms
+    swapped for a finger listed the other way round) and ng counts them. Only the bias and tail are
+    joined, because they carry the common mode alone. PSP does not model a device of many fingers exactly
+    as the same fingers apart, so the signal devices stay as extracted.
+    """
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    groups, out, inside = {}, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if (inside and head.startswith("x") and any(word.lower() in (NMOS, PMOS) for word in words)
+                and len(nodes) > 1 and nodes[1].lower() in {gate.lower() for gate in gates}):
+            if len(nodes) != 5:
+                raise BenchError(f"can't read the device line {line[:80]!r}")
+            drain, gate, source, bulk, model = nodes
+            parameters = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    parameters[key.lower()] = value
+            if "w" not in parameters or "l" not in parameters:
+                raise BenchError(f"{words[0]} has no w or l: {line[:80]!r}")
+            key = (model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())),
+                   spice_number(parameters["l"]))
+            if key not in groups:
+                groups[key] = {"name": words[0], "nodes": (drain, gate, source, bulk, model), "sums": dict.fromkeys(
+                    SUMMED, 0.0), "fingers": 0, "given": set(), "other": {k: v for k, v in parameters.items()
+                                                                          if k not in SUMMED + ("ng", "m")}}
+                out.append(key)
+            group = groups[key]
+            if parameters.get("m", "1") not in ("1", "1.0"):
+                raise BenchError(f"{words[0]} has m={parameters['m']}, which the join does not handle")
+            flipped = drain.lower() != group["nodes"][0].lower() and drain != source
+            for name in SUMMED:
+                if name in parameters:
+                    target = SWAPPED.get(name, name) if flipped else name
+                    group["sums"][target] += spice_number(parameters[name])
+                    group["given"].add(target)
+            group["fingers"] += int(spice_number(parameters.get("ng", "1")))
+        else:
+            out.append(line)
+    text_lines = []
+    for item in out:
+        if isinstance(item, tuple):
+            group = groups[item]
+            terms = [f"{name}={group['sums'][name]:.6g}" for name in SUMMED if name in group["given"]]
+            terms += [f"ng={group['fingers']}"] + [f"{key}={value}" for key, value in group["other"].items()]
+            text_lines.append(" ".join([group["name"], *group["nodes"], *terms]))
+        else:
+            text_lines.append(item)
+    return "\n".join(text_lines) + "\n"
+
+
+def with_merged_fingers(corner):
+    """The corner with its netlist replaced by one whose bias and tail fingers are joined, beside the run."""
+    path = corner.folder / "merged.spice"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(merge_fingers(corner.netlist.read_text()))
+    return replace(corner, netlist=path)
+
+
 def bias_current(design=DESIGN):
     comparator = load_design(design).comparator
     if comparator is None:
