@@ -86,11 +86,13 @@ SPINE_MARGIN = 400
 SPINE_APART = 800            # the ptap under the VSS spine clears the NWell (NW.f)
 SPACE = {"Metal1": (180, 220, 300), "Metal2": (210, 240, 390), "Metal3": (210, 240, 390)}
 
+CROSS = 270                  # mirror twins that cross over change tracks at -CROSS and CROSS
+LOAD_GAP = 1000              # gate bars of the pair and the loads, apart to keep INP and INN off PP and PN
+
 SUPPLIES = ("VDD", "VSS")
-SPLIT = ("PP", "PN")         # routed as a left and a right half in the load channel, and joined there
 MIRROR = {"PP": "PN", "PN": "PP", "INP": "INN", "INN": "INP", "XA": "XB", "XB": "XA", "QA": "QB", "QB": "QA",
           "SP": "SN", "SN": "SP", "COMPP": "COMPN", "COMPN": "COMPP"}
-SIDES = {"L": "R", "R": "L", "J": "J", None: None}
+CLOCKS = ("CLKB", "CLKC")    # kept farthest from the twins, which they would kick unevenly
 NESTING = ("COMPP", "COMPN", "SP", "SN", "PP", "PN", "XA", "XB", "QA", "QB")   # the last nests innermost
 
 
@@ -102,13 +104,12 @@ def split(total, parts):
     return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
 
 
-def group(net, tag):
-    return (net, tag if net in SPLIT else None)
+def group(net, part=None):
+    return (net, part)
 
 
 def mirrored(group_key):
-    net, tag = group_key
-    return (MIRROR.get(net, net), SIDES[tag])
+    return group(MIRROR.get(group_key[0], group_key[0]), group_key[1])
 
 
 def gap(a, b):
@@ -153,14 +154,13 @@ class Unit:
     rail: str
     strap: str
     mirror: bool = False
-    tag: str = None
     x: int = 0
     strap_extent: tuple = None
     bar_extent: tuple = None
 
     @classmethod
-    def of(cls, name, kind, size, fingers, gate, rail, strap, mirror=False, tag=None):
-        return cls(name, kind, fingers, size.finger, size.length, gate, rail, strap, mirror, tag)
+    def of(cls, name, kind, size, fingers, gate, rail, strap, mirror=False):
+        return cls(name, kind, fingers, size.finger, size.length, gate, rail, strap, mirror)
 
     @property
     def pitch(self):
@@ -312,31 +312,59 @@ class Channel:
     def track_y(self, key):
         return self.low + TRACK_MARGIN + self.tracks[key] * TRACK_PITCH
 
+    def cross_over(self):
+        """Mirror twins whose pins lie on both sides change tracks at the middle: each keeps its own side's
+        pins on a track that it shares with its twin, and reaches the far side's pins on a track of its own
+        (part "X"). Returns the twins that cross, with the x of the jog between the two tracks."""
+        nets = {pin.group[0] for pin in self.pins}
+        crossing = []
+        for net in sorted(nets):
+            twin = MIRROR.get(net)
+            if twin not in nets or NESTING.index(net) % 2:
+                continue
+            sides = {}
+            for name in (net, twin):
+                pins = [pin for pin in self.pins if pin.group == group(name)]
+                if any(pin.low <= 0 <= pin.high for pin in pins):
+                    break
+                left = [pin for pin in pins if pin.high < 0]
+                if not left or len(left) == len(pins):
+                    break
+                sides[name] = left
+            else:
+                home = -1 if len(sides[net]) * 2 >= len([pin for pin in self.pins if pin.group == group(net)]) else 1
+                for name, side in ((net, home), (twin, -home)):
+                    for pin in self.pins:
+                        if pin.group == group(name) and (pin.high < 0) != (side < 0):
+                            pin.group = group(name, "X")
+                    crossing.append((group(name), side * CROSS))
+        return crossing
+
     def add_row_pins(self, row, side):
         if not row.routed:
             return
         if (side < 0) == row.up:
             for unit in row.units:
                 x0, x1 = unit.global_x(*unit.bar_span())
-                self.pins.append(Pin(group(unit.gate, unit.tag), "bar", x0 + STUB // 2, x1 - STUB // 2, side,
+                self.pins.append(Pin(group(unit.gate), "bar", x0 + STUB // 2, x1 - STUB // 2, side,
                                      row, unit, "gate"))
                 x0, x1 = unit.global_x(*unit.strap_span())
-                self.pins.append(Pin(group(unit.strap, unit.tag), "strap", x0 + VIA_REACH, x1 - VIA_REACH, side,
+                self.pins.append(Pin(group(unit.strap), "strap", x0 + VIA_REACH, x1 - VIA_REACH, side,
                                      row, unit))
         else:
             for x0, x1, net in row.rail_segments():
                 if net not in SUPPLIES:
-                    tag = next(unit.tag for unit in row.units if unit.rail == net)
-                    self.pins.append(Pin(group(net, tag), "bar", x0 + STUB // 2, x1 - STUB // 2, side, row,
+                    self.pins.append(Pin(group(net), "bar", x0 + STUB // 2, x1 - STUB // 2, side, row,
                                          None, "rail"))
 
     def assign(self):
         spans, score = {}, defaultdict(float)
         for pin in self.pins:
-            low, high = widened(pin.low - VIA_REACH, pin.high + VIA_REACH, MIN_TRACK)
+            low, high = pin.low - VIA_REACH, pin.high + VIA_REACH
             old = spans.get(pin.group, (low, high))
             spans[pin.group] = (min(old[0], low), max(old[1], high))
             score[pin.group] += pin.side
+        spans = {key: widened(*span, MIN_TRACK) for key, span in spans.items()}
         counts = defaultdict(int)
         for pin in self.pins:
             counts[pin.group] += 1
@@ -379,19 +407,49 @@ class Channel:
         self.count = len(tracks)
 
         # Mirror twins on tracks of their own nest around each other, the most sensitive innermost, so that
-        # each twin sees mirror images of its neighbours. Tracks that are their own mirror image go around.
-        paired = {self.tracks[key] for pair in pairs for key in pair}
-        if not pairs or len(paired) != 2 * len(pairs):
+        # each twin sees mirror images of its neighbours. The shared track of twins that cross over goes
+        # between their far tracks, or beside both when the far pins all come from one side.
+        if not pairs:
             return
         pairs.sort(key=lambda pair: NESTING.index(pair[0][0]) if pair[0][0] in NESTING else -1)
-        nest = [self.tracks[b] for _, b in pairs[:-1]] + [self.tracks[key] for key in pairs[-1]] + [
-            self.tracks[a] for a, _ in reversed(pairs[:-1])]
-        others = [index for index in range(self.count) if index not in paired]
-        middle = sum(paired) / len(paired)
-        below = [index for index in others if index < middle]
-        above = [index for index in others if index >= middle]
-        new_index = {old: new for new, old in enumerate(below + nest + above)}
-        self.tracks = {key: new_index[index] for key, index in self.tracks.items()}
+        inner = [key for key in pairs[-1] if NESTING.index(key[0]) % 2 == 0] if pairs[-1][0][0] in NESTING else []
+        first, second = pairs[-1] if len(inner) != 1 else (inner[0], mirrored(inner[0]))
+        nest = [[first], [second]]
+        placed = {first, second}
+        if first[1] == "X" and group(first[0]) in self.tracks:
+            home = [key for key in self.tracks if self.tracks[key] == self.tracks[group(first[0])]]
+            placed.update(home)
+            side = sum(pin.side for pin in self.pins if pin.group in (first, second) and abs(pin.low) != CROSS)
+            nest = nest + [home] if side < 0 else [home] + nest if side > 0 else [nest[0], home, nest[1]]
+        for a, b in reversed(pairs[:-1]):
+            nest = [[b]] + nest + [[a]]
+            placed.update((a, b))
+        middle = sum(self.tracks[key] for key in pairs[-1]) / 2
+        rest = defaultdict(list)
+        for key, index in self.tracks.items():
+            if key not in placed:
+                rest[index].append(key)
+
+        # Other tracks go to one side, clocks farthest, with tracks of twins between them and the nest, so
+        # that the two twins meet the same nets.
+        twins = [index for index, keys in rest.items()
+                 if all(mirrored(key) != key and mirrored(key) in keys for key in keys)]
+        others = [index for index in rest if index not in twins]
+        if others:
+            keys = {key for index in others for key in rest[index]}
+            below = sum(pin.side for pin in self.pins if pin.group in keys) <= 0
+
+            def clocked(index):
+                return any(key[0] in CLOCKS for key in rest[index])
+
+            outside = [rest[index] for index in sorted(others, key=lambda index: (not clocked(index), index))]
+            between = [rest[index] for index in sorted(twins)]
+            order = outside + between + nest if below else nest + between[::-1] + outside[::-1]
+        else:
+            order = ([rest[index] for index in sorted(rest) if index < middle] + nest
+                     + [rest[index] for index in sorted(rest) if index >= middle])
+        self.tracks = {key: new for new, keys in enumerate(order) for key in keys}
+        self.count = len(order)
 
 
 # PLAN
@@ -405,7 +463,8 @@ class Plan:
     verticals: dict
     tail_rows: list
     input_rows: list
-    load_channel: Channel
+    load_rows: list
+    input_channel: Channel
     externals: list
     bottom: int = 0
     top: int = 0
@@ -428,54 +487,112 @@ def rows_needed(size, target, even=False):
 
 
 def latch_rows(size):
-    half = size["latch_tail"].fingers // 2
-    centre = []
-    if half:
-        centre.append(Unit.of("XL0.0", "pmos", size["latch_tail"], half, "CLKB", "VDD", "LTAIL"))
-    centre.append(Unit.of("XCP", "pmos", size["clock_p"], size["clock_p"].fingers, "CLKC", "VDD", "CLKB"))
-    centre.append(Unit.of("XL0.1", "pmos", size["latch_tail"], size["latch_tail"].fingers - half, "CLKB", "VDD",
-                          "LTAIL", mirror=True))
+    """The StrongARM and the NOR latch, bottom to top: input pair, PMOS latch with its tail and the clock
+    inverter's PMOS, NMOS latch with the resets, NOR NMOS, NOR PMOS. Cross-coupled devices meet in the middle."""
 
-    def unit(name, role, kind, gate, rail, strap, mirror=False, tag=None):
-        return Unit.of(name, kind, size[role], size[role].fingers, gate, rail, strap, mirror, tag)
+    def unit(name, role, kind, gate, rail, strap, mirror=False):
+        return Unit.of(name, kind, size[role], size[role].fingers, gate, rail, strap, mirror)
 
-    vdd_row = [unit("XS1", "nor_p", "pmos", "QA", "VDD", "SP")] + centre + [
-        unit("XS5", "nor_p", "pmos", "QB", "VDD", "SN", True)]
-    stack_row = [
-        unit("XS2", "nor_p", "pmos", "COMPN", "SP", "COMPP"),
-        unit("XL3", "latch_p", "pmos", "QB", "XA", "QA"),
-        unit("XL1", "latch_input", "pmos", "PP", "XA", "LTAIL", tag="L"),
-        unit("XL2", "latch_input", "pmos", "PN", "XB", "LTAIL", True, "R"),
-        unit("XL4", "latch_p", "pmos", "QA", "XB", "QB", True),
-        unit("XS6", "nor_p", "pmos", "COMPP", "SN", "COMPN", True),
-    ]
-    nmos_row = [
-        unit("XS3", "nor_n", "nmos", "QA", "VSS", "COMPP"),
-        unit("XS4", "nor_n", "nmos", "COMPN", "VSS", "COMPP"),
-        unit("XR3", "reset", "nmos", "CLKB", "VSS", "QA"),
-        unit("XL5", "latch_n", "nmos", "QB", "VSS", "QA"),
-        unit("XR1", "reset", "nmos", "CLKB", "VSS", "XA"),
-        unit("XCN", "clock_n", "nmos", "CLKC", "VSS", "CLKB"),
-        unit("XR2", "reset", "nmos", "CLKB", "VSS", "XB", True),
-        unit("XL6", "latch_n", "nmos", "QA", "VSS", "QB", True),
-        unit("XR4", "reset", "nmos", "CLKB", "VSS", "QB", True),
-        unit("XS8", "nor_n", "nmos", "COMPP", "VSS", "COMPN", True),
-        unit("XS7", "nor_n", "nmos", "QB", "VSS", "COMPN", True),
-    ]
-    return (Row("vdd", vdd_row, True, "pmos", True), Row("stack", stack_row, False, "pmos", True),
-            Row("nmos", nmos_row, False, "nmos", True))
+    def halves(name, role, kind, gate, rail, strap):
+        # a device of one finger stays whole, at the left end
+        fingers = size[role].fingers
+        if fingers < 2:
+            return [unit(name, role, kind, gate, rail, strap)], []
+        left = fingers // 2
+        return ([Unit.of(f"{name}.0", kind, size[role], left, gate, rail, strap)],
+                [Unit.of(f"{name}.1", kind, size[role], fingers - left, gate, rail, strap, mirror=True)])
+
+    input_row = [unit("XL1", "latch_input", "pmos", "PP", "XA", "LTAIL"),
+                 unit("XL2", "latch_input", "pmos", "PN", "XB", "LTAIL", True)]
+    clock_left, clock_right = halves("XCP", "clock_p", "pmos", "CLKC", "VDD", "CLKB")
+    tail_left, tail_right = halves("XL0", "latch_tail", "pmos", "CLKB", "VDD", "LTAIL")
+    pmos_row = (clock_left + tail_left + [unit("XL3", "latch_p", "pmos", "QB", "XA", "QA"),
+                                          unit("XL4", "latch_p", "pmos", "QA", "XB", "QB", True)]
+                + tail_right + clock_right)
+    inverter_left, inverter_right = halves("XCN", "clock_n", "nmos", "CLKC", "VSS", "CLKB")
+    nmos_row = (inverter_left + [unit("XR1", "reset", "nmos", "CLKB", "VSS", "XA"),
+                                 unit("XR3", "reset", "nmos", "CLKB", "VSS", "QA"),
+                                 unit("XL5", "latch_n", "nmos", "QB", "VSS", "QA"),
+                                 unit("XL6", "latch_n", "nmos", "QA", "VSS", "QB", True),
+                                 unit("XR4", "reset", "nmos", "CLKB", "VSS", "QB", True),
+                                 unit("XR2", "reset", "nmos", "CLKB", "VSS", "XB", True)] + inverter_right)
+    nor_n = [unit("XS3", "nor_n", "nmos", "QA", "VSS", "COMPP"),
+             unit("XS4", "nor_n", "nmos", "COMPN", "VSS", "COMPP"),
+             unit("XS8", "nor_n", "nmos", "COMPP", "VSS", "COMPN", True),
+             unit("XS7", "nor_n", "nmos", "QB", "VSS", "COMPN", True)]
+    nor_p = [unit("XS1", "nor_p", "pmos", "QA", "VDD", "SP"),
+             unit("XS2", "nor_p", "pmos", "COMPN", "COMPP", "SP"),
+             unit("XS6", "nor_p", "pmos", "COMPP", "COMPN", "SN", True),
+             unit("XS5", "nor_p", "pmos", "QB", "VDD", "SN", True)]
+    return (Row("latch.input", input_row, False, "pmos", True), Row("latch.p", pmos_row, True, "pmos", True),
+            Row("latch.n", nmos_row, False, "nmos", True), Row("nor.n", nor_n, True, "nmos", True),
+            Row("nor.p", nor_p, False, "pmos", True))
 
 
-def pair_rows(pair, target):
+def load_rows(size, target):
+    """Rows of XM4 XM6 | XM5 XM3 and the x of the PP verticals through them: x_a on every XM4, x_b on every
+    XM5. PN takes the mirror images. The top row turns its VDD rail to the channel above."""
+    load, cross = size["load"], size["cross"]
+    count = 1
+    while count < min(load.fingers, cross.fingers):
+        widest = 2 * (load.width(math.ceil(load.fingers / count)) + cross.width(math.ceil(cross.fingers / count)))
+        if widest + 3 * UNIT_GAP <= target:
+            break
+        count += 1
+    rows = []
+    for index, (load_fingers, cross_fingers) in enumerate(zip(split(load.fingers, count), split(cross.fingers, count))):
+        odd = cross_fingers % 2 == 1
+        units = [
+            Unit.of(f"XM4.{index}", "pmos", load, load_fingers, "PP", "VDD", "PP"),
+            Unit.of(f"XM6.{index}", "pmos", cross, cross_fingers, "PN", "VDD", "PP", odd),
+            Unit.of(f"XM5.{index}", "pmos", cross, cross_fingers, "PP", "VDD", "PN", not odd),
+            Unit.of(f"XM3.{index}", "pmos", load, load_fingers, "PN", "VDD", "PN", True),
+        ]
+        row = Row(f"load.{index}", units, (count - 1 - index) % 2 == 1, "pmos", False)
+        row.place()
+        row.fixed = True
+        rows.append(row)
+
+    def bars(position):
+        return [row.units[position].global_x(*row.units[position].bar_span()) for row in rows]
+
+    # PP and PN landing pads at x_b and -x_b share the bar's y
+    x_b = max([low + VIA_REACH for low, _ in bars(2)] + [(PAD + SPACE["Metal2"][0]) // 2,
+                                                            CROSS + VERTICAL_PITCH])
+    if x_b > min(high for _, high in bars(2)) - VIA_REACH:
+        raise LayoutError("no room for the PP vertical on the gate of XM5")
+    low, high = max(low for low, _ in bars(0)), min(high for _, high in bars(0))
+    x_a = snap((low + high) / 2) if high - low >= 2 * VIA_REACH else high - VIA_REACH
+    return rows, x_a, snap(x_b)
+
+
+def allocate(low, high, fixed, count):
+    """count x of verticals within low..high, each as far as it can be from the fixed ones and each other."""
+    taken = list(fixed)
+    chosen = []
+    for _ in range(count):
+        best = None
+        for x in range(snap(low), snap(high) + 1, 10):
+            distance = min((abs(x - other) for other in taken), default=high - low)
+            if distance >= VERTICAL_PITCH and (best is None or distance > best[0]):
+                best = (distance, x)
+        if best is None:
+            raise LayoutError(f"no room for {count} verticals between {low} and {high} nm")
+        taken.append(best[1])
+        chosen.append(best[1])
+    return chosen
+
+
+def pair_rows(pair, target, fixed):
     """Rows of the input pair and the x of each net's verticals through them.
 
     Rows hold A|B or B|A (A = XM1, B = XM2) in the order X Y Y X, a cross-coupled quad: the pair shares its
     centroid in both directions, and the block is its own mirror image once PP and PN swap. A pair too small
-    for that falls back to ABBA by rows."""
+    for that falls back to ABBA by rows. The PP and PN verticals come from the loads."""
     least = 2 * PAIR_MARGIN + 4 * VERTICAL_PITCH
     feasible = [count for count in range(2, pair.fingers + 1, 2) if pair.width(pair.fingers // count) >= least]
     if not feasible:
-        return pair_rows_by_row(pair, target)
+        return pair_rows_by_row(pair, target, fixed)
     fitting = [count for count in feasible
                if 2 * pair.width(math.ceil(pair.fingers / count)) + UNIT_GAP <= target]
     count = fitting[0] if fitting else feasible[-1]
@@ -483,25 +600,25 @@ def pair_rows(pair, target):
     for index, fingers in enumerate(split(pair.fingers, count)):
         left = "XM1" if index % 4 in (0, 3) else "XM2"
         units = []
-        for name, mirror in ((left, False), ("XM2" if left == "XM1" else "XM1", True)):
+        # an odd unit ends in a drain, which goes to the outside, away from the other net
+        for name, right in ((left, False), ("XM2" if left == "XM1" else "XM1", True)):
             gate, strap = ("INP", "PN") if name == "XM1" else ("INN", "PP")
-            unit = Unit.of(f"{name}.{used[name]}", "nmos", pair, fingers, gate, "TAIL", strap, mirror=mirror)
+            unit = Unit.of(f"{name}.{used[name]}", "nmos", pair, fingers, gate, "TAIL", strap,
+                           mirror=right != (fingers % 2 == 1))
             used[name] += 1
-            unit.x = UNIT_GAP // 2 if mirror else -UNIT_GAP // 2 - unit.width
+            unit.x = UNIT_GAP // 2 if right else -UNIT_GAP // 2 - unit.width
             units.append(unit)
         rows.append(Row(f"pair.{index}", units, index % 2 == 1, "nmos", False, fixed=True))
 
-    # verticals, spread over the part of the left half that every row covers, and mirrored
+    # INP, INN and TAIL over the part of the left half that every row covers, and mirrored
     low = max(row.units[0].x for row in rows) + PAIR_MARGIN
     high = -UNIT_GAP // 2 - PAIR_MARGIN
-    step = (high - low) // 4 // GRID * GRID
-    inp, pn, inn, pp, tail = (low + index * step for index in range(5))
-    verticals = {"INP": [inp, -inn], "INN": [inn, -inp], "PN": [pn, -pp], "PP": [pp, -pn], "TAIL": [tail, -tail],
-                 "IBIAS": [0]}
+    inp, inn, tail = sorted(allocate(low, high, [x for x in fixed["PP"] + fixed["PN"] if x < 0], 3))
+    verticals = {"INP": [inp, -inn], "INN": [inn, -inp], "TAIL": [tail, -tail], "IBIAS": [0], **fixed}
     return rows, verticals
 
 
-def pair_rows_by_row(pair, target):
+def pair_rows_by_row(pair, target, fixed):
     parts = split(pair.fingers, rows_needed(pair, target, even=True))
     used = {"XM1": 0, "XM2": 0}
     rows = []
@@ -511,14 +628,16 @@ def pair_rows_by_row(pair, target):
         unit = Unit.of(f"{name}.{used[name]}", "nmos", pair, parts[used[name]], gate, "TAIL", strap)
         used[name] += 1
         rows.append(Row(unit.name, [unit], index % 2 == 1, "nmos", False))
-    step = max(VERTICAL_PITCH + 70, min(1500, snap(target / 10)))
-    verticals = {"IBIAS": [0], "TAIL": [-step, step], "PP": [-2 * step, 4 * step], "PN": [2 * step, -4 * step],
-                 "INP": [-3 * step], "INN": [3 * step]}
+    # IBIAS runs at 0 through the tail, so the others keep clear of it
+    right = [x for x in fixed["PP"] + fixed["PN"] if x > 0]
+    reach = max(right + [4 * VERTICAL_PITCH]) + 3 * VERTICAL_PITCH
+    tail, inn = sorted(allocate(VERTICAL_PITCH, reach, right + [0], 2))
+    verticals = {"IBIAS": [0], "TAIL": [-tail, tail], "INP": [-inn], "INN": [inn], **fixed}
     return rows, verticals
 
 
 def plan(size, target, spread=(0, False)):
-    vdd_row, stack_row, nmos_row = latch_rows(size)
+    input_row, latch_row, nmos_row, nor_n_row, nor_p_row = latch_rows(size)
 
     # tail and bias
     tail, bias = size["tail"], size["bias"]
@@ -532,25 +651,8 @@ def plan(size, target, spread=(0, False)):
     tail_rows = [Row(unit.name, [unit], index % 2 == 0, "nmos", False)
                  for index, unit in enumerate(tail_units[:middle] + bias_units + tail_units[middle:])]
 
-    input_rows, verticals = pair_rows(size["input"], target)
-
-    # loads and cross pair
-    load, cross = size["load"], size["cross"]
-    count = 1
-    while count < min(load.fingers, cross.fingers):
-        widest = 2 * (load.width(math.ceil(load.fingers / count)) + cross.width(math.ceil(cross.fingers / count)))
-        if widest + 3 * UNIT_GAP <= target:
-            break
-        count += 1
-    load_rows = []
-    for index, (load_fingers, cross_fingers) in enumerate(zip(split(load.fingers, count), split(cross.fingers, count))):
-        units = [
-            Unit.of(f"XM4.{index}", "pmos", load, load_fingers, "PP", "VDD", "PP", tag="L"),
-            Unit.of(f"XM6.{index}", "pmos", cross, cross_fingers, "PN", "VDD", "PP", tag="L"),
-            Unit.of(f"XM5.{index}", "pmos", cross, cross_fingers, "PP", "VDD", "PN", True, "R"),
-            Unit.of(f"XM3.{index}", "pmos", load, load_fingers, "PN", "VDD", "PN", True, "R"),
-        ]
-        load_rows.append(Row(f"load.{index}", units, index % 2 == 1, "pmos", True))
+    loads, x_a, x_b = load_rows(size, target)
+    input_rows, verticals = pair_rows(size["input"], target, {"PP": [x_a, x_b], "PN": [-x_b, -x_a]})
 
     # stack, bottom to top
     rows, joints, channels = [], [], []
@@ -564,24 +666,20 @@ def plan(size, target, spread=(0, False)):
         add(row, ("gate",) if index % 2 else ("rail", True))
     for index, row in enumerate(input_rows):
         add(row, ("gap",) if index == 0 else (("rail", False) if index % 2 else ("gate",)))
-    load_channel = Channel("load.0")
-    channels.append(load_channel)
-    add(load_rows[0], ("channel", load_channel))
-    for index, row in enumerate(load_rows[1:], start=1):
-        if index % 2:
-            add(row, ("rail", True))
+    for index, row in enumerate(loads):
+        if index == 0:
+            add(row, ("gap",) if row.up else ("gap", LOAD_GAP))
         else:
-            channels.append(Channel(f"load.{index}"))
-            add(row, ("channel", channels[-1]))
-    if load_rows[-1].up:
-        channels.append(Channel("load.top"))
-        add(vdd_row, ("channel", channels[-1]))
-    else:
-        add(vdd_row, ("rail", True))
-    channels.append(Channel("latch.gate"))
-    add(stack_row, ("channel", channels[-1]))
-    channels.append(Channel("latch.rail"))
-    add(nmos_row, ("channel", channels[-1]))
+            add(row, ("rail", True) if row.up else ("gap",))
+    for name, row, joint in (("input", input_row, None), ("drain", latch_row, None), ("latch", nmos_row, None),
+                             (None, nor_n_row, ("rail", True)), ("nor", nor_p_row, None)):
+        if joint is None:
+            channels.append(Channel(name))
+            joint = ("channel", channels[-1])
+        add(row, joint)
+    channels.append(Channel("output"))
+    joints.append(("channel", channels[-1]))
+    input_channel = channels[0]
 
     extra, capped = spread
     limit = max(row.width for row in rows) if capped else None
@@ -590,14 +688,17 @@ def plan(size, target, spread=(0, False)):
     for index, joint in enumerate(joints):
         if joint[0] == "channel":
             joint[1].add_row_pins(rows[index], -1)
-            joint[1].add_row_pins(rows[index + 1], +1)
+            if index + 1 < len(rows):
+                joint[1].add_row_pins(rows[index + 1], +1)
 
-    # the PP and PN verticals land on a track that joins the halves of their net
-    externals = [(group(net, "J"), x) for net in SPLIT for x in verticals[net]]
-    for key, x in externals:
-        load_channel.pins.append(Pin(key, "point", x, x, -1))
+    # the PP and PN verticals end on their tracks in the input channel, which join the two of each net
+    for net in ("PP", "PN"):
+        for x in verticals[net]:
+            input_channel.pins.append(Pin(group(net), "point", x, x, -1))
+    jogs = [(channel, key, x) for channel in channels for key, x in channel.cross_over()]
+    externals = [(pin.group, pin.low) for pin in input_channel.pins if pin.kind == "point"]
 
-    # links: between the channels that a group reaches, and from each half of PP and PN to its join
+    # links between the channels that a net reaches
     links = []
 
     def link(first, first_key, second, second_key):
@@ -607,27 +708,35 @@ def plan(size, target, spread=(0, False)):
         if low > high:
             low, high = high - LINK_SLACK, low + LINK_SLACK
         else:
-            # a join track stretches to its half; between channels, either track may stretch
-            reach = a if first is second else (min(a[0], b[0]), max(a[1], b[1]))
+            reach = (min(a[0], b[0]), max(a[1], b[1]))
             low, high = max(low - LINK_SLACK, reach[0]), min(high + LINK_SLACK, reach[1])
-        first.pins.append(Pin(first_key, "point", low, high, +1 if first is not second else -1))
+            # a twin's link between pins on one side stays on that side, so that the twins can share tracks
+            for hull in (a, b) if first_key[0] in MIRROR else ():
+                if hull[1] < 0:
+                    high = min(high, hull[1])
+                if hull[0] > 0:
+                    low = max(low, hull[0])
+        first.pins.append(Pin(first_key, "point", low, high, +1))
         second.pins.append(Pin(second_key, "point", low, high, -1))
         links.append((first_key, first, second_key, second, low, high, preferred))
 
-    for key in [group(net, side) for net in SPLIT for side in "LR"]:
-        if any(pin.group == key for pin in load_channel.pins):
-            link(load_channel, key, load_channel, group(key[0], "J"))
     reach = defaultdict(list)
     for channel in channels:
         for key in dict.fromkeys(pin.group for pin in channel.pins):
-            reach[key].append(channel)
+            if key[1] is None:
+                reach[key].append(channel)
     for key, chain in reach.items():
         for lower, upper in zip(chain, chain[1:]):
             link(lower, key, upper, key)
+    for channel, key, x in jogs:
+        far = group(key[0], "X")
+        channel.pins.append(Pin(key, "point", x, x, 1))
+        channel.pins.append(Pin(far, "point", x, x, -1))
+        links.append((key, channel, far, channel, x, x, x))
     for channel in channels:
         channel.assign()
 
-    result = Plan(rows, joints, channels, links, verticals, tail_rows, input_rows, load_channel, externals)
+    result = Plan(rows, joints, channels, links, verticals, tail_rows, input_rows, loads, input_channel, externals)
     stack(result)
     return result
 
@@ -643,7 +752,8 @@ def stack(plan):
     first.rail_y = first.y(-TIE_RAIL, -RAIL_GAP)
     first.tie_y = first.y(-TIE_CENTRE, -TIE_CENTRE)[0]
     for index, joint in enumerate(plan.joints):
-        lower, upper = rows[index], rows[index + 1]
+        lower = rows[index]
+        upper = rows[index + 1] if index + 1 < len(rows) else None
         kind = joint[0]
         if kind == "gate":
             upper.base = lower.base + lower.tallest + upper.tallest + SHARED_GATE
@@ -658,11 +768,13 @@ def stack(plan):
                 if lower.supply:
                     lower.tie_y = lower.base + TIE_CENTRE
             low = lower.edge(upper=True)
-            height = joint[1].height if kind == "channel" else BLOCK_GAP
+            height = joint[1].height if kind == "channel" else (joint[1] if len(joint) > 1 else BLOCK_GAP)
             if kind == "channel":
                 joint[1].low = low
             bottom = low + height
-            if upper.up:
+            if upper is None:
+                plan.top = bottom
+            elif upper.up:
                 upper.base = bottom + rail_height(upper)
                 upper.rail_y = upper.y(-rail_height(upper), -RAIL_GAP)
                 if upper.supply:
@@ -673,9 +785,10 @@ def stack(plan):
     if last.rail_y is None:
         last.rail_y = last.y(-TIE_RAIL, -RAIL_GAP)
         last.tie_y = last.base + TIE_CENTRE
+    if len(plan.joints) < len(rows):
+        plan.top = last.rail_y[1]
     plan.joins = {"INP": first.rail_y[0] - TRACK_MARGIN, "INN": first.rail_y[0] - TRACK_MARGIN - TRACK_PITCH}
     plan.bottom = plan.joins["INN"] - VIA_REACH
-    plan.top = last.rail_y[1]
 
 
 def choose(size):
@@ -897,16 +1010,44 @@ def draw_rails(drawing, plan):
             drawing.box("Metal1", (x0, y0, x1, y1), net)
 
 
+def reaches(row, unit, x, role):
+    """A vertical serves a unit that it crosses; a strap also runs out past the outer end of its row."""
+    if len(row.units) == 1 or unit.x <= x <= unit.x + unit.width:
+        return True
+    if role != "strap":
+        return False
+    return (unit is row.units[0] and x < unit.x) or (unit is row.units[-1] and x > unit.x + unit.width)
+
+
+def join_straps(drawing, row, outer, inner, x):
+    """The strap of inner (XM6 or XM5) runs into the strap of outer (XM4 or XM3), which the vertical at x
+    reaches; a jog in the gap between them takes up a difference in height."""
+    outer_span = outer.global_x(*outer.strap_span())
+    inner_span = inner.global_x(*inner.strap_span())
+    left = outer_span[0] < inner_span[0]
+    outer_y, inner_y = row.strap_y(outer), row.strap_y(inner)
+    if left:
+        middle = snap((outer.x + outer.width + inner.x) / 2)
+        outer.strap_extent = (min(x - VIA_REACH, outer_span[0]), middle + WIRE // 2)
+        inner.strap_extent = (middle - WIRE // 2, inner_span[1])
+    else:
+        middle = snap((inner.x + inner.width + outer.x) / 2)
+        outer.strap_extent = (middle - WIRE // 2, max(x + VIA_REACH, outer_span[1]))
+        inner.strap_extent = (inner_span[0], middle + WIRE // 2)
+    if outer_y != inner_y:
+        drawing.box("Metal2", (middle - WIRE // 2, min(outer_y, inner_y) - WIRE // 2, middle + WIRE // 2,
+                               max(outer_y, inner_y) + WIRE // 2), outer.strap)
+
+
 def draw_preamp(drawing, plan):
     landings = defaultdict(set)         # (net, x) -> (y, on Metal1)
     tail = plan.verticals["TAIL"]
 
     for row in plan.tail_rows + plan.input_rows:
-        alone = len(row.units) == 1
         for unit in row.units:
             reach = {}
             for role, net in (("strap", unit.strap), ("bar", unit.gate)):
-                xs = [x for x in plan.verticals.get(net, ()) if alone or unit.x <= x <= unit.x + unit.width]
+                xs = [x for x in plan.verticals.get(net, ()) if reaches(row, unit, x, role)]
                 if not xs:
                     raise LayoutError(f"{unit.name}: no vertical reaches its {role} of {net}")
                 reach[role] = xs
@@ -922,13 +1063,26 @@ def draw_preamp(drawing, plan):
         for x in tail:
             landings["TAIL", x].add(((row.rail_y[0] + row.rail_y[1]) // 2, True))
 
-    # verticals; the two halves of INP, INN, PP and PN are joined on Metal2, below the tail or in the load channel
-    channel = plan.load_channel
-    tracks = defaultdict(list)
-    for key, x in plan.externals:
-        tracks[key[0], x].append(channel.track_y(key))
-    pair_low = min(y for (net, _), found in landings.items() if net in SPLIT for y, _ in found)
-    pair_high = max(y for ys in tracks.values() for y in ys)
+    # loads: the verticals land on the diode's strap and gate and on the gates of the cross pair
+    x_a, x_b = plan.verticals["PP"]
+    for row in plan.load_rows:
+        bar = row.gate_bar_y()
+        bar_y = (bar[0] + bar[1]) // 2
+        diode_p, cross_p, cross_n, diode_n = row.units
+        join_straps(drawing, row, diode_p, cross_p, x_a)
+        join_straps(drawing, row, diode_n, cross_n, -x_a)
+        for unit, x in ((diode_p, x_a), (cross_p, -x_b), (cross_n, x_b), (diode_n, -x_a)):
+            low, high = unit.global_x(*unit.bar_span())
+            unit.bar_extent = (min(low, x - VIA_REACH), max(high, x + VIA_REACH))
+            landings[unit.gate, x].add((bar_y, True))
+        for unit in row.units:
+            draw_unit(drawing, row, unit)
+        landings["PP", x_a].add((row.strap_y(diode_p), False))
+        landings["PN", -x_a].add((row.strap_y(diode_n), False))
+
+    # verticals; INP and INN are joined on Metal2 below the tail, PP and PN on their tracks in the input channel
+    channel = plan.input_channel
+    ends = {(key[0], x): channel.track_y(key) for key, x in plan.externals}
     for (net, x), found in sorted(landings.items()):
         ys = [y for y, _ in found]
         low, high = min(ys), max(ys)
@@ -936,10 +1090,9 @@ def draw_preamp(drawing, plan):
             low = plan.bottom
         if net in plan.joins and len(plan.verticals[net]) > 1:
             drawing.via("Via2", x, plan.joins[net])
-        if net in SPLIT:
-            low, high = pair_low, pair_high
-            for y in tracks[net, x]:
-                drawing.via("Via2", x, y)
+        if (net, x) in ends:
+            high = ends[net, x]
+            drawing.via("Via2", x, high)
         drawing.box("Metal3", (x - VERTICAL // 2, low - (0 if low == plan.bottom else VIA_REACH),
                                x + VERTICAL // 2, high + VIA_REACH), net)
         for y, metal1 in sorted(found):
@@ -1072,7 +1225,7 @@ def place_tasks(drawing, tasks, first=()):
 def route(drawing, plan, first=()):
     placed = defaultdict(list)
     for key, x in plan.externals:
-        placed[plan.load_channel.name, key].append(x)
+        placed[plan.input_channel.name, key].append(x)
 
     # links between channels and jumpers from straps
     tasks = []
@@ -1166,7 +1319,7 @@ def draw_plan(chosen, first=()):
     route(drawing, chosen, first)
 
     # PMOS select
-    for row in routed:
+    for row in chosen.rows:
         if row.kind == "pmos":
             x0 = min(unit.x for unit in row.units) - PSD_PMOS[0]
             x1 = max(unit.x + unit.width for unit in row.units) + PSD_PMOS[0]
@@ -1178,40 +1331,70 @@ def draw_plan(chosen, first=()):
     vdd_x = snap(half + SPINE_MARGIN + SPINE // 2)
     vss_x = vdd_x + SPINE_APART
     bottom, top = chosen.bottom, chosen.top
+    spine_x = {"VDD": vdd_x, "VSS": vss_x}
 
     supply_rows = [row for row in chosen.rows if row.supply]
     for row in supply_rows:
-        reach = vss_x if row.supply == "VSS" else vdd_x
+        reach = spine_x[row.supply]
         drawing.box("Metal1", (-reach - SPINE // 2, row.rail_y[0], reach + SPINE // 2, row.rail_y[1]), row.supply)
+    for row in chosen.rows:
+        if row.supply:
+            continue
+        segments = row.rail_segments()
+        _, x1, net = segments[0]
+        if net in SUPPLIES:
+            drawing.box("Metal1", (-spine_x[net] - SPINE // 2, row.rail_y[0], x1, row.rail_y[1]), net)
+        x0, _, net = segments[-1]
+        if net in SUPPLIES:
+            drawing.box("Metal1", (x0, row.rail_y[0], spine_x[net] + SPINE // 2, row.rail_y[1]), net)
     ties = {(row.supply, row.tie_y) for row in supply_rows}
     for net, y in sorted(ties):
-        reach = (vss_x if net == "VSS" else vdd_x) - TIE // 2 - TIE_GAP
+        reach = spine_x[net] - TIE // 2 - TIE_GAP
         draw_tie(drawing, "ptap" if net == "VSS" else "ntap", -reach, reach, y - TIE // 2, y + TIE // 2,
                  vss_x + TIE // 2 + PSD_TIE)
-    vdd_rails = [row.rail_y for row in supply_rows if row.supply == "VDD"]
-    vdd_low = min([box[1] - NWELL_PMOS + NWELL_NTAP for box in drawing.pmos_active] + [y0 for y0, _ in vdd_rails])
-    vdd_high = max([box[3] + NWELL_PMOS - NWELL_NTAP for box in drawing.pmos_active] + [y1 for _, y1 in vdd_rails])
     for sign in (-1, 1):
         drawing.box("Metal1", (sign * vss_x - SPINE // 2, bottom, sign * vss_x + SPINE // 2, top), "VSS")
         draw_tie(drawing, "ptap", sign * vss_x - TIE // 2, sign * vss_x + TIE // 2, bottom + PSD_TIE, top - PSD_TIE)
-        drawing.box("Metal1", (sign * vdd_x - SPINE // 2, vdd_low, sign * vdd_x + SPINE // 2, vdd_high), "VDD")
-        draw_tie(drawing, "ntap", sign * vdd_x - TIE // 2, sign * vdd_x + TIE // 2, vdd_low, vdd_high)
 
-    # NWell
-    well = pya.Region()
-    for box in drawing.pmos_active:
-        well.insert(pya.Box(*box).enlarged(NWELL_PMOS, NWELL_PMOS))
-    for box in drawing.ntaps:
-        well.insert(pya.Box(*box).enlarged(NWELL_NTAP, NWELL_NTAP))
-    bound = well.bbox()
-    nwell = (bound.left, bound.bottom, bound.right, bound.top)
-    drawing.box("NWell", nwell)
+    # wells: each run of PMOS rows gets its NWell and its piece of the VDD spines, and Metal2 joins the pieces
+    # over the NMOS rows between them
+    runs = []
+    for index, row in enumerate(chosen.rows):
+        if row.kind == "pmos":
+            if index == 0 or chosen.rows[index - 1].kind != "pmos":
+                runs.append([])
+            runs[-1].append(row)
+    wells, spans = [], []
+    for run in runs:
+        actives = [row.box(unit, 0, 0, unit.width, unit.finger) for row in run for unit in row.units]
+        rails = [row.rail_y for row in run if "VDD" in {net for _, _, net in row.rail_segments()}]
+        low = min([box[1] - NWELL_PMOS + NWELL_NTAP for box in actives] + [y0 for y0, _ in rails])
+        high = max([box[3] + NWELL_PMOS - NWELL_NTAP for box in actives] + [y1 for _, y1 in rails])
+        well = pya.Region()
+        for box in actives:
+            well.insert(pya.Box(*box).enlarged(NWELL_PMOS, NWELL_PMOS))
+        for sign in (-1, 1):
+            drawing.box("Metal1", (sign * vdd_x - SPINE // 2, low, sign * vdd_x + SPINE // 2, high), "VDD")
+            draw_tie(drawing, "ntap", sign * vdd_x - TIE // 2, sign * vdd_x + TIE // 2, low, high)
+        for box in drawing.ntaps:
+            if low <= (box[1] + box[3]) // 2 <= high:
+                well.insert(pya.Box(*box).enlarged(NWELL_NTAP, NWELL_NTAP))
+        bound = well.bbox()
+        wells.append(drawing.box("NWell", (bound.left, bound.bottom, bound.right, bound.top)))
+        spans.append((low, high))
+    for (_, high), (low, _) in zip(spans, spans[1:]):
+        for sign in (-1, 1):
+            x = sign * vdd_x
+            drawing.via("Via1", x, high - VIA_REACH)
+            drawing.via("Via1", x, low + VIA_REACH)
+            drawing.box("Metal2", (x - WIRE // 2, high - 2 * VIA_REACH, x + WIRE // 2, low + 2 * VIA_REACH), "VDD")
     for box in drawing.nmos_active:
-        if gap(box, nwell) < NWELL_PMOS:
-            raise LayoutError(f"an NMOS active at {box} is within {NWELL_PMOS} nm of the NWell")
+        for nwell in wells:
+            if gap(box, nwell) < NWELL_PMOS:
+                raise LayoutError(f"an NMOS active at {box} is within {NWELL_PMOS} nm of the NWell")
 
     # ports
-    middle = snap((vdd_low + vdd_high) / 2)
+    middle = snap(sum(spans[0]) / 2)
     drawing.pin("Metal1", (-vdd_x - SPINE // 2, middle - SPINE // 2, -vdd_x + SPINE // 2, middle + SPINE // 2), "VDD")
     middle = snap((bottom + top) / 2)
     drawing.pin("Metal1", (-vss_x - SPINE // 2, middle - SPINE // 2, -vss_x + SPINE // 2, middle + SPINE // 2), "VSS")
