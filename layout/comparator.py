@@ -57,6 +57,7 @@ SPREADS = ((0, True), (500, True), (1000, True), (2000, True), (4000, True), (20
 RETRIES = 12                 # wires that found no room, moved ahead of the others
 LINK_SLACK = 1500            # how far a link between channels may stray from where both tracks reach
 STUB = 210                   # Metal1 from a bar to a track
+M1_AREA = 90000              # nm2, M1.d
 PAD = 560                    # Metal2 landing pad, long enough for M2.d
 MIN_WIRE = 600               # shortest strap (M2.d)
 MIN_VERTICAL = 660           # shortest Metal3 (M3.d)
@@ -225,6 +226,18 @@ class Row:
     def supply(self):
         nets = {unit.rail for unit in self.units}
         return nets.pop() if len(nets) == 1 and nets <= set(SUPPLIES) else None
+
+    @property
+    def ends(self):
+        """Supply pieces at the ends of a rail that also carries other nets; they run out to the spines."""
+        if self.supply:
+            return []
+        segments = self.rail_segments()
+        return [segment for segment in dict.fromkeys((segments[0], segments[-1])) if segment[2] in SUPPLIES]
+
+    @property
+    def tied(self):
+        return bool(self.supply or self.ends)
 
     @property
     def width(self):
@@ -742,7 +755,7 @@ def plan(size, target, spread=(0, False)):
 
 
 def rail_height(row):
-    return TIE_RAIL if row.supply else PLAIN_RAIL
+    return TIE_RAIL if row.tied else PLAIN_RAIL
 
 
 def stack(plan):
@@ -765,7 +778,7 @@ def stack(plan):
         else:
             if not lower.up:
                 lower.rail_y = lower.y(-rail_height(lower), -RAIL_GAP)
-                if lower.supply:
+                if lower.tied:
                     lower.tie_y = lower.base + TIE_CENTRE
             low = lower.edge(upper=True)
             height = joint[1].height if kind == "channel" else (joint[1] if len(joint) > 1 else BLOCK_GAP)
@@ -777,7 +790,7 @@ def stack(plan):
             elif upper.up:
                 upper.base = bottom + rail_height(upper)
                 upper.rail_y = upper.y(-rail_height(upper), -RAIL_GAP)
-                if upper.supply:
+                if upper.tied:
                     upper.tie_y = upper.base - TIE_CENTRE
             else:
                 upper.base = bottom + upper.tallest + GATE_BAR[1]
@@ -955,11 +968,13 @@ def draw_unit(drawing, row, unit):
         if index % 2 == 0:
             drawing.box("Metal1", row.box(unit, x0, -RAIL_GAP - 50, x1, 0), net)
 
-    # strap
+    # strap; a short drain column gets a wider pad under its via to reach the least Metal1 area
     middle = unit.middle
+    column = COLUMN * unit.finger
+    pad = max(STUB, COLUMN + math.ceil(max(0, M1_AREA - column) / (2 * VIA_REACH) / 10) * 10)
     for x0, x1 in unit.columns()[1::2]:
         centre = (x0 + x1) // 2
-        drawing.box("Metal1", row.box(unit, centre - STUB // 2, middle - VIA_REACH, centre + STUB // 2,
+        drawing.box("Metal1", row.box(unit, centre - pad // 2, middle - VIA_REACH, centre + pad // 2,
                                       middle + VIA_REACH), unit.strap)
         gx = unit.global_x(centre, centre)[0]
         drawing.via("Via1", gx, row.y(middle, middle)[0])
@@ -1337,16 +1352,18 @@ def draw_plan(chosen, first=()):
     for row in supply_rows:
         reach = spine_x[row.supply]
         drawing.box("Metal1", (-reach - SPINE // 2, row.rail_y[0], reach + SPINE // 2, row.rail_y[1]), row.supply)
+    # the supply ends of a shared rail, each over a tie of its own (LU.a)
     for row in chosen.rows:
-        if row.supply:
-            continue
-        segments = row.rail_segments()
-        _, x1, net = segments[0]
-        if net in SUPPLIES:
-            drawing.box("Metal1", (-spine_x[net] - SPINE // 2, row.rail_y[0], x1, row.rail_y[1]), net)
-        x0, _, net = segments[-1]
-        if net in SUPPLIES:
-            drawing.box("Metal1", (x0, row.rail_y[0], spine_x[net] + SPINE // 2, row.rail_y[1]), net)
+        for x0, x1, net in row.ends:
+            reach = spine_x[net] - TIE // 2 - TIE_GAP
+            y0, y1 = row.tie_y - TIE // 2, row.tie_y + TIE // 2
+            kind = "ptap" if net == "VSS" else "ntap"
+            if x0 == row.rail_segments()[0][0]:
+                drawing.box("Metal1", (-spine_x[net] - SPINE // 2, row.rail_y[0], x1, row.rail_y[1]), net)
+                draw_tie(drawing, kind, -reach, x1 - TIE_GAP, y0, y1)
+            else:
+                drawing.box("Metal1", (x0, row.rail_y[0], spine_x[net] + SPINE // 2, row.rail_y[1]), net)
+                draw_tie(drawing, kind, x0 + TIE_GAP, reach, y0, y1)
     ties = {(row.supply, row.tie_y) for row in supply_rows}
     for net, y in sorted(ties):
         reach = spine_x[net] - TIE // 2 - TIE_GAP
