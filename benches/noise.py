@@ -29,9 +29,13 @@ def main(preamp_only):
         return
 
     # LATCH
-    centre = bench.find_transition(corner, ibias, corner.folder)
-    point = bench.latch_point(corner, found, ibias, centre, corner.folder / "latch_point")
-    read = bench.noisy_decisions(corner, ibias, bench.latch_sources(found, point), centre, corner.folder / "latch")
+    # Every device's fingers are joined for the 64 comparators of the latch runs, which are six times
+    # faster so; the preamplifier's .noise above keeps the signal fingers apart.
+    joined = bench.with_merged_fingers(corner, None, "joined.spice")
+    found = bench.roles(joined.netlist.read_text())
+    centre = bench.find_transition(joined, ibias, corner.folder)
+    point = bench.latch_point(joined, found, ibias, centre, corner.folder / "latch_point")
+    read = bench.noisy_decisions(joined, ibias, bench.latch_sources(found, point), centre, corner.folder / "latch")
     latch = bench.fit_transition(read.offsets, read.high)
     split = bench.fit_transition(read.offsets, read.high, read.previous)
     bench.show("latch_window_ns", point.window * 1e9)

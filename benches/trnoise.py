@@ -24,7 +24,8 @@ def preamp_sources(found, preamp):
 
 def main():
     started = time.monotonic()
-    corner = bench.with_merged_fingers(bench.corner_from_environment())
+    # every device's fingers joined, as for the latch share of the noise bench
+    corner = bench.with_merged_fingers(bench.corner_from_environment(), None, "joined.spice")
     found = bench.roles(corner.netlist.read_text())
     ibias = bench.bias_current()
 

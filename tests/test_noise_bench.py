@@ -528,3 +528,10 @@ def test_joined_tail_leaves_the_preamplifier_as_it_was(tmp_path, design):
     assert sum(line.count("sg13_lv") for line in bench.merge_fingers(split).splitlines()) < split.count("sg13_lv")
     for name in apart:
         assert joined[name] == pytest.approx(apart[name], rel=1e-3), name
+
+
+def test_every_device_is_joined_without_gates():
+    lines = bench.merge_fingers(FINGERS + FINGERS.replace("comparator", "other"), None).splitlines()
+    inside = lines[:lines.index(".ends comparator") + 1]
+    assert sum("sg13_lv" in line for line in inside) == 3
+    assert sum("sg13_lv" in line for line in lines[len(inside):]) == 4

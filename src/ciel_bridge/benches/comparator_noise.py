@@ -125,14 +125,14 @@ def spice_number(text):
 
 
 def merge_fingers(text, gates=COMMON_MODE_GATES, cell=CELL):
-    """The netlist with the parallel fingers of each MOS device on one of `gates` joined into one device.
+    """The netlist with the parallel fingers of each MOS device on one of `gates` (every one for None) joined.
 
-    An extraction lists every finger as a device of its own, and the 190 fingers of the bias diode and
-    the tail make a transient of many comparators twice as slow. Fingers on the same gate, bulk, length
-    and pair of drain and source nets are joined: w, ad, as, pd and ps add up (drain and source terms
-    swapped for a finger listed the other way round) and ng counts them. Only the bias and tail are
-    joined, because they carry the common mode alone. PSP does not model a device of many fingers exactly
-    as the same fingers apart, so the signal devices stay as extracted.
+    An extraction lists every finger as a device of its own. Fingers on the same gate, bulk, length and
+    pair of drain and source nets are joined: w, ad, as, pd and ps add up (drain and source terms swapped
+    for a finger listed the other way round) and ng counts them. The bias diode and the tail carry the
+    common mode alone, so joining them leaves the preamplifier as it was. PSP does not model a device of
+    many fingers exactly as the same fingers apart: joining the signal devices too leaves the gain but
+    moved the preamplifier's bandwidth by 17% on an extraction of the comparator.
     """
     lines = []
     for raw in text.splitlines():
@@ -148,7 +148,7 @@ def merge_fingers(text, gates=COMMON_MODE_GATES, cell=CELL):
             inside = len(words) > 1 and words[1].lower() == cell.lower()
         nodes = [word for word in words[1:] if "=" not in word]
         if (inside and head.startswith("x") and any(word.lower() in (NMOS, PMOS) for word in words)
-                and len(nodes) > 1 and nodes[1].lower() in {gate.lower() for gate in gates}):
+                and len(nodes) > 1 and (gates is None or nodes[1].lower() in {gate.lower() for gate in gates})):
             if len(nodes) != 5:
                 raise BenchError(f"can't read the device line {line[:80]!r}")
             drain, gate, source, bulk, model = nodes
@@ -190,11 +190,11 @@ def merge_fingers(text, gates=COMMON_MODE_GATES, cell=CELL):
     return "\n".join(text_lines) + "\n"
 
 
-def with_merged_fingers(corner):
-    """The corner with its netlist replaced by one whose bias and tail fingers are joined, beside the run."""
-    path = corner.folder / "merged.spice"
+def with_merged_fingers(corner, gates=COMMON_MODE_GATES, name="merged.spice"):
+    """The corner with its netlist replaced by one whose fingers on `gates` are joined, beside the run."""
+    path = corner.folder / name
     corner.folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(merge_fingers(corner.netlist.read_text()))
+    path.write_text(merge_fingers(corner.netlist.read_text(), gates))
     return replace(corner, netlist=path)
 
 
