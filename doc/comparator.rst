@@ -126,6 +126,117 @@ out on both sides):
 The test holds the gain to 3%, the time constant to 10% and the noise to 10%. Flicker noise, which the
 tables carry no term for, adds 2% between 1 kHz and 1 MHz at ss_hot.
 
+Layout
+------
+
+layout/comparator.py draws the cell in KLayout with the kit's SG13_dev PCells (``klayout -zz -r``), from
+the same design file, and ``ciel-bridge draw`` runs it. The tail and bias diode fold into rows at the
+bottom, with the bias diode in the middle. The input pair is a cross-coupled quad, common-centroid in
+both directions. The diode and cross-coupled loads sit on the pair's PP and PN columns, and the
+StrongARM, its clock inverter and the NOR latch stack above them as a narrow block of their own. Each
+net and its twin (PP and PN, QA and QB, COMPP and COMPN) see the same neighbours. VDD and VSS run on
+Metal1 over the ntap and ptap ties, VSS is the only ground, and every port is labelled on metal in the
+top cell. The cell is 26.38 x 47.04 um (1241 um2).
+
+The extraction (``signoff extract signoff/sar10.toml comparator``) puts 18.8 fF of wiring on each of PP
+and PN, 3.1 fF of it between them, 6.6 fF on QA and QB and 5.1 fF on COMPP and COMPN. 11.3 fF of PP's
+comes from the drain columns and gate bars of the pair and loads alone. Half-circuit, PP and PN see
+15.6 fF to ground and twice the 3.1 fF between them, so the target carries 22 fF of wiring for the
+sizing. The first layout spread the latch over the cell's width, with 13.7 fF on QA and QB, and
+decided in 2.37 ns at ss_cold.
+
+Benches
+-------
+
+Every bench runs on the extracted cell at the five corners, with 10 uA into IBIAS and 10 fF on COMPP
+and COMPN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - limit
+     - what it does
+   * - noise (benches/noise.py)
+     - comparator_noise
+     - 0.3 LSB
+     - .noise of the preamplifier with the latch in reset and the latch's share from 1024 decisions,
+       added as a root sum of squares
+   * - noise_hand (benches/noise.py --preamp)
+     - own_noise_hand
+     - 0.7 to 1.3
+     - the .noise mean square over the hand figure 2kT gamma (1 + L)/(A CL)
+   * - decision (benches/comparator_decision.sp)
+     - own_decision_time
+     - 2.0 ns
+     - CLKC edge to COMPP or COMPN at VDD/2 for 0.5 LSB right after a full-scale input of the other sign,
+       worse sign
+   * - preamp (benches/comparator_preamp.sp)
+     - own_preamp_settling
+     - 0.25 LSB
+     - v(PP) - v(PN) at the CLKC edge 4.5 ns after a step from 255.5 to -0.5 LSB, against its settled
+       value, over the .ac gain, latch clocked, worse sign
+   * - offset (benches/comparator_offset.sp)
+     - own_offset (stretch)
+     - 1.5625 mV sigma
+     - the preamplifier's offset in a DC sweep, 40 mismatch samples at tt
+   * - trnoise (benches/trnoise.py)
+     - own_trnoise (stretch, ss_hot)
+     - 0.3 LSB
+     - the whole comparator's sigma from 1024 decisions with noise on both input pairs
+
+Noise bench
+-----------
+
+The bench finds its devices by their nets, so it reads an extraction with renumbered or split devices
+too: the NMOS with its gate on INP, the PMOS loads on its drain, and the StrongARM PMOS with its gate on
+PP or PN and its source on LTAIL.
+
+The preamplifier runs with CLKC low, both inputs at vcm, a differential AC input of 1, 10 uA into IBIAS
+and 10 fF on COMPP and COMPN. Its output noise on v(PP) - v(PN) is integrated from 1 kHz to 100 GHz and
+divided by the gain A at 1 kHz.
+
+The hand figure is 2kT gamma (1 + L)/(A CL), a single pole integrated over all frequencies. gamma is sid/(4kT gm) of the INP device, L is the drain
+noise of the loads on its drain over its own, and CL = gm/(2 pi A f3dB) from the same .ac. A diode load
+alone gives L = 1/A. The cross-coupled pair adds its own noise while it cancels part of the diodes'
+conductance, so L is near 1 here, and the form with (1 + 1/A) misses .noise by a factor of about 2.
+own_noise_hand holds the ratio of the two mean squares between 0.7 and 1.3. It runs as its own bench
+(noise_hand, the same script with --preamp), so the fault noise_single_ended, which integrates v(PP)
+alone, costs seconds.
+
+The latch share comes from 64 comparators at eight input offsets, 0.03 to 0.32 LSB either side of the
+noiseless transition, on one CLKC at the 7.5 ns bit cycle for 17 cycles. The first cycle is a warm-up, so
+1024 decisions count. Each decision is read from COMPP and COMPN at the end of its cycle, where the SR
+latch holds it. Each StrongARM input device carries a drain-source noise current whose one-sided density
+is the device's sid where its current peaks after the CLKC edge, in a noiseless run at the transition.
+The noise is on from the CLKC edge until a comparator 0.1 LSB from the transition has swung QA - QB by
+VDD/2. The offset and sigma of the transition are fitted by maximum likelihood (probit), and sigma is
+latch_lsb.
+
+The noise currents are Gaussian values drawn with the sign-off seed and held for 10 ps. ngspice's
+trrandom sources would repeat as well, but they set a breakpoint at every step of the whole run, and 32
+comparators took 0.27 s a decision for 0.6 ns of evaluation alone. Each current reaches the circuit as
+the current of a 1 fF capacitor driven by its charge waveform and copied by an F source, so the charge is
+exact whatever the time step. The latch decks use Gear's method, because trapezoidal steps ring in that
+capacitor. With trapezoidal steps of up to 0.1 ns the ringing doubled the latch share at ff_hot, while up
+to 50 ps or 25 ps, trapezoidal or Gear, the results agreed within their standard errors.
+
+At the bit cycle the previous decision moves the threshold by 0.02 to 0.04 LSB. The SR latch, which
+holds the previous decision on the gates that QA and QB drive, is the likely cause; it was not isolated.
+latch_lsb keeps this memory in. A second fit with the previous decision as a term splits it out
+(latch_noise_lsb and latch_memory_lsb). Decisions whose COMPP and COMPN have not settled 2.0 ns after the CLKC edge are counted as latch_late
+and taken with the value the SR latch holds; the decision-time bench holds the time itself.
+
+The transient cross-check benches/trnoise.py (own_trnoise, a stretch row at ss_hot only) puts
+drain-source noise on the preamplifier's input pair as well and fits the whole transition. Each of its
+two sources carries vo^2/(2 integral of |Z|^2 df), with vo^2 the .noise output total and Z the .ac
+transimpedance from its drain current to v(PP) - v(PN), so the two alone give the .noise total. The
+voltage gain can't stand in for Z, because capacitive feedthrough from the inputs flattens it above the
+pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z.
+
+@@RESULTS@@
+
 gm/ID study
 -----------
 

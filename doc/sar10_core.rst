@@ -101,105 +101,4 @@ benches/noise.py at the same corner. The .noise run alone leaves the latch out: 
 figures (0.22 LSB for the preamplifier, 0.27 LSB in all) the latch is 0.157 LSB, and a preamplifier at
 0.29 LSB would pass a .noise-only row while the comparator sits at 0.33 LSB.
 
-The bench finds its devices by their nets, so it reads an extraction with renumbered or split devices
-too: the NMOS with its gate on INP, the PMOS loads on its drain, and the StrongARM PMOS with its gate on
-PP or PN and its source on LTAIL.
-
-The preamplifier runs with CLKC low, both inputs at vcm, a differential AC input of 1, 10 uA into IBIAS
-and 10 fF on COMPP and COMPN. Its output noise on v(PP) - v(PN) is integrated from 1 kHz to 100 GHz and
-divided by the gain A at 1 kHz.
-
-The hand figure is 2kT gamma (1 + L)/(A CL). gamma is sid/(4kT gm) of the INP device, L is the drain
-noise of the loads on its drain over its own, and CL = gm/(2 pi A f3dB) from the same .ac. A diode load
-alone gives L = 1/A. The cross-coupled pair adds its own noise while it cancels part of the diodes'
-conductance, so L is near 1 here, and the form with (1 + 1/A) misses .noise by a factor of about 2.
-own_noise_hand holds the ratio of the two mean squares between 0.7 and 1.3. It runs as its own bench
-(noise_hand, the same script with --preamp), so the fault noise_single_ended, which integrates v(PP)
-alone, costs seconds.
-
-The latch share comes from 64 comparators at eight input offsets, 0.03 to 0.32 LSB either side of the
-noiseless transition, on one CLKC at the 7.5 ns bit cycle for 17 cycles. The first cycle is a warm-up, so
-1024 decisions count. Each decision is read from COMPP and COMPN at the end of its cycle, where the SR
-latch holds it. Each StrongARM input device carries a drain-source noise current whose one-sided density
-is the device's sid where its current peaks after the CLKC edge, in a noiseless run at the transition.
-The noise is on from the CLKC edge until a comparator 0.1 LSB from the transition has swung QA - QB by
-VDD/2. The offset and sigma of the transition are fitted by maximum likelihood (probit), and sigma is
-latch_lsb.
-
-The noise currents are Gaussian values drawn with the sign-off seed and held for 10 ps. ngspice's
-trrandom sources would repeat as well, but they set a breakpoint at every step of the whole run, and 32
-comparators took 0.27 s a decision for 0.6 ns of evaluation alone. Each current reaches the circuit as
-the current of a 1 fF capacitor driven by its charge waveform and copied by an F source, so the charge is
-exact whatever the time step. The latch decks use Gear's method, because trapezoidal steps ring in that
-capacitor. With trapezoidal steps of up to 0.1 ns the ringing doubled the latch share at ff_hot, while up
-to 50 ps or 25 ps, trapezoidal or Gear, the results agreed within their standard errors.
-
-At the bit cycle the previous decision moves the threshold by 0.02 to 0.04 LSB. The SR latch, which
-holds the previous decision on the gates that QA and QB drive, is the likely cause; it was not isolated.
-latch_lsb keeps this memory in. A second fit with the previous decision as a
-term splits it out (latch_noise_lsb and latch_memory_lsb below). At ss_cold 36 of the 1088 decisions had
-not settled COMPP and COMPN 2.0 ns after the CLKC edge (latch_late). They count with the value the SR
-latch holds, and the decision-time bench must cover them.
-
-The comparator layout is not drawn yet, so the row runs on the schematic. The sign-off run of this change
-(``signoff run signoff/sar10.toml``) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - gain
-     - preamp_lsb
-     - latch_lsb
-     - latch_noise_lsb
-     - latch_memory_lsb
-     - input_lsb
-     - hand_ratio
-   * - tt
-     - 8.46
-     - 0.125
-     - 0.061
-     - 0.043
-     - 0.025
-     - 0.139
-     - 1.17
-   * - ss_hot
-     - 6.86
-     - 0.167
-     - 0.085
-     - 0.067
-     - 0.027
-     - 0.187
-     - 1.18
-   * - ss_cold
-     - 8.86
-     - 0.105
-     - 0.048
-     - 0.032
-     - 0.022
-     - 0.116
-     - 1.17
-   * - ff_hot
-     - 7.61
-     - 0.160
-     - 0.079
-     - 0.053
-     - 0.038
-     - 0.179
-     - 1.18
-   * - ff_cold
-     - 9.76
-     - 0.100
-     - 0.056
-     - 0.027
-     - 0.037
-     - 0.114
-     - 1.16
-
-The transient cross-check benches/trnoise.py (own_trnoise, a stretch row at ss_hot only) puts
-drain-source noise on the preamplifier's input pair as well and fits the whole transition. Each of its
-two sources carries vo^2/(2 integral of |Z|^2 df), with vo^2 the .noise output total and Z the .ac
-transimpedance from its drain current to v(PP) - v(PN), so the two alone give the .noise total. The
-voltage gain can't stand in for Z, because capacitive feedthrough from the inputs flattens it above the
-pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z. The same sign-off run gave
-sigma_lsb = 0.168 (standard error 0.010), against 0.187 from noise.input_lsb.
+The bench, its hand comparison and its figures are in doc/comparator.rst.

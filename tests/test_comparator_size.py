@@ -180,7 +180,7 @@ BAD_TARGETS = [
      "leaves nothing"),
     ("cross ratio", lambda t: edited(t, "cross_ratio_max = 0.9", "cross_ratio_max = 1.0"), "latch the preamplifier"),
     ("latch role", lambda t: edited(t, "reset = [1.0, 0.13, 1]\n", ""), "missing key 'reset'"),
-    ("fingers", lambda t: edited(t, "nor_n = [1.0, 0.13, 1]", "nor_n = [1.0, 0.13, 1.5]"), "not a whole number"),
+    ("fingers", lambda t: edited(t, "nor_n = [2.0, 0.13, 2]", "nor_n = [2.0, 0.13, 2.5]"), "not a whole number"),
     ("corner", lambda t: edited(t, 'time_constant_corner = "ss_cold"', 'time_constant_corner = "sf"'),
      "'sf' is not one of the corners"),
     ("garbled", lambda t: edited(t, "gain_min = 8.0", 'gain_min = "eight"'), "is not a positive number"),
