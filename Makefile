@@ -9,7 +9,7 @@ EXTRACTION := design/sar10.extraction.toml
 EXTRACTED := build/signoff/sar10/netlists/cdac.spice
 PASSES := 6
 
-.PHONY: all kit design draw redraw size test unit signoff probes study clean
+.PHONY: all kit design draw redraw size test unit signoff probes power study clean
 
 all: draw
 
@@ -57,6 +57,22 @@ unit: | $(BIN)/activate
 
 signoff: draw
 	$(SIGNOFF) run signoff/sar10.toml
+
+# Supply current of the extracted comparator at the bit cycle, 10 uA of bias included; not part of the sign-off.
+# ngspice ends a batch run whose analyses are all in .control with an error, so the log is checked instead.
+POWER_CORNERS := tt,tt,27,1.2 ss_hot,ss,125,1.08 ss_cold,ss,-40,1.08 ff_hot,ff,125,1.32 ff_cold,ff,-40,1.32
+
+power: draw
+	$(SIGNOFF) extract signoff/sar10.toml comparator > /dev/null
+	for corner in $(POWER_CORNERS); do \
+	  set -- $$(echo $$corner | tr , ' '); \
+	  mkdir -p $(PROBE_DIR)/power_$$1 && cp $(SPICEINIT) $(PROBE_DIR)/power_$$1/ && echo "set num_threads=1" >> $(PROBE_DIR)/power_$$1/.spiceinit; \
+	  printf '* comparator power at %s\n.lib cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s\n' $$1 $$2 $$3 $$4 > $(PROBE_DIR)/power_$$1/run.sp; \
+	  tail -n +2 benches/probes/comparator_power.sp >> $(PROBE_DIR)/power_$$1/run.sp; \
+	  (cd $(PROBE_DIR)/power_$$1 && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1); \
+	  grep -q '^power_uw = ' $(PROBE_DIR)/power_$$1/run.log || { tail -20 $(PROBE_DIR)/power_$$1/run.log; exit 1; }; \
+	  printf '%s: ' $$1; grep -h -E '^(average_ua|power_uw)' $(PROBE_DIR)/power_$$1/run.log | tr '\n' ' '; echo; \
+	done
 
 # the gm/ID plots of doc/comparator.rst
 study: kit

@@ -47,8 +47,8 @@ The input common mode is 0.6 V. At ss_cold the pair needs about 0.45 V of gate d
 near 0.15 V and must stay saturated. It is therefore wide and runs in weak inversion, and the sizing
 keeps its drain-source voltage 50 mV above the model's saturation voltage (vdss).
 
-The preamplifier's output common mode is 0.41 V to 0.55 V at ss_cold and ss_hot, where an NMOS latch
-pair would barely conduct. The StrongARM therefore has a PMOS input pair (XL1, XL2) on a clocked PMOS
+The preamplifier's output common mode is near 0.5 V at ss_cold and ss_hot (0.472 V and 0.512 V from
+the tables), where an NMOS latch pair would barely conduct. The StrongARM therefore has a PMOS input pair (XL1, XL2) on a clocked PMOS
 tail (XL0), PMOS (XL3, XL4) and NMOS (XL5, XL6) cross-coupled inverters, and four NMOS resets (XR1 to
 XR4) that hold XA, XB, QA and QB low while CLKC is low. The inverter XCP/XCN makes CLKB. QA wins when PP
 is below PN. The NOR latch (XS1 to XS8) holds the decision through the reset phase, with COMPP = NOR(QA,
@@ -82,12 +82,20 @@ those, the tool takes the least current, then the least gate area, rounds every 
 and checks the result again at every corner.
 
 The target's time constant of 0.4 ns at ss_cold (design review, finding R8) can't be met together with a
-gain of 8 at ss_hot and 50 mV of tail headroom at ss_cold. The tail headroom binds: without it the
-search reaches 0.31 ns, with it the least is 0.49 ns, because a faster pair needs more gate drive and
-lifts the tail's saturation voltage past the pair's source. The tool therefore says so in the design
+gain of 8 at ss_hot and 50 mV of tail headroom at ss_cold. With the 22 fF of extracted wiring the least
+that any searched preamplifier reaches at ss_cold is 0.620 ns, and the chosen one has 0.655 ns
+(design/sar10.toml). The tail headroom binds: in a search made while the sizing was written, with 3 fF
+of wiring, the least was 0.31 ns without the headroom and 0.45 ns with it, because a faster pair needs
+more gate drive and lifts the pair's source above what the tail leaves. The tool says so in the design
 file and takes the least current within 10% of the fastest candidate. The figure that the time constant
-serves is the preamplifier's error at the next CLKC edge, which the own row own_preamp_settling holds to
-0.25 LSB at every corner.
+serves is the preamplifier's error at the next CLKC edge, which own_preamp_settling holds to 0.25 LSB at
+every corner.
+
+The chosen preamplifier has 45 fingers of 1 um at 0.5 um in each input device, 2.0 uA/um, a tail of
+180 fingers at 1.0 uA/um, and 8 diode and 7 cross-coupled fingers of 1 um at 0.25 um in each load. It
+draws 135 uA at ss_cold to 206 uA at ff_hot from 10 uA of bias. The tables give a gain of 8.20 at ss_hot
+and 10.80 at ss_cold, an output common mode of 0.512 V and 0.472 V, gm/ID of the pair of 13.5 and 22.1,
+and 0.076 V and 0.061 V of tail headroom.
 
 The latch devices are fixed in the target, because the decision bench, not a table, decides them.
 
@@ -213,6 +221,15 @@ is the device's sid where its current peaks after the CLKC edge, in a noiseless 
 The noise is on from the CLKC edge until a comparator 0.1 LSB from the transition has swung QA - QB by
 VDD/2. The offset and sigma of the transition are fitted by maximum likelihood (probit), and sigma is
 latch_lsb.
+
+The latch runs join the fingers of every device of the extraction into one device each, which makes
+them seven times faster (175 s against 1276 s for the whole bench at ss_hot). The .noise run joins only
+the bias diode and the tail, which leaves the preamplifier as it was (test_joined_tail_leaves_the_preamplifier_as_it_was).
+PSP does not treat a device of many fingers exactly as its fingers apart: joining the signal devices
+keeps the gain but moved the preamplifier's bandwidth by 17% on the first layout's extraction. On the
+drawn cell at ss_hot (``signoff sim signoff/sar10.toml noise --corner ss_hot``, and a scratch copy of
+the bench without the join) the latch share was 0.0379 LSB (standard error 0.0027) joined and 0.0338 LSB
+(0.0025) apart, and input_lsb 0.1119 against 0.1106 LSB.
 
 The noise currents are Gaussian values drawn with the sign-off seed and held for 10 ps. ngspice's
 trrandom sources would repeat as well, but they set a breakpoint at every step of the whole run, and 32

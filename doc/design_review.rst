@@ -86,26 +86,32 @@ First review
      - B
      - Preamplifier at 0.22 LSB with a gain of 8 or more; .noise against a hand figure within 30%;
        repeatable transient sources on the latch devices.
-     - benches/noise.py (doc/sar10_core.rst). own_noise_hand holds .noise within 0.7 to 1.3 of
-       2kT gamma (1 + L)/(A CL), with L the loads' drain noise over the input device's, since the
-       cross-coupled load puts L near 1 rather than 1/A. On the schematic the ratio is 1.16 to 1.18 at five
-       corners and the gain 6.9 to 9.8. The fault noise_single_ended integrates v(PP) alone and fails it
-       at 0.38 to 0.40. The latch sources carry sid at the latch's integration point and repeat under the
-       sign-off seed; tests/test_noise_bench.py checks their density on an RC, the probit fit on synthetic
-       decisions and the hand figure on a linear pair. The extraction waits for the comparator layout
-       (sar10:spec:comparator_noise, sar10:spec:own_noise_hand).
+     - The sizing holds the preamplifier to 0.22 LSB and a gain of 8 at every corner (doc/comparator.rst).
+       own_noise_hand holds the .noise mean square within 0.7 to 1.3 of 2kT gamma (1 + L)/(A CL), L the
+       loads' drain noise over the input device's; the plan's (1 + 1/A) is for a diode load and misses the
+       cross-coupled load by a factor of about 2. The fault noise_single_ended integrates v(PP) alone and
+       fails it. The latch sources repeat under the sign-off seed; tests/test_noise_bench.py checks their
+       density on an RC, the probit fit and the hand figure on a linear pair. trnoise (own_trnoise) is the
+       whole-comparator score at ss_hot. Figures in doc/comparator.rst.
    * - R8
      - With a 0.7 ns preamplifier time constant the output is 1.26 LSB off at the CLKC edge, and
        dac_settling reads only the top plate.
      - B
      - Time constant at most 0.4 ns at ss_cold, and an own bench on the preamplifier output.
-     - Not built (unbuilt:cell:comparator).
+     - own_preamp_settling reads v(PP) - v(PN) at the CLKC edge 4.5 ns after a 256 LSB step, latch
+       clocked, at five corners (benches/comparator_preamp.sp). The 0.4 ns target is not met: with a gain
+       of 8 at ss_hot and 50 mV of tail headroom at ss_cold no searched preamplifier is faster than 0.62 ns
+       at ss_cold with the extracted wiring, and the sizing says so in design/sar10.toml. The settling row
+       is what the time constant serves (doc/comparator.rst).
    * - R9
      - A plain diode load gives a gain of 3.9 at ss_hot and an output common mode near 0.3 V at ss_cold,
        too low for an NMOS-input StrongARM to decide in 2.0 ns.
      - B
      - Cross-coupled PMOS load and a PMOS-input StrongARM.
-     - Not built: the decision-time bench at ss_cold and ss_hot (unbuilt:cell:comparator).
+     - Built so, with the gain held to 8 at every corner by the sizing. own_decision_time runs 0.5 LSB
+       right after a full-scale input of the other sign at five corners (benches/comparator_decision.sp).
+       The first layout spread the latch across the cell and took 2.37 ns at ss_cold; the drawn one keeps
+       the latch compact (doc/comparator.rst).
    * - R10
      - The sampler sized to 500 ohm without body effect is 708 ohm at an input of 1.0 V, 0.33 LSB after
        25 ns.
@@ -163,11 +169,9 @@ Second review
        is not seen, and a row at 0.29 LSB passes a comparator at 0.33 LSB.
      - B
      - noise.input_lsb is the root sum of squares of the .noise result and the latch's share from the
-       repeatable transient-noise bench at the same corner (doc/sar10_core.rst).
+       repeatable transient-noise bench at the same corner.
      - noise.input_lsb is the root sum of squares of preamp_lsb and latch_lsb, the latch share from 1024
-       decisions at the 7.5 ns bit cycle. On the schematic it is 0.114 to 0.187 LSB at five corners, with
-       the latch at 0.048 to 0.085 LSB. The row waits for the comparator layout
-       (sar10:spec:comparator_noise).
+       decisions at the 7.5 ns bit cycle, at five corners on the extraction (doc/comparator.rst).
    * - S4
      - The plan did not state the loop's sense. A set bit raises the P top plate, so a trial bit is kept
        when COMPP is low and the output code is NOT D.

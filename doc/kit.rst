@@ -56,8 +56,8 @@ operating-point values are read. One nested DC sweep runs for each source-bulk s
      -
      - 8
 
-The quantities are the PSP operating-point values ids, gm, gmb, gds, cgg, cgsol, cgdol, cjd, cjs, sid and
-vth, stored per um of width (vth as it is). PMOS tables are swept with source-gate, source-drain and
+The quantities are the PSP operating-point values ids, gm, gmb, gds, cgg, cgsol, cgdol, cjd, cjs, sid,
+vth and vdss, stored per um of width (vth and vdss as they are). PMOS tables are swept with source-gate, source-drain and
 bulk-source voltages, so both devices are looked up with positive voltages and give positive current.
 PSP already reports the pmos current and transconductance as positive numbers, and the reader refuses a
 table whose current or gm is not positive at full drive.

@@ -8,6 +8,8 @@ candidates and the corner names), the dnl and alpha rows of the locked limits, t
 file is written by hand, and sizing the same inputs again gives the same file byte for byte, which CI
 checks after ``make``.
 
+The same command sizes the comparator's preamplifier by gm/ID, which doc/comparator.rst describes.
+
 Unit capacitor
 --------------
 

@@ -209,6 +209,8 @@ xdut vdd 0 inp inn clk ib cp cn comparator
 .control
 op
 print v(xdut.tail) v(xdut.pp)
+let tail_vdss = @n.xdut.xmt.nsg13_lv_nmos[vdss]
+print tail_vdss
 ac dec 40 1e3 1e11
 let d = mag(v(xdut.pp) - v(xdut.pn))
 meas ac gain find d at=1e3
@@ -223,7 +225,8 @@ print onoise_total
 
 
 def test_sizing_model_agrees_with_ngspice_at_ss_hot(tmp_path, design, tables, spec, target):
-    """Gain, time constant, noise and bias of the committed preamplifier, tables against one ngspice run.
+    """Gain, time constant, noise, bias and tail headroom of the committed preamplifier, tables against one
+    ngspice run.
 
     The noise is integrated from 1 MHz, which leaves out the flicker noise that the tables' model has no term for.
     """
@@ -252,3 +255,4 @@ def test_sizing_model_agrees_with_ngspice_at_ss_hot(tmp_path, design, tables, sp
     assert float(model["noise_lsb"]) == pytest.approx(noise_lsb, rel=0.10)
     assert float(point["tail_v"]) == pytest.approx(value("v(xdut.tail)"), abs=0.005)
     assert float(point["output_v"]) == pytest.approx(value("v(xdut.pp)"), abs=0.01)
+    assert float(point["tail_margin_v"]) == pytest.approx(value("v(xdut.tail)") - value("tail_vdss"), abs=0.005)
