@@ -213,7 +213,7 @@ own_noise_hand holds the ratio of the two mean squares between 0.7 and 1.3. It r
 (noise_hand, the same script with --preamp), so the fault noise_single_ended, which integrates v(PP)
 alone, costs seconds.
 
-The latch share comes from 64 comparators at eight input offsets, 0.03 to 0.32 LSB either side of the
+The latch share comes from 64 comparators at eight input offsets, 0.01 to 0.1 LSB either side of the
 noiseless transition, on one CLKC at the 7.5 ns bit cycle for 17 cycles. The first cycle is a warm-up, so
 1024 decisions count. Each decision is read from COMPP and COMPN at the end of its cycle, where the SR
 latch holds it. Each StrongARM input device carries a drain-source noise current whose one-sided density

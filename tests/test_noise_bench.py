@@ -309,9 +309,9 @@ def test_fit_needs_two_offsets_with_both_decisions():
     assert bench.fit_transition(offsets, decisions).offset == pytest.approx(-0.05, abs=0.003)
 
 
-@pytest.mark.parametrize("offset, fails", [(0.31, False), (0.33, True)])
+@pytest.mark.parametrize("offset, fails", [(bench.GRID[-1] - 0.01, False), (bench.GRID[-1] + 0.01, True)])
 def test_fit_refuses_a_transition_outside_the_offsets(offset, fails):
-    offsets, decisions = exact(GRID, [250] * 8, offset, 0.1)
+    offsets, decisions = exact(GRID, [250] * 8, offset, bench.GRID[-1] / 3)
     if fails:
         with pytest.raises(FitError, match="outside the offsets"):
             bench.fit_transition(offsets, decisions)

@@ -21,6 +21,9 @@ CODES = 1024
 
 # TESTBENCH
 LOAD_F = 10e-15              # SAR logic on COMPP and COMPN
+# The bias line's own capacitance. Without it the transition search at ff_cold stopped on a time step too
+# small at IBIAS, because the ideal bias source leaves that node to the diode alone.
+BIAS_LINE_F = 1e-12
 FREQUENCIES = "dec 50 1k 100g"
 PERIOD = 7.5e-9
 RISE = 0.5e-9                # first CLKC edge; cycle 0 is a warm-up
@@ -41,11 +44,14 @@ CHARGE_SCALE = 1e-15         # F, so the charge waveform is charge/CHARGE_SCALE 
 # TRANSITION SEARCH (LSB)
 SEARCH_SPAN = 4.0
 SEARCH_POINTS = 16
-SEARCH_PASSES = 2
+SEARCH_PASSES = 3
+# The drawn cell's threshold moves by more than 0.1 LSB after the first decision from the operating point,
+# so the search reads the last of three cycles, as the counted cycles follow a warm-up.
+SEARCH_CYCLES = 3
 WINDOW_OFFSET = 0.1
 
 # DECISIONS
-GRID = (0.03, 0.07, 0.15, 0.32)   # LSB either side of the noiseless transition
+GRID = (0.01, 0.025, 0.05, 0.1)   # LSB either side of the noiseless transition
 COPIES = 8
 COUNTED_CYCLES = 16
 MIN_DECISIONS = 1000
@@ -543,6 +549,7 @@ def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
             f"vinp{index} inp{index} cm dc {half:.6e}",
             f"vinn{index} inn{index} cm dc {-half:.6e}",
             f"ibias{index} vdd ibias{index} {ibias:.6g}",
+            f"cbias{index} ibias{index} vss {BIAS_LINE_F:g}",
             f"ccompp{index} compp{index} 0 {LOAD_F:g}",
             f"ccompn{index} compn{index} 0 {LOAD_F:g}",
             f"x{index} vdd vss inp{index} inn{index} clkc ibias{index} compp{index} compn{index} {CELL}",
@@ -597,16 +604,16 @@ def read_decisions(path, count, cycles, vdd, strict=True):
 
 
 def find_transition(corner, ibias, folder):
-    """The input offset (LSB) where the noiseless comparator turns, by nested grids. Each comparator decides
-    once, from the operating point, where the SR latch starts between its states. Its state then moves
-    the threshold a little (as the previous decision does at the bit cycle), so the decisions may turn
-    more than once near the transition; the next grid spans every turn."""
+    """The input offset (LSB) where the noiseless comparator turns at the bit cycle, by nested grids, read
+    in the last of SEARCH_CYCLES cycles. The previous decision moves the threshold a little, so the
+    decisions may turn more than once near the transition; the next grid spans every turn."""
     low, high = -SEARCH_SPAN, SEARCH_SPAN
     for search in range(SEARCH_PASSES):
         offsets = np.linspace(low, high, SEARCH_POINTS)
         run = Path(folder) / f"search{search}"
-        simulate(latch_deck(corner, offsets, 1, ibias), run)
-        decisions = read_decisions(run / "decisions.txt", len(offsets), [0], corner.vdd, strict=False)[0][0]
+        simulate(latch_deck(corner, offsets, SEARCH_CYCLES, ibias), run)
+        decisions = read_decisions(run / "decisions.txt", len(offsets), [SEARCH_CYCLES - 1], corner.vdd,
+                                   strict=False)[0][0]
         low, high = bracket(offsets, decisions)
     return (low + high) / 2
 
