@@ -252,7 +252,91 @@ transimpedance from its drain current to v(PP) - v(PN), so the two alone give th
 voltage gain can't stand in for Z, because capacitive feedthrough from the inputs flattens it above the
 pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z.
 
-@@RESULTS@@
+Results
+-------
+
+The figures below are from the sign-off in ``bash .ci/run`` on a clean clone of commit a5dbfb4, on the
+extracted cell; ``signoff sim signoff/sar10.toml noise`` on the same commit gave the same noise figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain
+     - preamp_lsb
+     - latch_lsb
+     - input_lsb
+     - hand_ratio
+     - decision (ns)
+     - settling (LSB)
+     - power (uW)
+   * - tt
+     - 10.26
+     - 0.079
+     - 0.027
+     - 0.084
+     - 1.16
+     - 0.914
+     - 0.134
+     - 229
+   * - ss_hot
+     - 8.23
+     - 0.105
+     - 0.035
+     - 0.111
+     - 1.17
+     - 1.075
+     - 0.095
+     - 208
+   * - ss_cold
+     - 10.84
+     - 0.067
+     - 0.024
+     - 0.071
+     - 1.16
+     - 1.815
+     - 0.203
+     - 170
+   * - ff_hot
+     - 9.24
+     - 0.100
+     - 0.039
+     - 0.108
+     - 1.16
+     - 0.595
+     - 0.079
+     - 308
+   * - ff_cold
+     - 12.25
+     - 0.063
+     - 0.026
+     - 0.068
+     - 1.15
+     - 0.847
+     - 0.112
+     - 259
+
+comparator_noise is met at every corner with 0.111 LSB at most, against 0.3 LSB. The latch share is
+0.024 to 0.039 LSB, with a standard error of 0.0015 to 0.0023 LSB, and the previous decision moves the
+threshold by 0.007 to 0.014 LSB of it. At ss_cold 174 of the 1088 decisions near the transition had not
+settled 2.0 ns after the edge (latch_late); decisions of 0.5 LSB and more settle within the time above.
+The power is the average supply current at the bit cycle with 10 uA into IBIAS, times VDD, from
+``make power`` on the extraction (benches/probes/comparator_power.sp, not part of the sign-off).
+
+The hand ratio of 1.15 to 1.17 is the .noise mean square over the single-pole figure with the loads'
+noise, from the same runs. With the plan's (1 + 1/A) in place of (1 + L) the hand figure would be about
+half as large, because L is 0.96 to 1.16 here against 1/A of 0.08 to 0.12. The fault noise_single_ended,
+which integrates v(PP) alone, reads 0.357 to 0.376 in the same sign-off and is caught.
+
+The preamplifier's offset from 40 mismatch samples at tt (own_offset, a stretch row) has a sigma of
+1.353 mV, against 1.5625 mV. The transient-noise score own_trnoise at ss_hot is 0.104 LSB, against
+0.111 LSB from the noise bench at the same corner.
+
+The target's time constant of 0.4 ns is missed, as the sizing says, and own_preamp_settling is met with
+the figures above. The first transition search read one decision from the operating point, and on the
+drawn cell the threshold of the following cycles lay more than 0.1 LSB away from it at tt; the search now
+reads the third cycle.
+
 
 gm/ID study
 -----------

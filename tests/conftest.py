@@ -55,6 +55,35 @@ def run_ngspice(deck_text, folder):
     return result.returncode, result.stdout + result.stderr
 
 
+PREAMP_DECK = """* comparator preamplifier at ss_hot, latch in reset
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+{netlist}
+vdd vdd 0 1.08
+vip inp 0 dc 0.6 ac 0.5
+vin inn 0 dc 0.6 ac -0.5
+iib vdd ib {ibias}
+vclk clk 0 0
+xdut vdd 0 inp inn clk ib cp cn comparator
+.control
+op
+let tail_v = v(xdut.tail)
+let output_v = v(xdut.pp)
+print tail_v output_v
+{extra}
+ac dec 40 1e3 1e11
+let d = mag(v(xdut.pp) - v(xdut.pn))
+meas ac gain find d at=1e3
+let corner = gain / sqrt(2)
+meas ac f3db when d=corner
+noise v(xdut.pp, xdut.pn) vip dec 40 {low} 1e11
+setplot noise2
+print onoise_total
+.endc
+.end
+"""
+
+
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 

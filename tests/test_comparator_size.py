@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT, edited, run_ngspice
+from conftest import PREAMP_DECK, ROOT, edited, run_ngspice
 from ciel_bridge import comparator
 from ciel_bridge.characterise import KitError, MosTable, load
 from ciel_bridge.design import read_toml
@@ -196,32 +196,6 @@ def test_bad_target_is_refused(spec, name, change, message):
 
 
 # AGAINST NGSPICE
-PREAMP_DECK = """* preamplifier of the committed design at ss_hot
-.lib cornerMOSlv.lib mos_ss
-.temp 125
-{netlist}
-vdd vdd 0 1.08
-vip inp 0 dc 0.6 ac 0.5
-vin inn 0 dc 0.6 ac -0.5
-iib vdd ib {ibias}
-vclk clk 0 0
-xdut vdd 0 inp inn clk ib cp cn comparator
-.control
-op
-print v(xdut.tail) v(xdut.pp)
-let tail_vdss = @n.xdut.xmt.nsg13_lv_nmos[vdss]
-print tail_vdss
-ac dec 40 1e3 1e11
-let d = mag(v(xdut.pp) - v(xdut.pn))
-meas ac gain find d at=1e3
-let corner = gain / sqrt(2)
-meas ac f3db when d=corner
-noise v(xdut.pp, xdut.pn) vip dec 40 1e6 1e11
-setplot noise2
-print onoise_total
-.endc
-.end
-"""
 
 
 def test_sizing_model_agrees_with_ngspice_at_ss_hot(tmp_path, design, tables, spec, target):
@@ -238,7 +212,8 @@ def test_sizing_model_agrees_with_ngspice_at_ss_hot(tmp_path, design, tables, sp
     point = sizing.operating_point(tables, corner, preamp, target)
     model = sizing.figures(point, preamp, dataclasses.replace(target, wiring_f=0.0))
 
-    deck = PREAMP_DECK.format(netlist=comparator.netlist(design.comparator), ibias=f"{target.ibias_a:g}")
+    deck = PREAMP_DECK.format(netlist=comparator.netlist(design.comparator), ibias=f"{target.ibias_a:g}",
+                              low="1e6", extra="let tail_vdss = @n.xdut.xmt.nsg13_lv_nmos[vdss]\nprint tail_vdss")
     code, output = run_ngspice(deck, tmp_path / "preamp")
     assert code == 0, output[-2000:]
 
@@ -253,6 +228,6 @@ def test_sizing_model_agrees_with_ngspice_at_ss_hot(tmp_path, design, tables, sp
     assert float(model["gain"]) == pytest.approx(gain, rel=0.03)
     assert float(model["time_constant_s"]) == pytest.approx(time_constant, rel=0.10)
     assert float(model["noise_lsb"]) == pytest.approx(noise_lsb, rel=0.10)
-    assert float(point["tail_v"]) == pytest.approx(value("v(xdut.tail)"), abs=0.005)
-    assert float(point["output_v"]) == pytest.approx(value("v(xdut.pp)"), abs=0.01)
-    assert float(point["tail_margin_v"]) == pytest.approx(value("v(xdut.tail)") - value("tail_vdss"), abs=0.005)
+    assert float(point["tail_v"]) == pytest.approx(value("tail_v"), abs=0.005)
+    assert float(point["output_v"]) == pytest.approx(value("output_v"), abs=0.01)
+    assert float(point["tail_margin_v"]) == pytest.approx(value("tail_v") - value("tail_vdss"), abs=0.005)

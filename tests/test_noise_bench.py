@@ -488,40 +488,15 @@ def single_fingers(netlist):
     return "\n".join(out) + "\n"
 
 
-JOIN_DECK = """* preamplifier, fingers apart or joined
-.lib cornerMOSlv.lib mos_ss
-.temp 125
-{netlist}
-vdd vdd 0 1.08
-vip inp 0 dc 0.6 ac 0.5
-vin inn 0 dc 0.6 ac -0.5
-iib vdd ib 10u
-vclk clk 0 0
-xdut vdd 0 inp inn clk ib cp cn comparator
-.control
-op
-let tail_v = v(xdut.tail)
-print tail_v
-ac dec 20 1e3 1e11
-let d = mag(v(xdut.pp) - v(xdut.pn))
-meas ac gain find d at=1e3
-let corner = gain / sqrt(2)
-meas ac f3db when d=corner
-noise v(xdut.pp, xdut.pn) vip dec 20 1e3 1e11
-setplot noise2
-print onoise_total
-.endc
-.end
-"""
 
 
 def test_joined_tail_leaves_the_preamplifier_as_it_was(tmp_path, design):
     """Gain, bandwidth and noise of the split preamplifier, with and without the bias and tail joined."""
-    from conftest import run_ngspice
+    from conftest import PREAMP_DECK, run_ngspice
     split = single_fingers(comparator.netlist(design.comparator))
     figures = []
     for name, netlist in (("apart", split), ("joined", bench.merge_fingers(split))):
-        code, output = run_ngspice(JOIN_DECK.format(netlist=netlist), tmp_path / name)
+        code, output = run_ngspice(PREAMP_DECK.format(netlist=netlist, ibias="10u", low="1e3", extra=""), tmp_path / name)
         assert code == 0, output[-2000:]
         figures.append(bench.read_figures(output, ["gain", "f3db", "onoise_total", "tail_v"], name))
     apart, joined = figures
