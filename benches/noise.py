@@ -29,8 +29,8 @@ def main(preamp_only):
         return
 
     # LATCH
-    # Every device's fingers are joined for the 64 comparators of the latch runs, which are six times
-    # faster so; the preamplifier's .noise above keeps the signal fingers apart.
+    # Every device's fingers are joined for the 64 comparators of the latch runs, which makes them about
+    # seven times faster; the preamplifier's .noise above keeps the signal fingers apart.
     joined = bench.with_merged_fingers(corner, None, "joined.spice")
     found = bench.roles(joined.netlist.read_text())
     centre = bench.find_transition(joined, ibias, corner.folder)
