@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import __version__, annotate, bridge, comparator, kit
+from . import __version__, annotate, bridge, comparator, frontend, kit
 from .bridge import NetworkError, array_area_um2
 from .characterise import KitError
 from .cdac_layout import draw
@@ -38,6 +38,12 @@ def command_draw(args):
         print(draw_comparator(args.design, out / "gds" / "comparator.gds"))
     except comparator.ComparatorError as problem:
         raise DesignError(f"{args.design}: {problem}") from problem
+
+    for cell, part, write in (("bootstrap", design.bootstrap, frontend.bootstrap_netlist),
+                              ("drivers", design.drivers, frontend.drivers_netlist)):
+        if part is None:
+            raise DesignError(f"{args.design}: no [{cell}] section; run ciel-bridge size")
+        (out / "netlist" / f"{cell}.spice").write_text(write(part))
 
     left, bottom, right, top = layout.bbox()
     print(f"cdac: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2 drawn, "

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import comparator, kit
+from . import comparator, frontend, kit
 
 
 class DesignError(ValueError):
@@ -41,6 +41,8 @@ class Design:
     ca: dict
     placement: Placement
     comparator: object = None
+    bootstrap: object = None
+    drivers: object = None
 
     @property
     def bits(self):
@@ -131,6 +133,8 @@ def parse(data, name="design"):
         ca=ca,
         placement=placement,
         comparator=_comparator(data),
+        bootstrap=_frontend(data, "bootstrap", frontend.parse_bootstrap),
+        drivers=_frontend(data, "drivers", frontend.parse_drivers),
     )
     _check_ca(design)
     return design
@@ -142,6 +146,15 @@ def _comparator(data):
     try:
         return comparator.parse(data["comparator"])
     except comparator.ComparatorError as problem:
+        raise DesignError(str(problem)) from problem
+
+
+def _frontend(data, key, parse_section):
+    if key not in data:
+        return None
+    try:
+        return parse_section(data[key], key)
+    except frontend.FrontendError as problem:
         raise DesignError(str(problem)) from problem
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 from .. import annotate
 from ..design import parse
 from ..design import read_toml
-from . import comparator, dac
+from . import comparator, dac, frontend
 from .spec import SpecError, read  # noqa: F401
 
 
@@ -102,7 +102,9 @@ def size(spec_path, tables, out=None, root=None, progress=print):
     candidates, chosen = size_dac(spec, mims, pelgrom, progress)
     target = comparator.read_target(spec, read_toml(spec.path, SpecError))
     sized = comparator.size_preamp(tables, spec.corners, target, progress)
-    text = design_text(spec, chosen, candidates, mims, pelgrom, comparator.section(sized, target))
+    bootstrap, drivers = frontend.start()
+    text = design_text(spec, chosen, candidates, mims, pelgrom,
+                       comparator.section(sized, target) + frontend.section(bootstrap, drivers))
     out = Path(out) if out else (Path(root) if root else Path.cwd()) / "design" / f"{spec.name}.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
