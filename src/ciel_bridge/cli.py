@@ -44,6 +44,12 @@ def command_draw(args):
         if part is None:
             raise DesignError(f"{args.design}: no [{cell}] section; run ciel-bridge size")
         (out / "netlist" / f"{cell}.spice").write_text(write(part))
+    from .frontend.layout import draw as draw_frontend
+    for cell in ("bootstrap", "drivers"):
+        try:
+            print(draw_frontend(cell, args.design, out / "gds" / f"{cell}.gds"))
+        except frontend.FrontendError as problem:
+            raise DesignError(f"{args.design}: {problem}") from problem
 
     left, bottom, right, top = layout.bbox()
     print(f"cdac: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2 drawn, "
