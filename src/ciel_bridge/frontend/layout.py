@@ -10,8 +10,11 @@ KLAYOUT_TECH = ("ihp-sg13g2", "libs.tech", "klayout")
 TIMEOUT_S = 600
 
 
-def draw(cell, design_path, gds_path, script=None):
-    """Draw one front-end cell of a design file into gds_path with KLayout; returns the script's last line."""
+def draw(cell, design_path, gds_path, script=None, extra=None):
+    """Draw one front-end cell of a design file into gds_path with KLayout; returns the script's last line.
+
+    extra holds more script variables (`-rd NAME=VALUE`).
+    """
     script = Path(script) if script else LAYOUTS / f"{cell}.py"
     klayout = shutil.which("klayout")
     if klayout is None:
@@ -28,6 +31,8 @@ def draw(cell, design_path, gds_path, script=None):
     env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root, *KLAYOUT_TECH)))
     command = [klayout, "-zz", "-r", str(script), "-rd", f"design={Path(design_path).resolve()}",
                "-rd", f"gds={gds.resolve()}"]
+    for name, value in (extra or {}).items():
+        command += ["-rd", f"{name}={value}"]
     try:
         result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
