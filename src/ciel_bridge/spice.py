@@ -52,3 +52,10 @@ def run(deck_text, folder):
     if ERROR.search(output):
         raise SpiceError(f"ngspice reported an error in {folder}:\n{tail(output)}")
     return output
+
+
+def run_all(jobs, workers=2):
+    """Run (deck_text, folder) jobs, `workers` ngspice processes at a time; outputs in the jobs' order."""
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))

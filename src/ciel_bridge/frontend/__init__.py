@@ -55,6 +55,7 @@ class Bootstrap:
     cb_w_um: float
     cb_l_um: float
     devices: dict
+    sizing: dict = None
 
     def cb_ff(self, density_scale=1.0):
         return kit.mim_capacitance_ff(self.cb_w_um, self.cb_l_um, density_scale)
@@ -75,14 +76,37 @@ def _length(table, key, where):
     return value
 
 
+BOOST_KEYS = ("boost_ratio_max", "boost_vdd", "boost_input_v", "cb_density_scale", "gate_ground_ff", "gate_input_ff")
+
+
+def boost_ratio(bootstrap):
+    """Vgs/VDD of the switch at the boost corner's lowest input, (Cb VDD - Cgnd VIN)/(Cb + Cg)."""
+    sizing = bootstrap.sizing
+    cb = bootstrap.cb_ff(sizing["cb_density_scale"])
+    to_ground, to_input = sizing["gate_ground_ff"], sizing["gate_input_ff"]
+    vdd, vin = sizing["boost_vdd"], sizing["boost_input_v"]
+    return (cb * vdd - to_ground * vin) / (cb + to_ground + to_input) / vdd
+
+
 def parse_bootstrap(table, where="bootstrap"):
+    """The sampler of a design file; a Cb that boosts the switch past the sizing's limit is refused."""
     if not isinstance(table, dict):
         raise FrontendError(f"{where}: not a table")
     cb = table.get("cb")
     if not isinstance(cb, dict):
         raise FrontendError(f"{where}: missing table 'cb'")
     devices = mos_devices.roles(table.get("devices"), BOOTSTRAP_ROLES, f"{where}.devices", FrontendError)
-    return Bootstrap(_length(cb, "w_um", f"{where}.cb"), _length(cb, "l_um", f"{where}.cb"), devices)
+    sizing_table = table.get("sizing")
+    if not isinstance(sizing_table, dict):
+        raise FrontendError(f"{where}: missing table 'sizing'")
+    sizing = {key: mos_devices.number(sizing_table, key, f"{where}.sizing", FrontendError) for key in BOOST_KEYS}
+    bootstrap = Bootstrap(_length(cb, "w_um", f"{where}.cb"), _length(cb, "l_um", f"{where}.cb"), devices, sizing)
+    ratio = boost_ratio(bootstrap)
+    if ratio > sizing["boost_ratio_max"] + 5e-4:
+        raise FrontendError(f"{where}.cb: {bootstrap.cb_w_um:g} x {bootstrap.cb_l_um:g} um boosts the switch to "
+                            f"{ratio:.3f} VDD at {sizing['boost_vdd']:g} V with {sizing['boost_input_v']:g} V in, "
+                            f"above {sizing['boost_ratio_max']:g} VDD")
+    return bootstrap
 
 
 def parse_drivers(table, where="drivers"):

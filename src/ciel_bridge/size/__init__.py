@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 from .. import annotate
@@ -90,7 +91,6 @@ def design_text(spec, chosen, candidates, mims, pelgrom_percent_um, comparator_t
         lines.append(f'"{candidate.side_um:.2f}" = "{candidate.area_um2:.0f} um2, {verdict}"')
     text = "\n".join(lines) + "\n" + comparator_text
 
-    import tomllib
     parse(tomllib.loads(text), name=spec.name)
     return text
 
@@ -102,9 +102,14 @@ def size(spec_path, tables, out=None, root=None, progress=print):
     candidates, chosen = size_dac(spec, mims, pelgrom, progress)
     target = comparator.read_target(spec, read_toml(spec.path, SpecError))
     sized = comparator.size_preamp(tables, spec.corners, target, progress)
-    bootstrap, drivers = frontend.start()
+    text = design_text(spec, chosen, candidates, mims, pelgrom, comparator.section(sized, target))
+    data = read_toml(spec.path, SpecError)
+    front_target = frontend.read_target(spec, data, read_toml(spec.limits_path, SpecError))
+    folder = (Path(root) if root else Path.cwd()) / "build" / "size" / "frontend"
+    bootstrap, drivers, reasons = frontend.size_frontend(tables, spec, front_target, parse(tomllib.loads(text)),
+                                                          folder, progress)
     text = design_text(spec, chosen, candidates, mims, pelgrom,
-                       comparator.section(sized, target) + frontend.section(bootstrap, drivers))
+                       comparator.section(sized, target) + frontend.section(bootstrap, drivers, reasons))
     out = Path(out) if out else (Path(root) if root else Path.cwd()) / "design" / f"{spec.name}.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
