@@ -2,11 +2,11 @@ SAR10 core
 ==========
 
 The core converts a differential input of 1.6 V peak to peak to 10 bits at 10 MS/s from a 1.2 V supply.
-It contains the bridge DAC array (doc/cdac.rst), a bottom-plate driver for every bit, a bootstrapped
-sampling switch and a node-B reset switch on each side, and a comparator made of a static preamplifier,
-a StrongARM latch and an SR latch. The SAR logic is outside the core. Of these parts only the array is
-built so far. The rules below are the ones the other parts are built to, and each has its row on the
-pending list until its bench runs.
+It contains the bridge DAC array (doc/cdac.rst), a bottom-plate driver for every bit, a sampler of a
+transmission gate and a bootstrapped switch on each side, a node-B reset switch on each side
+(doc/frontend.rst), and a comparator made of a static preamplifier, a StrongARM latch and an SR latch
+(doc/comparator.rst). The SAR logic is outside the core. The parts are drawn and signed off as cells; the
+core that joins them is not assembled yet, and its rows stay on the pending list.
 
 Ports
 -----
@@ -34,7 +34,10 @@ Ports
      - analog input, 0.2 V to 1.0 V on each pin
    * - SAMPLE
      - input
-     - high to track
+     - high to track (25 ns); closes the node-B resets and, until BOOST rises, the transmission gates
+   * - BOOST
+     - input
+     - high for the boosted part of the track phase; rises 8 ns after SAMPLE and falls with it
    * - CLKC
      - input
      - comparator clock, high to evaluate
@@ -60,13 +63,20 @@ side at VREFP. When SAMPLE falls the first comparison decides bit 9 with no DAC 
 cycle lasts 7.5 ns: 2.0 ns for the comparator, 1.0 ns for the logic and drivers, 4.0 ns of DAC settling
 and 0.5 ns of margin.
 
-The code returns to midscale in two steps around the rising edge of SAMPLE:
+The code returns to midscale in three steps around the track phase, so that no switch closes on a node
+far from the level it will hold:
 
-1. The LSB bits D[4:0] return to midscale while SAMPLE is still low and both node-B resets are open.
-   Node B then falls back along the path it rose on, and node A moves by at most 25 mV.
-2. SAMPLE rises. The node-B resets close, and an unboosted transmission gate on each side brings node A
-   close to the input.
-3. The bootstrapped switch closes, and the MSB bits D[9:5] return to midscale.
+1. While SAMPLE is still low and both node-B resets are open, the logic returns D[4:0] to midscale in the
+   free settling slot of the last bit cycle. Node B falls back along the path it rose on, and node A moves
+   by at most 25 mV.
+2. SAMPLE rises. The node-B resets and the transmission gates close, and the logic returns D[9:5] to
+   midscale. The transmission gate brings node A within 0.2 V of the input in 8 ns at ss_cold.
+3. BOOST rises 8 ns after SAMPLE. The transmission gate opens and the bootstrapped switch tracks the input
+   for the remaining 17 ns. SAMPLE and BOOST fall together, and the sample is taken when BOOST falls.
+
+The transmission gate is driven by a latch that is armed while SAMPLE is low and cleared by BOOST, so it
+conducts only from SAMPLE rising to BOOST rising. It stays open whichever of SAMPLE and BOOST falls first,
+because a gate that closed again for the skew would define the sample.
 
 Step 1 keeps the reset switches within their limits. If D[4:0] = 31 returned after the reset had closed,
 the 31 LSB units falling by 0.8 V would push node B below VSS faster than the reset can hold it. In a
@@ -74,22 +84,22 @@ short run at ff_hot (``make probes``, build/probes/node_b_return) with a 10/0.13
 side fell to -0.05 V with driver edges of 1 ns and to -0.27 V with edges of 0.2 ns, and the reset's Vgd
 reached 1.37 V and 1.59 V. With the LSB code returned first, node B stayed at 0.197 V and Vgd at 1.12 V.
 
-Step 2 keeps the sampling switch within its limits. An ideally boosted switch has Vgd = VDD + VIN - VA
-when it closes, 1.72 V at ff with the input at 1.0 V and node A at VCM. In the same kind of run
-(build/probes/boost_turn_on) the peak was 1.63 V without the transmission gate and 1.32 V with it. The
-boost voltage must therefore stay below VDD at ff, which a bootstrap capacitor sharing its charge with the
-switch gate gives.
+Steps 2 and 3 keep the sampling switch within its limits. An ideally boosted switch has
+Vgd = VDD + VIN - VA when it closes, 1.72 V at ff with the input at 1.0 V and node A at VCM. In the same
+kind of run (build/probes/boost_turn_on) the peak was 1.63 V without the transmission gate and 1.32 V with
+it. The boost must therefore also stay below VDD at ff, which the boost capacitor sharing its charge with
+the switch gate gives (doc/frontend.rst).
 
 Stress rule
 -----------
 
 Every device keeps |Vgs|, |Vgd| and |Vds| at or below 1.32 V at all times, transient peaks included, and
 no junction is forward biased by more than 0.3 V. Gate-to-bulk voltage is judged only where no channel
-forms. The stress bench runs at ff_hot and ff_cold, starts in hold with the boost capacitor charged, and
-applies full-scale steps and steps 5% beyond full scale in both directions. It also returns the code
-from D[4:0] = 31 and from D = 1023 and D = 0 through the whole sequence above (rows own_stress_voltage and
-own_stress_junction). The tracking bench runs both sampling phases, the transmission gate and then the
-boosted switch, within the 25 ns track phase (row own_tracking).
+forms. The stress bench starts in hold with the boost capacitor charged and applies full-scale steps and
+steps 5% beyond full scale in both directions. It also returns the code from D[4:0] = 31 and from D = 1023
+and D = 0 through the whole sequence above (rows own_stress_voltage and own_stress_junction). The tracking
+bench runs both sampling phases, the transmission gate and then the boosted switch, within the 25 ns track
+phase (row own_tracking). Both are described in doc/frontend.rst.
 
 Comparator noise
 ----------------

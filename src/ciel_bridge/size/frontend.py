@@ -16,6 +16,9 @@ EDGE_S = 0.1e-9
 SETTLED_S = 13e-9            # after a driver step, taken as its final value
 DRIVER_STEPS = ((512, 256), (256, 512), (512, 768))   # rejected and kept MSB/2 trials, both directions
 PROBES = 4                   # cases of largest pre-charge gap that steer the switch search
+CB_START_UM = 10.0           # first Cb of a 6 um switch, scaled with the square root of the switch width
+CB_START_SWITCH_UM = 6.0
+NODE_A_LOAD_F = 4.5e-12      # node A of one side while the gate drive is fitted
 RESULT = re.compile(r"^case\s+(.*)$", re.MULTILINE)
 
 # FIXED SIZES (w_um, l_um, fingers)
@@ -155,21 +158,22 @@ def _code_level(code, bit, high="{vdd}"):
 def least(candidates, evaluate):
     """The first candidate that passes, by bisection over a list in which passing never stops once it starts.
 
-    evaluate(candidate) returns (passes, result); every result found is returned by candidate.
+    evaluate(candidate) returns (passes, result); every result found is returned by candidate. The last
+    candidate is run only when the search ends there.
     """
     results = {}
+    verdicts = {}
     low, high = 0, len(candidates) - 1
-    passes, results[candidates[high]] = evaluate(candidates[high])
-    if not passes:
-        return None, results
     while low < high:
         middle = (low + high) // 2
-        passes, results[candidates[middle]] = evaluate(candidates[middle])
-        if passes:
+        verdicts[middle], results[candidates[middle]] = evaluate(candidates[middle])
+        if verdicts[middle]:
             high = middle
         else:
             low = middle + 1
-    return candidates[high], results
+    if high not in verdicts:
+        verdicts[high], results[candidates[high]] = evaluate(candidates[high])
+    return (candidates[high] if verdicts[high] else None), results
 
 
 # DRIVERS
@@ -289,27 +293,48 @@ def bootstrap_set(tg_fingers, switch_fingers, cb_side_um):
     return Bootstrap(cb_side_um, cb_side_um, devices)
 
 
-def gate_node(tables, corner, bootstrap, target, vin):
-    """Capacitance of the boosted node in the boosted phase, split into its part to ground and to the input (F).
+def gate_deck(bootstrap, corner, spec, target, vin):
+    """One sampler boosted at a DC input: Vgs of the switch at the end of the track phase and its peak."""
+    start = 1e-9
+    boost_at = start + target.precharge_s
+    end = start + target.ttrack_s
+    lines = header(corner, spec, f"gate drive at {vin:g} V")
+    lines += [
+        f"VIN VIN 0 {vin:g}",
+        f"VS SAMPLE 0 {_pwl([(0, 0), (start, 0), (start + EDGE_S, '{vdd}')])}",
+        f"VB BOOST 0 {_pwl([(0, 0), (boost_at, 0), (boost_at + EDGE_S, '{vdd}')])}",
+        bootstrap_netlist(bootstrap),
+        f"CA VA 0 {NODE_A_LOAD_F:g}",
+        "XS VDD VSS VIN VA SAMPLE BOOST bootstrap",
+        f".ic v(VA)={vin:g}",
+        ".control",
+        f"tran 10p {end:.4g}",
+        "let vgs = v(XS.G) - v(VIN)",
+        f"meas tran settled find vgs at={end:.4g}",
+        f"meas tran peak max vgs from={boost_at:.4g} to={end:.4g}",
+        f'echo "case {vin:g} $&settled $&peak"',
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
-    The switch and the input device of the bottom plate sit with their channels at the input; the gates of the
-    charge and hold devices, the guard's drain and the wiring and n-well are taken to ground.
+
+def fit_gate_node(bootstrap, corner, spec, target, cb_f, folder):
+    """Grounded and whole capacitance of the boosted node, fitted to Vgs = (Cb VDD - Cgnd VIN)/(Cb + Cg).
+
+    Two transients of the sampler at the lowest input and at the highest final input give the two unknowns.
+    Returns (Cgnd, Cg, peak Vgs at the lowest input) in F and V.
     """
-    vgs = target.boost_ratio_max * corner.vdd
-    nmos = tables.mos("nmos", corner.name)
-    pmos = tables.mos("pmos", corner.name)
-
-    def width(role):
-        return bootstrap.devices[role].w_um
-
-    to_input = sum(float(nmos.value("cgg", vgs, 0.0, min(vin, 1.0), LENGTH_UM)) * width(role)
-                   for role in ("switch", "bottom_input"))
-    to_ground = target.boost_wiring_f
-    to_ground += sum(float(pmos.value("cgg", 0.0, 0.0, 0.0, bootstrap.devices[role].l_um)) * width(role)
-                     for role in ("charge", "hold_q"))
-    guard = width("gate_guard")
-    to_ground += (float(nmos.value("cjd", 0.0, 0.5, 0.0, LENGTH_UM)) + float(nmos.value("cgdol", 0.0, 0.5, 0.0, LENGTH_UM))) * guard
-    return to_ground, to_input
+    inputs = (target.boost_input_v, target.final_inputs_v[-1])
+    jobs = [(gate_deck(bootstrap, corner, spec, target, vin), Path(folder) / f"gate_{vin:g}") for vin in inputs]
+    runs = [_cases(output, ("vin", "settled", "peak"))[0] for output in spice.run_all(jobs)]
+    (low, vgs_low), (high, vgs_high) = ((run["vin"], run["settled"]) for run in runs)
+    vdd = corner.vdd
+    to_ground = (vgs_low - vgs_high) * cb_f * vdd / (vgs_low * (high - low) + (vgs_low - vgs_high) * low)
+    whole = (cb_f * vdd - to_ground * low) / vgs_low - cb_f
+    if to_ground <= 0 or whole <= to_ground:
+        raise spice.SpiceError(f"{folder}: the gate drive does not fall with the input ({vgs_low:.4f} V at {low:g} V, "
+                               f"{vgs_high:.4f} V at {high:g} V)")
+    return to_ground, whole, runs[0]["peak"]
 
 
 def boost_ratio(cb_f, to_ground_f, to_input_f, vdd, vin):
@@ -317,18 +342,34 @@ def boost_ratio(cb_f, to_ground_f, to_input_f, vdd, vin):
     return (cb_f * vdd - to_ground_f * vin) / (cb_f + to_ground_f + to_input_f) / vdd
 
 
-def size_cb(tables, spec, target, bootstrap):
-    """The largest square Cb on the grid whose ratio at the boost corner's lowest input meets the limit."""
-    corner = next(corner for corner in spec.corners if corner.name == target.boost_corner)
-    mim = tables.mim(corner.name)
-    to_ground, to_input = gate_node(tables, corner, bootstrap, target, target.boost_input_v)
-    vdd, vin, ratio = corner.vdd, target.boost_input_v, target.boost_ratio_max
+def largest_cb(mim, to_ground, to_input, vdd, vin, ratio):
+    """The largest square Cb on the grid that meets the ratio; returns its side (um) and capacitance (F)."""
     limit_f = (ratio * vdd * (to_ground + to_input) + to_ground * vin) / ((1 - ratio) * vdd)
     side = kit.snap(math.sqrt(limit_f * 1e15 / mim.area_ff_per_um2))
     while mim.capacitance_ff(side, side) * 1e-15 > limit_f:
         side = round(side - kit.GRID_UM, 6)
-    cb = mim.capacitance_ff(side, side) * 1e-15
-    return side, boost_ratio(cb, to_ground, to_input, vdd, vin), to_ground, to_input
+    return side, mim.capacitance_ff(side, side) * 1e-15
+
+
+def size_cb(tables, spec, target, bootstrap, folder):
+    """Cb from the charge balance at the boost corner's lowest input, with the estimated wiring added.
+
+    The boosted node is fitted once with a first Cb and once more with the Cb that fit gives.
+    Returns the side, the ratio, Cgnd, Cg - Cgnd (both with the wiring) and the simulated peak without wiring.
+    """
+    corner = next(corner for corner in spec.corners if corner.name == target.boost_corner)
+    mim = tables.mim(corner.name)
+    side = kit.snap(CB_START_UM * math.sqrt(bootstrap.devices["switch"].w_um / CB_START_SWITCH_UM))
+    for attempt in range(2):
+        trial = replace(bootstrap, cb_w_um=side, cb_l_um=side)
+        cb = mim.capacitance_ff(side, side) * 1e-15
+        to_ground, whole, peak = fit_gate_node(trial, corner, spec, target, cb, Path(folder) / f"cb{attempt}")
+        to_ground += target.boost_wiring_f
+        whole += target.boost_wiring_f
+        side, cb = largest_cb(mim, to_ground, whole - to_ground, corner.vdd, target.boost_input_v,
+                              target.boost_ratio_max)
+    ratio = boost_ratio(cb, to_ground, whole - to_ground, corner.vdd, target.boost_input_v)
+    return side, ratio, to_ground, whole - to_ground, peak
 
 
 def sampler_deck(bootstrap, cdac_text, corner, spec, target, boosted, cases):
@@ -435,11 +476,11 @@ def size_switch(tables, spec, target, cdac_text, tg_fingers, probes, folder, pro
 
     def sampler(fingers):
         trial = bootstrap_set(tg_fingers, fingers, 8.0)
-        side, ratio, to_ground, to_input = size_cb(tables, spec, target, trial)
-        return replace(trial, cb_w_um=side, cb_l_um=side), ratio, to_ground, to_input
+        side, ratio, to_ground, to_input, peak = size_cb(tables, spec, target, trial, Path(folder) / f"cb_{fingers}")
+        return replace(trial, cb_w_um=side, cb_l_um=side), ratio, to_ground, to_input, peak
 
     def evaluate(fingers, cases=probes, label="probe"):
-        bootstrap, ratio, to_ground, to_input = sampler(fingers)
+        bootstrap, ratio, to_ground, to_input, peak = sampler(fingers)
         found = sampler_cases(bootstrap, cdac_text, corner, spec, target, True,
                               Path(folder) / f"switch_{fingers}_{label}", cases)
         worst = max(found, key=lambda case: track_error_lsb(case, spec.lsb_v))
@@ -447,7 +488,7 @@ def size_switch(tables, spec, target, cdac_text, tg_fingers, probes, folder, pro
         progress(f"size: switch of {fingers} fingers with Cb {bootstrap.cb_w_um:.3f} um square (ratio {ratio:.3f} "
                  f"at {target.boost_corner}) leaves {error:.3f} LSB at {worst['new']:g} V from {worst['old']:g} V "
                  f"({len(found)} cases)")
-        return error <= target.track_error_lsb, (bootstrap, ratio, to_ground, to_input, worst, error)
+        return error <= target.track_error_lsb, (bootstrap, ratio, to_ground, to_input, peak, worst, error)
 
     chosen, _ = least(target.switch_fingers, evaluate)
     while chosen is not None:
@@ -472,15 +513,17 @@ def size_frontend(tables, spec, target, design, folder, progress=print):
     highest = (target.start_inputs_v[0], target.final_inputs_v[-1])
     if highest not in probes:
         probes.append(highest)
-    switch_fingers, (bootstrap, ratio, to_ground, to_input, worst, error) = size_switch(
+    switch_fingers, (bootstrap, ratio, to_ground, to_input, peak, worst, error) = size_switch(
         tables, spec, target, cdac_text, tg_fingers, probes, folder, progress)
     gap = by_gap[0]
+    boost_vdd = next(corner.vdd for corner in spec.corners if corner.name == target.boost_corner)
 
     chosen_errors = driver_errors[per_unit]
     driver_corner = max(chosen_errors, key=chosen_errors.get)
     reasons = {
         "drivers": {
             "down_um_per_unit": per_unit,
+            **{f"error_lsb_{name}": round(lsb, 4) for name, lsb in chosen_errors.items()},
             "driver_reason": (f"{chosen_errors[driver_corner]:.3f} LSB at tsettle after the worst MSB/2 step at "
                               f"{driver_corner} against {target.driver_error_lsb} LSB, on the schematic array"),
             "tried": "; ".join(f"{value:g} um: " + ", ".join(f"{name} {lsb:.3f} LSB" for name, lsb in errors.items())
@@ -496,14 +539,15 @@ def size_frontend(tables, spec, target, design, folder, progress=print):
                           f"{target.precharge_s * 1e9:g} ns at {target.track_corner}, against {target.precharge_v} V"),
             "cb_reason": (f"(Cb VDD - Cgnd VIN)/(Cb + Cg) = {ratio:.3f} VDD at {target.boost_corner} with "
                           f"{target.boost_input_v} V in, against {target.boost_ratio_max}; Cgnd {to_ground * 1e15:.2f} fF "
-                          f"and Cg {(to_ground + to_input) * 1e15:.2f} fF from the tables and "
-                          f"{target.boost_wiring_f * 1e15:g} fF of wiring"),
+                          f"and Cg {(to_ground + to_input) * 1e15:.2f} fF fitted to two transients of the sampler "
+                          f"and {target.boost_wiring_f * 1e15:g} fF of wiring added to both; the transient's peak "
+                          f"without wiring is {peak / boost_vdd:.3f} VDD"),
             "switch_reason": (f"{error:.3f} LSB at {worst['new']:g} V from {worst['old']:g} V at the sampling instant "
                               f"at {target.track_corner}, against {target.track_error_lsb} LSB, from a transient of "
                               f"both samplers on the schematic array"),
             "boost_ratio": round(ratio, 4),
             "boost_ratio_max": target.boost_ratio_max,
-            "boost_vdd": next(corner.vdd for corner in spec.corners if corner.name == target.boost_corner),
+            "boost_vdd": boost_vdd,
             "boost_input_v": target.boost_input_v,
             "cb_density_scale": round(tables.mim(target.boost_corner).area_ff_per_um2 / kit.MIM_AREA_FF_PER_UM2, 5),
             "gate_ground_ff": round(to_ground * 1e15, 3),
