@@ -44,10 +44,11 @@ def command_draw(args):
         if part is None:
             raise DesignError(f"{args.design}: no [{cell}] section; run ciel-bridge size")
         (out / "netlist" / f"{cell}.spice").write_text(write(part))
-    from .frontend.layout import draw as draw_frontend
+    from .frontend.layout import bus_centres, draw as draw_frontend
     for cell in ("bootstrap", "drivers"):
+        extra = bus_centres(layout) if cell == "drivers" else None
         try:
-            print(draw_frontend(cell, args.design, out / "gds" / f"{cell}.gds"))
+            print(draw_frontend(cell, args.design, out / "gds" / f"{cell}.gds", extra=extra))
         except frontend.FrontendError as problem:
             raise DesignError(f"{args.design}: {problem}") from problem
 

@@ -43,3 +43,12 @@ def draw(cell, design_path, gds_path, script=None, extra=None):
     if not gds.is_file() or gds.stat().st_size == 0:
         raise FrontendError(f"klayout exited cleanly but wrote no {gds}: {output[-2000:]}")
     return output.splitlines()[-1] if output else f"wrote {gds}"
+
+
+def bus_centres(array):
+    """Script variables of the drivers: the centre x of each side's bottom-plate buses in an ArrayLayout (um)."""
+    centres = {}
+    for side in ("p", "n"):
+        xs = array.bus_x(side).values()
+        centres[f"{side}_centre"] = f"{(min(xs) + max(xs)) / 2:.3f}"
+    return centres
