@@ -15,8 +15,8 @@ VOLTAGE_MAX = ROWS["own_stress_voltage"]["max"]
 JUNCTION_MAX = ROWS["own_stress_junction"]["max"]
 
 TWO_DEVICES = """* two devices of a made-up cell
-.subckt pair A B VDD VSS
-XN1 A B MID VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.subckt pair A B VDD VSS params: unused=1
+XN1 A B MID VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ input device
 XP1 MID B VDD
 + VDD sg13_lv_pmos w=2u
 + l=0.13u ng=2

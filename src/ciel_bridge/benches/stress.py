@@ -107,7 +107,7 @@ def logical_lines(text, where):
     """Netlist lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip() if not raw.lstrip().startswith("*") else ""
+        line = "" if raw.lstrip().startswith("*") else re.split(r"\s\$", raw, maxsplit=1)[0].strip()
         if not line:
             continue
         if line.startswith("+"):
@@ -131,7 +131,12 @@ def read_subckts(text, where):
                                  f".subckt {current[0]}")
             if len(words) < 2:
                 raise BenchError(f"{where}: a .subckt line without a name")
-            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            current = (words[1], ports, [])
         elif head == ".ends":
             if current is None:
                 raise BenchError(f"{where}: .ends outside a .subckt")
@@ -202,9 +207,9 @@ def flatten(subckts, cell, prefix, connections):
             if len(nets) != 4:
                 raise BenchError(f"{subckt.where}: {element} has {len(nets)} terminals where a MOS has 4: "
                                  f"{line[:80]!r}")
-            keys = {word.split("=", 1)[0].lower() for word in parameters}
-            if any(not word.split("=", 1)[1] or not word.split("=", 1)[0] for word in parameters) or not (
-                    {"w", "l"} <= keys):
+            pairs = [word.split("=", 1) for word in parameters]
+            keys = {key.lower() for key, _ in pairs}
+            if not all(key and value for key, value in pairs) or not {"w", "l"} <= keys:
                 raise BenchError(f"{subckt.where}: {element} has no readable w and l: {line[:80]!r}")
             drain, gate, source, bulk = (node_name(net, prefix, connections) for net in nets)
             devices.append(Device(name, model, drain, gate, source, bulk))
