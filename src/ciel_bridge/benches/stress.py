@@ -32,6 +32,7 @@ TAIL = 10e-9
 CONTROL_EDGE = 0.1e-9
 INPUT_EDGE = 0.2e-9
 TIME_STEP = 10e-12
+RSHUNT = 1e12
 MAX_STEP = 20e-12            # five points or more on every control edge, so no peak falls between points
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
@@ -530,6 +531,9 @@ def deck(corner, subckts, netlists, placed, nodes, periods, precharge=PRECHARGE)
     saves, writes = save_lines(nodes)
     lines = [f"* front-end device stress at {corner.name}", f'.include "{corner.header}"',
              *(f'.include "{Path(path).resolve()}"' for path in netlists),
+             # Node A and node B float in hold. Without a shunt the transient's operating point failed at
+             # ff_cold on the extracted bootstrap (timestep too small at EN); 1 Tohm leaks 1.3 pA at most.
+             f".option rshunt={RSHUNT:g}",
              f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", f"vrefp vrefp 0 {corner.vrefp:g}",
              f"vrefn vrefn 0 {corner.vrefn:g}", f"vcm vcm 0 {corner.vcm:g}"]
     lines += [f"v{node} {node} 0 {wave.pwl()}" for node, wave in waves.items()]
