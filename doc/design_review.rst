@@ -27,11 +27,13 @@ First review
      - A
      - Size the drivers from a large-signal transient of the MSB/2 step at ss_cold and ss_hot, cap wcs.
        The MOS tables carry a source-bulk axis and the triode resistance.
-     - The MOS tables carry the source-bulk axis and the triode resistance. At ss_cold, 0.88 V of drive
-       and 0.2 V of source-bulk bias the table gives 135.9 ohm for 13 um of nmos, 2.6% below a direct
-       operating point (test_nmos_on_resistance_matches_a_direct_point_at_ss_cold, doc/kit.rst). This
-       holds for 1 um fingers; one 13 um finger has 93.8 ohm. The driver sizing and the settling bench
-       are not built (unbuilt:tool:sizing, sar10:spec:dac_settling).
+     - The MOS tables carry the source-bulk axis and the triode resistance; at ss_cold, 0.88 V of drive
+       and 0.2 V of source-bulk bias the table is 2.6% below a direct operating point for 1 um fingers
+       (doc/kit.rst). ``ciel-bridge size`` sizes the drivers from transients of the MSB/2 steps on the
+       schematic array at ss_cold and ss_hot, and test_driver_sizing_agrees_with_one_transient_at_ss_cold
+       holds its figure against separate decks. own_driver_settling reads the worst transition of every
+       bit cycle at tsettle on the extracted drivers and array at five corners (doc/frontend.rst).
+       dac_settling waits for the core.
    * - R2
      - The alpha prediction misses Ca's own plate fringe and couplings from LSB plates into node A, each
        counted 32 times. The clean design would miss alpha_model by 5.3/1024.
@@ -59,8 +61,10 @@ First review
      - A
      - Node A near the input when the switch closes, a stress rule per device pair, gate-to-bulk judged
        only where no channel forms. The second review (S1, S2) changed the sequence.
-     - Not built. The stress bench at ff_hot and ff_cold with a planted 2.5 V case
-       (sar10:spec:own_stress_voltage, sar10:spec:own_stress_junction).
+     - The stress bench (benches/stress.py) judges every device of the extracted sampler and the
+       schematic drivers at five corners over full-scale and 5% over-range steps, the code returns and
+       the skew (own_stress_voltage, own_stress_junction). The reader's tests hold a planted 2.5 V boost
+       to a failure. Figures in doc/frontend.rst.
    * - R5
      - At 0.2 LSB of comparator noise the MCOP detector flags 41% of searches at alpha = 1, so the trim
        found does not depend on alpha.
@@ -117,7 +121,9 @@ First review
        25 ns.
      - B
      - Size the switch at its worst source voltage with the 5.4 pF of a side at cap wcs.
-     - Not built: the tracking bench at ss_cold ending at 1.0 V (sar10:spec:own_tracking).
+     - The switch is sized from transients of both samplers at ss_cold over final inputs up to 1.0 V,
+       with the body effect of the model, and own_tracking runs the same inputs on the extraction at
+       five corners (doc/frontend.rst).
    * - R11
      - RC extraction made one weight transient take over 16 minutes, and the CI budget counted
        wall time on 8 cores.
@@ -154,16 +160,19 @@ Second review
      - A
      - Return D[4:0] to midscale before SAMPLE rises (doc/sar10_core.rst). The same run then gave
        0.197 V and 1.12 V.
-     - build/probes/node_b_return (``make probes``). The stress bench with this code return is not built
-       (sar10:spec:own_stress_junction, sar10:spec:own_stress_voltage).
+     - build/probes/node_b_return (``make probes``). The stress bench returns the code from D[4:0] = 31,
+       D = 1023 and D = 0 with 0.2 ns and 1 ns edges at five corners (own_stress_junction,
+       own_stress_voltage, doc/frontend.rst).
    * - S2
      - A boosted switch closing on node A at VCM with the input at 1.0 V sees Vgd = VDD + 0.4 V, above
        1.32 V at ff whatever the sequence. A run with an ideal boost gave 1.63 V.
      - A
      - An unboosted transmission gate brings node A to the input first, and the boost stays below VDD
        (doc/sar10_core.rst). The same run gave 1.32 V with an ideal boost of VDD.
-     - build/probes/boost_turn_on. The sampler and its two-phase tracking bench are not built
-       (unbuilt:cell:bootstrap, sar10:spec:own_tracking).
+     - build/probes/boost_turn_on. The drawn sampler has the transmission gate and the charge-shared
+       boost; own_tracking runs both phases and own_stress_voltage the turn-on at five corners. The fault
+       boost_without_precharge closes the boosted switch with SAMPLE and fails own_stress_voltage
+       (doc/frontend.rst).
    * - S3
      - The noise row reads .noise of the preamplifier with the latch in reset, so a latch of 0.157 LSB
        is not seen, and a row at 0.29 LSB passes a comparator at 0.33 LSB.
@@ -179,3 +188,46 @@ Second review
      - Stated in the port table of doc/sar10_core.rst.
      - ``sar_model.convert`` at one DC input and the opposite keep rule running to a rail
        (tests/test_sar_model.py). The check on the core is not built (sar10:spec:own_code_sense).
+
+Review of the revised sampling sequence
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 28 28
+
+   * - no.
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - T1
+     - Grounded capacitance on the boosted node charges from 0 V, so the gate drive at ss_cold and a
+       1.0 V input is 0.83 to 0.87 V, not 0.92 V, and a switch sized from VDD Cb/(Cb + Cg) is too small.
+     - B
+     - Cb from the ff_cold peak at the lowest input, and the switch from a transient of the whole sampler
+       at ss_cold.
+     - The tool fits Cgnd and Cg of Vgs = (Cb VDD - Cgnd VIN)/(Cb + Cg) to two transients at ff_cold and
+       sizes the switch from transients of both samplers at ss_cold.
+       test_gate_drive_formula_agrees_with_a_transient_at_ss_cold holds the fitted formula within 5% of
+       a transient at ss_cold and 1.0 V (tests/test_frontend_size.py).
+   * - T2
+     - The worst tracking case is a mid input, where the transmission gate leaves about 0.2 V.
+     - B
+     - Final inputs from 0.3 V to 1.0 V from both 0.18 V and 1.02 V, and the switch sized at the worst.
+     - The sizing runs nine final inputs (0.76 V and 0.82 V among them) from both starts, and own_tracking
+       runs 0.3 V to 1.0 V in 0.1 V steps from both starts with the skew both ways (doc/frontend.rst).
+   * - T3
+     - A transmission gate gated by SAMPLE and BOOST alone conducts again when BOOST falls first, and
+       defines the sample.
+     - B
+     - The gate is driven by a latch that SAMPLE arms and BOOST clears.
+     - The latch is in the template and the drawn cell. own_tracking reads the held sample after both
+       edges with 0.2 ns of skew both ways, and the fault tg_without_latch, which gates the transmission
+       gate with SAMPLE and not BOOST's latch, fails it.
+   * - T4
+     - A boost of 0.85 VDD leaves no margin on Vgd: 0.85 x 1.32 V + 0.2 V = 1.322 V.
+     - C
+     - Cb ratio at most 0.84 at ff_cold.
+     - The design file refuses a Cb whose ratio passes 0.84 at ff_cold (tests/test_frontend_size.py), and
+       the stress bench judges Vgd at ff_hot and ff_cold with the other corners.

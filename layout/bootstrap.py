@@ -117,18 +117,18 @@ LOGIC = ("XI1", "XI2", "XL1", "XL2", "XL3", "XL4", "XE1", "XE2", "XE3", "XE4", "
 ROWS = (
     ("logic.n", 1, "logic", tuple(f"{stage}N" for stage in LOGIC)),
     ("logic.p", -1, "logic", tuple(f"{stage}P" for stage in LOGIC)),
-    ("gate.p", 1, "right", ("XTP",)),
+    ("gate.p", 1, "right", ("XTP", "XD3")),
     ("gate.n", -1, "right", ("XTN",)),
     ("switch", 1, "right", ("XB2", "XMS")),
     ("boost.p", -1, "right", ("XB3", "XB5", "XB4")),
-    ("boost.n", 1, "right", ("XD1", "XD2", "XB1", "XB7", "XB6")),
+    ("boost.n", 1, "right", ("XD1", "XD2", "XB1", "XB7", "XB6", "XB8")),
 )
 SHARED = (("gate.n", "switch"),)    # one VIN rail serves both rows
 # Cb stands left of these rows, and VIN rails pass under it; the arrangement of least area is drawn
 BESIDE_MIM = (("boost.p", "boost.n"), ("gate.p", "gate.n", "switch", "boost.p", "boost.n"))
 # the net on the even columns where it is not the row's own supply; series stacks keep their middle on the straps
 RAILS = {"XL2P": "ARM", "XL4P": "ARMB", "XE2P": "ENX", "XTP": INPUT, "XTN": INPUT, "XB2": INPUT, "XMS": INPUT,
-         "XB3": "CBP", "XB4": "CBP", "XB5": "CBP", "XD1": "P", "XB7": "CBN", "XB6": "Q"}
+         "XB3": "CBP", "XB4": "CBP", "XB5": "CBP", "XD1": "P", "XB7": "CBN", "XB6": "Q", "XB8": "VDD"}
 PRIORITY = ("G", "CBP")      # their trunks are placed first, nearest their pins
 RETRIES = 8
 

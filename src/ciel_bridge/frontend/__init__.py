@@ -27,8 +27,10 @@ BOOTSTRAP_ROLES = {
     "hold_q": ("pmos", ("XB5",)),
     "q_guard": ("nmos", ("XB6",)),
     "q_pull": ("nmos", ("XB7",)),
+    "q_release": ("nmos", ("XB8",)),
     "gate_guard": ("nmos", ("XD1",)),
     "gate_pull": ("nmos", ("XD2",)),
+    "gate_keeper": ("pmos", ("XD3",)),
 }
 DRIVERS_ROLES = {
     "inverter_up": ("pmos", ("XSP",)),

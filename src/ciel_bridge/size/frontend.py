@@ -22,12 +22,18 @@ NODE_A_LOAD_F = 4.5e-12      # node A of one side while the gate drive is fitted
 RESULT = re.compile(r"^case\s+(.*)$", re.MULTILINE)
 
 # FIXED SIZES (w_um, l_um, fingers)
+# The charge, hold and discharge devices are set by the stress bench: XB3 strong and XB1 weak, so that the gate
+# falls and XB3 holds the top plate at VDD before the bottom plate lets go; XB5 and XB8 lift Q quickly at
+# BOOST falling; XD1 wide beside a narrow XD2, with XD3 holding P at VDD in the boosted phase, so that the gate
+# follows P down and XD1 never carries the whole swing.
 LOGIC = {"logic_p": (1.0, 0.13, 1), "logic_n": (0.5, 0.13, 1), "tg_driver_p": (4.0, 0.13, 4),
-         "tg_driver_n": (2.0, 0.13, 2), "charge": (2.0, 0.13, 2), "hold_q": (0.3, 0.5, 1),
-         "q_guard": (2.0, 0.13, 2), "q_pull": (2.0, 0.13, 2)}
+         "tg_driver_n": (2.0, 0.13, 2), "charge": (4.0, 0.13, 4), "hold_q": (1.0, 0.13, 1),
+         "q_guard": (4.0, 0.13, 4), "q_pull": (4.0, 0.13, 4), "q_release": (2.0, 0.13, 2),
+         "bottom": (0.3, 0.5, 1), "gate_guard": (4.0, 0.13, 4), "gate_pull": (1.0, 0.13, 1),
+         "gate_keeper": (1.0, 0.13, 1)}
 SAMPLE_INVERTER = {"inverter_up": (2.0, 0.13, 2), "inverter_down": (1.0, 0.13, 1)}
 # switch-side devices in fingers per switch finger, at least one finger each
-SWITCH_SHARES = {"bottom": 0.5, "bottom_input": 0.5, "connect": 0.5, "gate_guard": 0.25, "gate_pull": 0.25}
+SWITCH_SHARES = {"bottom_input": 0.5, "connect": 0.5}
 
 
 @dataclass(frozen=True)
@@ -48,6 +54,7 @@ class Target:
     start_inputs_v: tuple
     boost_corner: str
     boost_ratio_max: float
+    boost_ratio: float
     boost_input_v: float
     boost_wiring_f: float
     track_error_lsb: float
@@ -89,6 +96,9 @@ def read_target(spec, data, limits):
     ratio = _positive(table, "boost_ratio_max", where)
     if ratio >= 1:
         raise SpecError(f"{where}.boost_ratio_max: {ratio} of VDD is no limit")
+    design_ratio = _positive(table, "boost_ratio", where)
+    if design_ratio > ratio:
+        raise SpecError(f"{where}.boost_ratio: {design_ratio} is above boost_ratio_max {ratio}")
     return Target(
         driver_corners=tuple(corners),
         driver_error_lsb=_positive(table, "driver_error_lsb", where),
@@ -106,6 +116,7 @@ def read_target(spec, data, limits):
         start_inputs_v=_ascending(_list(table, "start_inputs_v", where), f"{where}.start_inputs_v"),
         boost_corner=_corner(table, "boost_corner", where, spec),
         boost_ratio_max=ratio,
+        boost_ratio=design_ratio,
         boost_input_v=_positive(table, "boost_input_v", where),
         boost_wiring_f=_positive(table, "boost_wiring_ff", where) * 1e-15,
         track_error_lsb=_positive(table, "track_error_lsb", where),
@@ -367,7 +378,7 @@ def size_cb(tables, spec, target, bootstrap, folder):
         to_ground += target.boost_wiring_f
         whole += target.boost_wiring_f
         side, cb = largest_cb(mim, to_ground, whole - to_ground, corner.vdd, target.boost_input_v,
-                              target.boost_ratio_max)
+                              target.boost_ratio)
     ratio = boost_ratio(cb, to_ground, whole - to_ground, corner.vdd, target.boost_input_v)
     return side, ratio, to_ground, whole - to_ground, peak
 
@@ -538,7 +549,8 @@ def size_frontend(tables, spec, target, design, folder, progress=print):
             "tg_reason": (f"{precharge_gap(gap):.3f} V left at {gap['new']:g} V from {gap['old']:g} V after "
                           f"{target.precharge_s * 1e9:g} ns at {target.track_corner}, against {target.precharge_v} V"),
             "cb_reason": (f"(Cb VDD - Cgnd VIN)/(Cb + Cg) = {ratio:.3f} VDD at {target.boost_corner} with "
-                          f"{target.boost_input_v} V in, against {target.boost_ratio_max}; Cgnd {to_ground * 1e15:.2f} fF "
+                          f"{target.boost_input_v} V in, the design's {target.boost_ratio} under the limit of "
+                          f"{target.boost_ratio_max}; Cgnd {to_ground * 1e15:.2f} fF "
                           f"and Cg {(to_ground + to_input) * 1e15:.2f} fF fitted to two transients of the sampler "
                           f"and {target.boost_wiring_f * 1e15:g} fF of wiring added to both; the transient's peak "
                           f"without wiring is {peak / boost_vdd:.3f} VDD"),
