@@ -22,6 +22,7 @@ def main():
           f"gate-to-end voltages stay under {bench.CHANNEL_V} V, taken as the threshold", flush=True)
     print(stress.worst_across.describe("worst device voltage"), flush=True)
     print(stress.worst_forward.describe("worst forward bias"), flush=True)
+    print(result.switch.describe("worst boosted switch voltage"), flush=True)
 
     # NEXT WORST
     for worst in stress.ranked(stress.across, RANKED)[1:]:
@@ -31,6 +32,7 @@ def main():
 
     bench.show("device_v", stress.worst_across.value)
     bench.show("forward_v", stress.worst_forward.value)
+    bench.show("switch_v", result.switch.value)
     bench.show("run_s", time.monotonic() - started)
 
 

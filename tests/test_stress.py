@@ -363,3 +363,16 @@ def test_the_command_exits_non_zero_on_missing_or_garbled_input(tmp_path, damage
                             capture_output=True, text=True, env=dict(os.environ, **environment))
     assert result.returncode != 0
     assert "device_v" not in result.stdout and "stress:" in result.stderr
+
+
+def test_boosted_switches_are_found_by_their_nets():
+    devices = [Device("xsp.x3", bench.NMOS, "xsp.cbn", "xsp.g", "VINP", "0"),     # bottom plate to the input
+               Device("xsp.x7", bench.NMOS, "TOPP", "xsp.g", "VINP", "0"),        # the switch
+               Device("xsp.x9", bench.PMOS, "xsp.cbp", "xsp.g", "VDD", "xsp.cbp"),
+               Device("xsn.x7", bench.NMOS, "VINN", "xsn.g", "TOPN", "0")]
+    assert bench.boosted_switches(devices) == [1, 3]
+
+
+def test_no_boosted_switch_fails():
+    with pytest.raises(bench.BenchError, match="no boosted switch"):
+        bench.boosted_switches([Device("xsp.x3", bench.NMOS, "xsp.cbn", "xsp.g", "VINP", "0")])

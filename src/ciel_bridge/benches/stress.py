@@ -371,6 +371,7 @@ def largest(worsts):
 class Stress:
     across: list    # each device's worst |Vgs|, |Vgd|, |Vds| or |Vgb| without channel, netlist order
     forward: list   # each device's worst junction forward bias
+    terminals: list = None   # each device's worst |Vgs|, |Vgd| or |Vds|, the gate-to-bulk term left out
 
     @property
     def worst_across(self):
@@ -398,7 +399,7 @@ def stress(devices, time, waves, substrate="0"):
         ground = waves[substrate]
     else:
         raise BenchError(f"no waveform of the substrate node {substrate}")
-    across, forward = [], []
+    across, forward, terminals = [], [], []
     for device in devices:
         drain, gate, source, bulk = voltages(device, waves, length)
         if device.model == NMOS:
@@ -408,11 +409,11 @@ def stress(devices, time, waves, substrate="0"):
             channel = (source - gate >= CHANNEL_V) | (drain - gate >= CHANNEL_V)
             junctions = [("Vsb", source - bulk), ("Vdb", drain - bulk), ("n-well to substrate", ground - bulk)]
         gate_bulk = np.where(channel, -np.inf, np.abs(gate - bulk))
-        across.append(pick([("|Vgs|", np.abs(gate - source)), ("|Vgd|", np.abs(gate - drain)),
-                            ("|Vds|", np.abs(drain - source)), ("|Vgb| without channel", gate_bulk)],
-                           device, time))
+        pairs = [("|Vgs|", np.abs(gate - source)), ("|Vgd|", np.abs(gate - drain)), ("|Vds|", np.abs(drain - source))]
+        across.append(pick(pairs + [("|Vgb| without channel", gate_bulk)], device, time))
+        terminals.append(pick(pairs, device, time))
         forward.append(pick(junctions, device, time))
-    return Stress(across, forward)
+    return Stress(across, forward, terminals)
 
 
 # STIMULUS
@@ -559,6 +560,18 @@ class Result:
     stress: Stress
     devices: int
     stop: float
+    switch: Worst = None
+
+
+def boosted_switches(devices):
+    """Indices of the boosted switches: NMOS devices gated by a sampler's G between two nets of the top level.
+    The extraction renames devices, so they are found by their nets; XB2 on G ends on the sampler's own CBN."""
+    found = [index for index, device in enumerate(devices)
+             if device.model == NMOS and device.gate.rsplit(".", 1)[-1] == "g"
+             and "." not in device.drain and "." not in device.source]
+    if not found:
+        raise BenchError("no boosted switch: no NMOS gated by a sampler's G between two top-level nets")
+    return found
 
 
 def run(corner, schematics, periods=None, precharge=PRECHARGE):
@@ -578,7 +591,9 @@ def run(corner, schematics, periods=None, precharge=PRECHARGE):
     time, waves = read_raw(corner.folder / "stress.raw")
     if time[-1] < stop * (1 - 1e-6):
         raise BenchError(f"the transient stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    return Result(stress(devices, time, waves), len(devices), stop)
+    judged = stress(devices, time, waves)
+    switch = largest([judged.terminals[index] for index in boosted_switches(devices)])
+    return Result(judged, len(devices), stop, switch)
 
 
 def show(name, value):
