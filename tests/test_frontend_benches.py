@@ -193,42 +193,44 @@ SS_COLD = """.lib cornerMOSlv.lib mos_ss
 WCS_DENSITY = 1.1
 
 
-def node_a_capacitance_ff(netlist, node="TOPP"):
-    """Every MIM with a plate on node A, with node B held by its reset (an AC ground while tracking)."""
-    total = 0.0
+def capacitors_ff(netlist, node):
+    """Each MIM group with a plate on `node`, by its other plate."""
+    found = {}
     for first, second, w, l, m in re.findall(r"^X\w+ (\w+) (\w+) cap_cmim w=([\d.]+)u l=([\d.]+)u m=(\d+)",
                                              netlist, re.M):
         if node in (first, second):
-            total += int(m) * kit.mim_capacitance_ff(float(w), float(l), WCS_DENSITY)
-    return total
+            other = second if first == node else first
+            found[other] = int(m) * kit.mim_capacitance_ff(float(w), float(l), WCS_DENSITY)
+    return found
 
 
-def switch_resistance(bootstrap_netlist, gate, source, folder):
-    """Drain-source resistance at 1 mV of the sampler's switch from an operating point, bulk at VSS."""
-    device = re.search(r"^XMS VA G VIN VSS (sg13_lv_nmos .*)$", bootstrap_netlist, re.M).group(1)
-    deck = "\n".join([
-        "* sampler switch on-resistance",
-        SS_COLD,
-        f"XMS D G S 0 {device}",
-        f"VG G 0 {gate}",
-        f"VS S 0 {source}",
-        f"VD D 0 {source + 1e-3}",
-        ".control",
-        "op",
-        "let current = -i(vd)",
-        "print current",
-        ".endc",
-        ".end",
-    ])
-    _, output = run_ngspice(deck, folder)
-    current = float(re.search(r"^current = (\S+)", output, re.M).group(1))
-    return 1e-3 / current
+def resistances(devices, folder):
+    """Drain-source resistance at 1 mV of each (netlist, name, gate, source, bulk) from one operating point."""
+    lines = ["* on-resistance of the sampler switch and the bit drivers", SS_COLD]
+    for index, (netlist, name, gate, source, bulk) in enumerate(devices):
+        model = re.search(rf"^{name} \w+ \w+ \w+ \w+ (sg13_lv_[np]mos .*)$", netlist, re.M).group(1)
+        lines += [f"{name} d{index} g{index} s{index} b{index} {model}", f"VG{index} g{index} 0 {gate}",
+                  f"VS{index} s{index} 0 {source}", f"VB{index} b{index} 0 {bulk}",
+                  f"VD{index} d{index} 0 {source + 1e-3}"]
+    lines += [".control", "op"]
+    lines += [f"let current{index} = abs(i(vd{index}))" for index in range(len(devices))]
+    lines += [f"print current{index}" for index in range(len(devices))]
+    lines += [".endc", ".end"]
+    _, output = run_ngspice("\n".join(lines), folder)
+    currents = [float(re.search(rf"^current{index} = (\S+)", output, re.M).group(1)) for index in range(len(devices))]
+    return [1e-3 / current for current in currents]
 
 
 def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
-    """One side's error in the boosted phase decays with Ron x C of node A; a factor of 2 in either fails."""
+    """One side's error in the boosted phase decays with the Elmore time constant of node A.
+
+    The slow mode of the switch into the bits' RC branches is Ron C + sum(Rk Ck^2)/C, with C all of node A
+    (node B held by its reset) and Rk the driver holding the units Ck. The drivers add about a fifth.
+    A factor of 2 in either term fails.
+    """
     bootstrap = frontend.bootstrap_netlist(design.bootstrap)
-    cells = "\n".join([bootstrap, frontend.drivers_netlist(design.drivers), cdac_netlist(design)])
+    drivers = frontend.drivers_netlist(design.drivers)
+    array = cdac_netlist(design)
     deck = (ROOT / "benches" / "tracking.sp").read_text()
     tboost = float(re.search(r"^\.param tsample = (\d+)n", deck, re.M).group(1)) + 8
     early = tboost + 2
@@ -249,6 +251,7 @@ def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
         "      meas tran gate find v(xsp.g) at=$&gate_time",
         "      destroy all",
     ]))
+    cells = "\n".join([bootstrap, drivers, array])
     _, output = run_ngspice("\n".join(["* tracking, one case at ss_cold", SS_COLD, cells, body]), tmp_path / "bench")
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", output, re.M)}
     figure = float(re.search(r"^case from 0.18 to 0.8 skew -0.2n: error (\S+) LSB", output, re.M).group(1))
@@ -256,7 +259,15 @@ def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
     # the printed figure is the two sides' errors at the instant
     assert figure == pytest.approx(abs(values["held_p"] - values["held_n"]) / LSB, abs=1e-3)
 
-    resistance = switch_resistance(bootstrap, values["gate"], 0.8, tmp_path / "switch")
-    hand_ns = resistance * node_a_capacitance_ff(cdac_netlist(design)) * 1e-6
+    # HAND TIME CONSTANT
+    # At midscale DP9 is held at VREFP by its PMOS and DP8 to DP5 at VREFN by their NMOS.
+    capacitors = capacitors_ff(array, "TOPP")
+    vdd, vrefp, vrefn = 1.08, 1.0, 0.2
+    devices = [(bootstrap, "XMS", values["gate"], 0.8, 0.0), (drivers, "XP9P", 0.0, vrefp, vdd)]
+    devices += [(drivers, f"XP{bit}N", vdd, vrefn, 0.0) for bit in (8, 7, 6, 5)]
+    switch, *driver = resistances(devices, tmp_path / "devices")
+    node_a_ff = sum(capacitors.values())
+    bits_ff = [capacitors[f"DP{bit}"] for bit in (9, 8, 7, 6, 5)]
+    hand_ns = (switch * node_a_ff + sum(r * c * c for r, c in zip(driver, bits_ff)) / node_a_ff) * 1e-6
     bench_ns = (values["instant"] * 1e9 - early) / math.log(abs(values["early_p"] / values["held_p"]))
-    assert 0.7 < bench_ns / hand_ns < 1.3, (bench_ns, hand_ns, resistance)
+    assert 0.7 < bench_ns / hand_ns < 1.3, (bench_ns, hand_ns, switch, node_a_ff)
