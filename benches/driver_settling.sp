@@ -82,6 +82,8 @@ foreach path 1022 0 682 340
     meas tran settled find top at=$&late
     let error_lsb = abs(at_tsettle - settled) / lsb
     echo "case path $path bit $&bit: error $&error_lsb LSB"
+    * a measure that fails keeps its last value, so clear them for the next bit
+    unlet at_tsettle settled error_lsb
     let bit = bit - 1
   end
   destroy all
