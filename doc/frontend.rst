@@ -56,21 +56,34 @@ therefore opens when BOOST rises and stays open whichever of SAMPLE and BOOST fa
 
 The boost capacitor Cb (XCB, top plate CBP) is charged to VDD in hold through XB1 and XB3. When BOOST
 rises, XB7 and its guard XB6 pull Q to the bottom plate, XB4 connects the top plate to the switch gate G,
-and XB2 connects the bottom plate to the input. XB5 holds Q at the top plate in hold and is kept weak
-(0.3/0.5 um), because XB6 and XB7 must pull Q down against it before G can rise. XB3, XB4 and XB5 sit in an
+and XB2 connects the bottom plate to the input. XB5 holds Q at the top plate in hold, and XB6 and XB7 are
+four times its width, so that they pull Q down against it before G can rise. XB3, XB4 and XB5 sit in an
 n-well of their own on CBP. In hold G is discharged through XD2 behind the guard XD1, whose gate at VDD
 keeps the boosted swing off XD2.
+
+The stress bench set the devices around the boosted node:
+
+- XB8 lifts Q from VDD as soon as BOOST falls. Without it XB4 stayed on while G discharged, drained the top
+  plate with it and forward biased XB3's source junction into the CBP n-well by up to 0.46 V.
+- XB3 is four fingers and XB1 a weak 0.3/0.5 um device, so that XB3 holds the top plate at VDD while the
+  bottom plate lets go at the end of the track phase.
+- XD1 is four fingers beside a weak XD2 (0.3/0.5 um), and XD3 holds P at VDD in the boosted phase. P can't
+  rise above VDD - Vt once XD1 conducts, so XD1 carries G - VDD + Vt while the gate discharges, and a fast
+  XD2 made that 1.57 V at ss_cold.
+- The design's boost ratio is 0.70 of VDD at ff_cold and 0.18 V in, under the 0.84 limit, because XD1's
+  share grows with the boost at ss with a 1.04 V input.
 
 Part of the boosted node's capacitance charges from 0 V, so the switch's gate drive falls with the input:
 
     Vgs = (Cb VDD - Cgnd VIN) / (Cb + Cg)
 
 with Cg the whole boosted node besides Cb and Cgnd its grounded part. The tool fits Cgnd and Cg to two
-transients of the sampler at the boost corner (ff_cold), at 0.18 V and at 1.0 V, adds the estimated wiring
-and n-well of the drawn cell to both, and takes the largest square Cb that keeps Vgs at 0.18 V within
-0.84 VDD. The same Cb gives less drive at ss_cold, so the switch is then sized from transients of both
-samplers on the schematic array at ss_cold, over final inputs from 0.3 V to 1.0 V reached from 0.18 V and
-from 1.02 V.
+transients of the sampler at the boost corner (ff_cold), at 0.18 V and at 1.0 V, adds 8 fF of wiring to
+both, and takes the largest square Cb that keeps Vgs at 0.18 V within the design's ratio (0.70 VDD). The
+design file refuses a Cb whose ratio passes 0.84 VDD at ff_cold. The extraction of the drawn cell put about
+6 fF of wiring from the boosted node to ground and 9 fF in all. The same Cb gives less drive at ss_cold,
+so the switch is then sized from transients of both samplers on the schematic array at ss_cold, with the
+8 fF on G, over final inputs from 0.3 V to 1.0 V reached from 0.18 V and from 1.02 V.
 
 Drivers and resets
 ------------------
@@ -79,8 +92,12 @@ Each bit has two VDD inverters (DB from D, DD from DB) and a driver per side: th
 and the N side's takes DD, so a set bit drives DP to VREFP and DN to VREFN. The drivers' PMOS source is
 VREFP and their NMOS source is VREFN, with bulks at VDD and VSS. The NMOS sees only VDD - VREFN of drive
 with 0.2 V of source-bulk bias, and both devices slew through most of a large step, so the tool sizes them
-from a transient of the MSB/2 step on the schematic array at ss_cold and ss_hot. The widths scale with
-the bit's unit count, the PMOS at 1.6 times the NMOS and the pre-inverters at a quarter of the driver.
+from transients on the schematic array at ss_cold and ss_hot. The steps are the trials of bits 8 to 3, each
+with the earlier trial rejected at the same edge (a kept trial is the same step on the other side), and each driver's gate carries 50 fF, the
+wiring that the extraction of the drawn cell put on those nets. The widths scale with the bit's unit
+count, the PMOS at 1.6 times the NMOS and the pre-inverters at half the driver, two fingers at least. A
+first sizing from the bit-9 step alone, with pre-inverters at a quarter, left 8.2 LSB at tsettle on the
+extraction at ss_cold, on bit 8 falling while bit 7 rose.
 
 The P side's node B is reset to VREFN through an NMOS (XRP) and the N side's to VREFP through a PMOS
 (XRN), both closed while SAMPLE is high. Because D[4:0] returns before SAMPLE rises, the resets only have

@@ -137,22 +137,25 @@ def test_gate_drive_formula_agrees_with_a_transient_at_ss_cold(tmp_path, tables,
 
 # DRIVERS
 
-def test_driver_sizing_agrees_with_one_transient_at_ss_cold(tmp_path, spec, sized):
-    """The MSB/2 steps rejected and kept from midscale, each in a deck of its own, against the sizing's figure."""
+def test_driver_sizing_agrees_with_one_transient_at_ss_cold(tmp_path, spec, target, sized):
+    """The trials of bits 8 and 7, the earlier one rejected, each in a deck of its own, against the sizing at ss_cold."""
     recorded = read_toml(DESIGN)["drivers"]["sizing"]["error_lsb_ss_cold"]
+    wiring = "\n".join(f"cw{net}{bit} {net}{bit} VSS {target.driver_gate_wiring_f:g}"
+                       for bit in frontend.BITS for net in ("DB", "DD"))
+    drivers = frontend.drivers_netlist(sized.drivers).replace(".ends drivers", wiring + "\n.ends drivers")
     errors = []
-    for name, after in (("rejected", 256), ("kept", 768)):
+    for before, after in ((512, 256), (256, 128)):
         sources = []
         for bit in frontend.BITS:
-            before_level = "1.08" if 512 >> bit & 1 else "0"
+            before_level = "1.08" if before >> bit & 1 else "0"
             after_level = "1.08" if after >> bit & 1 else "0"
             sources.append(f"vd{bit} D{bit} 0 PWL(0 {before_level} 2n {before_level} 2.1n {after_level})")
         ports = " ".join(f"D{bit}" for bit in frontend.BITS)
         plates = " ".join(f"DP{bit}" for bit in frontend.BITS) + " " + " ".join(f"DN{bit}" for bit in frontend.BITS)
         deck = "\n".join([
-            f"* {name} MSB/2 step at ss_cold",
+            f"* trial step {before} to {after} at ss_cold",
             ".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_wcs", ".temp -40",
-            frontend.drivers_netlist(sized.drivers), cdac_netlist(sized),
+            drivers, cdac_netlist(sized),
             "vdd VDD 0 1.08", "vrp VREFP 0 1.0", "vrn VREFN 0 0.2", "vcm VCM 0 0.6", "vs SAMPLE 0 0",
             *sources,
             f"xd VDD 0 VREFP VREFN SAMPLE {ports} {plates} BRP BRN drivers",
@@ -161,7 +164,7 @@ def test_driver_sizing_agrees_with_one_transient_at_ss_cold(tmp_path, spec, size
             ".control", "tran 10p 30n", "let vd = v(TOPP) - v(TOPN)",
             "meas tran early find vd at=6n", "meas tran late find vd at=29n", ".endc", ".end",
         ])
-        _, output = run_ngspice(deck, tmp_path / name)
+        _, output = run_ngspice(deck, tmp_path / f"step{after}")
         values = {key: float(value) for key, value in re.findall(r"^(early|late)\s*=\s*(\S+)", output, re.MULTILINE)}
         assert set(values) == {"early", "late"}, output[-2000:]
         errors.append(abs(values["early"] - values["late"]) / spec.lsb_v)

@@ -14,7 +14,10 @@ from .spec import SpecError
 LENGTH_UM = 0.13
 EDGE_S = 0.1e-9
 SETTLED_S = 13e-9            # after a driver step, taken as its final value
-DRIVER_STEPS = ((512, 256), (256, 512), (512, 768))   # rejected and kept MSB/2 trials, both directions
+# trials of bits 8 to 3, each earlier trial rejected at the same edge; a kept trial is the same step on the
+# other side's drivers
+DRIVER_STEPS = ((512, 256), (256, 128), (128, 64), (64, 32), (32, 16), (16, 8))
+PRE_FINGERS_MIN = 2          # the pre-inverters also drive the gate wiring of their driver
 PROBES = 4                   # cases of largest pre-charge gap that steer the switch search
 CB_START_UM = 10.0           # first Cb of a 6 um switch, scaled with the square root of the switch width
 CB_START_SWITCH_UM = 6.0
@@ -42,6 +45,7 @@ class Target:
     driver_error_lsb: float
     driver_per_unit_um: tuple
     driver_up_ratio: float
+    driver_gate_wiring_f: float
     pre_ratio: float
     reset_error_v: float
     reset_start_v: float
@@ -104,6 +108,7 @@ def read_target(spec, data, limits):
         driver_error_lsb=_positive(table, "driver_error_lsb", where),
         driver_per_unit_um=_ascending(_list(table, "driver_down_um_per_unit", where), f"{where}.driver_down_um_per_unit"),
         driver_up_ratio=_positive(table, "driver_up_ratio", where),
+        driver_gate_wiring_f=_positive(table, "driver_gate_wiring_ff", where) * 1e-15,
         pre_ratio=_positive(table, "pre_ratio", where),
         reset_error_v=_positive(table, "reset_error_mv", where) * 1e-3,
         reset_start_v=_positive(table, "reset_start_mv", where) * 1e-3,
@@ -198,14 +203,17 @@ def driver_set(per_unit_um, target, reset_fingers=(2, 2)):
         down = max(1, round(units * per_unit_um))
         up = max(1, round(down * target.driver_up_ratio))
         devices.update({f"down{bit}": _mos(down), f"up{bit}": _mos(up),
-                        f"pre_down{bit}": _mos(round(down * target.pre_ratio)),
-                        f"pre_up{bit}": _mos(round(up * target.pre_ratio))})
+                        f"pre_down{bit}": _mos(max(PRE_FINGERS_MIN, math.ceil(down * target.pre_ratio))),
+                        f"pre_up{bit}": _mos(max(PRE_FINGERS_MIN, math.ceil(up * target.pre_ratio)))})
     return Drivers(devices)
 
 
 def driver_deck(drivers, cdac_text, corner, spec, target):
     """MSB/2 steps of the drivers on the schematic array, top plates floating from VCM."""
     period = 14e-9
+    chained = all(before == DRIVER_STEPS[index - 1][1] for index, (before, _) in enumerate(DRIVER_STEPS) if index)
+    if not chained:
+        raise SpecError("driver steps must follow on from each other")
     lines = header(corner, spec, "bit-driver sizing") + ["VS SAMPLE 0 0"]
     for bit in BITS:
         points = [(0, _code_level(DRIVER_STEPS[0][0], bit))]
@@ -217,7 +225,10 @@ def driver_deck(drivers, cdac_text, corner, spec, target):
     dp = " ".join(f"DP{bit}" for bit in BITS)
     dn = " ".join(f"DN{bit}" for bit in BITS)
     lines += [
-        drivers_netlist(drivers), cdac_text,
+        with_wiring(drivers_netlist(drivers), "drivers",
+                    [(f"DB{bit}", target.driver_gate_wiring_f) for bit in BITS]
+                    + [(f"DD{bit}", target.driver_gate_wiring_f) for bit in BITS]),
+        cdac_text,
         f"XDRV VDD VSS VREFP VREFN SAMPLE {d_ports} {dp} {dn} BRP BRN drivers",
         f"XDAC TOPP TOPN BRP BRN {dp} {dn} VCM VCM VSS cdac",
         f".ic v(TOPP)={spec.vcm:g} v(TOPN)={spec.vcm:g} v(BRP)={spec.vrefn:g} v(BRN)={spec.vrefp:g}",
@@ -232,6 +243,15 @@ def driver_deck(drivers, cdac_text, corner, spec, target):
                   f'echo "case {index} $&early $&late"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def with_wiring(netlist, cell, nets):
+    """A cell's netlist with a wiring estimate from each of `nets` to VSS, for the sizing runs only."""
+    end = f".ends {cell}"
+    if netlist.count(end) != 1:
+        raise SpecError(f"the {cell} netlist has no single {end}")
+    lines = [f"CW{net} {net} VSS {farads:.4g}" for net, farads in nets]
+    return netlist.replace(end, "\n".join(lines) + "\n" + end)
 
 
 def driver_error(output, spec):
@@ -255,7 +275,7 @@ def size_drivers(spec, target, cdac_text, folder, progress=print):
                 for corner in corners]
         errors = {corner.name: driver_error(output, spec) for corner, output in zip(corners, spice.run_all(jobs))}
         worst = max(errors, key=errors.get)
-        progress(f"size: drivers at {per_unit:g} um a unit, MSB/2 step leaves {errors[worst]:.3f} LSB at {worst}")
+        progress(f"size: drivers at {per_unit:g} um a unit, worst trial step leaves {errors[worst]:.3f} LSB at {worst}")
         return errors[worst] <= target.driver_error_lsb, errors
 
     chosen, tried = least(target.driver_per_unit_um, evaluate)
@@ -410,7 +430,7 @@ def sampler_deck(bootstrap, cdac_text, corner, spec, target, boosted, cases):
     dp = " ".join(f"DP{bit}" for bit in BITS)
     dn = " ".join(f"DN{bit}" for bit in BITS)
     lines += [
-        bootstrap_netlist(bootstrap), cdac_text,
+        with_wiring(bootstrap_netlist(bootstrap), "bootstrap", [("G", target.boost_wiring_f)]), cdac_text,
         "XSP VDD VSS VINP TOPP SAMPLE BOOST bootstrap",
         "XSN VDD VSS VINN TOPN SAMPLE BOOST bootstrap",
         f"XDAC TOPP TOPN BRP BRN {dp} {dn} VCM VCM VSS cdac",
@@ -535,8 +555,9 @@ def size_frontend(tables, spec, target, design, folder, progress=print):
         "drivers": {
             "down_um_per_unit": per_unit,
             **{f"error_lsb_{name}": round(lsb, 4) for name, lsb in chosen_errors.items()},
-            "driver_reason": (f"{chosen_errors[driver_corner]:.3f} LSB at tsettle after the worst MSB/2 step at "
-                              f"{driver_corner} against {target.driver_error_lsb} LSB, on the schematic array"),
+            "driver_reason": (f"{chosen_errors[driver_corner]:.3f} LSB at tsettle after the worst trial step of "
+                              f"bits 8 to 3 at {driver_corner} against {target.driver_error_lsb} LSB, on the "
+                              f"schematic array with {target.driver_gate_wiring_f * 1e15:g} fF on each driver's gate"),
             "tried": "; ".join(f"{value:g} um: " + ", ".join(f"{name} {lsb:.3f} LSB" for name, lsb in errors.items())
                                for value, errors in sorted(driver_errors.items())),
             "reset_reason": (f"node B of {node_b_f * 1e12:.3f} pF at {target.track_corner} within "

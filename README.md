@@ -8,12 +8,14 @@ The first cell is `cdac`, the differential bridge array. Each side has an MSB ar
 
 The second cell is `comparator`: a static NMOS-input preamplifier with a diode and cross-coupled PMOS load, sized by gm/ID from the tool's tables, followed by a PMOS-input StrongARM latch and a NOR SR latch. doc/comparator.rst describes it, its sizing and its benches.
 
+The front end is two cells. `bootstrap` is one side's sampler: a transmission gate with its latch and a bootstrapped NMOS switch with its boost capacitor. `drivers` holds a driver for every bit of both sides and the two node-B resets. The tool sizes the drivers, the resets, the transmission gate, the boost capacitor and the switch from ngspice transients and the MOS tables, and doc/frontend.rst gives the cells, their benches and their figures.
+
 ## Set-up
 
     make
     make test
 
-`make` creates a virtual environment in `.venv`, installs the package, characterises the kit into `build/kit` (about 35 s the first time, cached after), sizes design/sar10.toml from specs/sar10.toml and draws every layout and netlist into `build/`. `make size` also iterates drawing, extraction and annotation until Ca settles, and its result is what is committed. `make test` runs the unit tests and then the sign-off, whole. `make probes` repeats the short ngspice runs behind the second review's cases (doc/design_review.rst).
+`make` creates a virtual environment in `.venv`, installs the package, characterises the kit into `build/kit` (about 35 s the first time, cached after), sizes design/sar10.toml from specs/sar10.toml (about 5 minutes, most of it the front end's transients) and draws every layout and netlist into `build/`. `make size` also iterates drawing, extraction and annotation until Ca settles, and its result is what is committed. `make test` runs the unit tests and then the sign-off, whole. `make probes` repeats the short ngspice runs behind the second review's cases (doc/design_review.rst).
 
 ## Sign-off
 
@@ -24,8 +26,8 @@ The project needs the `signoff` command, with ngspice, Magic, Netgen and KLayout
 | command | does |
 |---|---|
 | `ciel-bridge characterise` | MIM and MOS tables of every corner of the limits, in build/kit |
-| `ciel-bridge size specs/sar10.toml` | the unit, Ca and the area choice, and the comparator's preamplifier by gm/ID, written to design/sar10.toml |
-| `ciel-bridge draw` | reads design/sar10.toml, writes the GDS of the array and the comparator in build/gds (the comparator through KLayout) and their netlists in build/netlist |
+| `ciel-bridge size specs/sar10.toml` | the unit, Ca and the area choice, the comparator's preamplifier by gm/ID, and the front end from ngspice transients, written to design/sar10.toml |
+| `ciel-bridge draw` | reads design/sar10.toml, writes the GDS of every cell in build/gds (the array with gdstk, the others through KLayout) and their netlists in build/netlist |
 | `ciel-bridge study` | gm/ID against current density and ft against gm/ID from the MOS tables, as SVG in doc/figures |
 | `ciel-bridge annotate EXTRACTED.spice` | C, Ca, CPB, the couplings and the predicted alpha of each side, and the next Ca; `--write` stores the summary that sizing reads |
 | `ciel-bridge fixed-point [EXTRACTED.spice]` | steps between the committed Ca and the one an extraction asks for ($SIGNOFF_NETLIST by default) |
