@@ -112,16 +112,18 @@ INPUT, OUTPUT = "VIN", "VA"
 
 # FLOORPLAN
 # Rows from the bottom: orientation (+1 puts the gate bars above the active), alignment and devices from the left.
-# Logic rows share x stage by stage. The other rows end at the VA spine, with Cb on their left.
+# Logic rows share x stage by stage. The other rows end at the VA spine, with Cb on their left. A row aligned on a
+# device shares that device's band and ends a gap short of it, so that a well of another net fits in beside the row.
 LOGIC = ("XI1", "XI2", "XL1", "XL2", "XL3", "XL4", "XE1", "XE2", "XE3", "XE4", "XE5")
 ROWS = (
     ("logic.n", 1, "logic", tuple(f"{stage}N" for stage in LOGIC)),
     ("logic.p", -1, "logic", tuple(f"{stage}P" for stage in LOGIC)),
-    ("gate.p", 1, "right", ("XTP", "XD3")),
+    ("gate.p", 1, "right", ("XTP",)),
     ("gate.n", -1, "right", ("XTN",)),
     ("switch", 1, "right", ("XB2", "XMS")),
     ("boost.p", -1, "right", ("XB3", "XB5", "XB4")),
-    ("boost.n", 1, "right", ("XD1", "XD2", "XB1", "XB7", "XB6", "XB8")),
+    ("boost.n", 1, "right", ("XD2", "XD1", "XB1", "XB7", "XB6", "XB8")),
+    ("keep.p", 1, "XD2", ("XD3",)),     # P stays short, in a VDD well of its own
 )
 SHARED = (("gate.n", "switch"),)    # one VIN rail serves both rows
 # Cb stands left of these rows, and VIN rails pass under it; the arrangement of least area is drawn
@@ -392,6 +394,24 @@ def place_right(rows, right):
             for device in row.devices:
                 device.x = x
                 x += device.width + row.gap
+
+
+def host(rows, row, devices):
+    """The row whose band a row aligned on a device shares."""
+    found = next(other for other in rows if devices[row.align] in other.devices)
+    if found.direction != row.direction or found.rail_height != row.rail_height:
+        raise LayoutError(f"row {row.name} can't share the band of row {found.name}")
+    return found
+
+
+def place_beside(rows, devices):
+    for row in rows:
+        if row.align in devices:
+            x = devices[row.align].x
+            for device in reversed(row.devices):
+                x -= row.gap + device.width
+                device.x = x
+            row.y = host(rows, row, devices).y
 
 
 def place_logic(rows, left):
@@ -762,7 +782,8 @@ def draw_wells(drawing, plan):
                               .enlarged(NWELL_PMOS, NWELL_PMOS))
         bound = region.bbox()
         for box in drawing.actives["ntap"]:
-            if bound.bottom - NWELL_PMOS <= (box[1] + box[3]) // 2 <= bound.top + NWELL_PMOS:
+            if (bound.bottom - NWELL_PMOS <= (box[1] + box[3]) // 2 <= bound.top + NWELL_PMOS
+                    and box[0] < bound.right and box[2] > bound.left):
                 region.insert(pya.Box(*box).enlarged(NWELL_NTAP, NWELL_NTAP))
         bound = region.bbox()
         wells.append((net, drawing.box("NWell", (bound.left, bound.bottom, bound.right, bound.top))))
@@ -946,10 +967,21 @@ def plan_layout(bootstrap, elements, beside_names):
 
     sampler = [row for row in rows if any(INPUT in (device.rail, device.strap) for device in row.devices)]
     beside = [by_name[name] for name in beside_names]
-    right = max([logic_right, left + mim_block + max(row_width(row) for row in beside)]
-                + [left + row_width(row) for row in rows if row.align == "right"])
+    rights = [logic_right, left + mim_block + max(row_width(row) for row in beside)]
+    rights += [left + row_width(row) for row in rows if row.align == "right"]
+
+    # a row beside a device keeps its gate bars' run-out clear of Cb's plate
+    plate_right = left + cb_w + 2 * PLATE_MARGIN
+    for row in rows:
+        if row.align in devices:
+            target = host(rows, row, devices)
+            before = target.devices[:target.devices.index(devices[row.align])]
+            rights.append(plate_right + row.gap - PIN_CLEAR + row_width(row) + row.gap + row_width(target)
+                          - sum(device.width + target.gap for device in before))
+    right = max(rights)
     place_right(rows, right)
-    stack(rows)
+    stack([row for row in rows if row.align not in devices])
+    place_beside(rows, devices)
 
     # Cb's plate level with the lowest metal of the rows beside it
     plate_bottom = min(row.y + row.offsets()["metal"][0] for row in beside)

@@ -26,7 +26,8 @@ LARGE = {"logic_p": (2.0, 0.13, 2), "logic_n": (1.0, 0.13, 1), "tg_driver_p": (8
          "tg_driver_n": (4.0, 0.13, 4), "tg_n": (32.0, 0.13, 32), "tg_p": (32.0, 0.13, 32),
          "switch": (16.0, 0.13, 16), "bottom": (8.0, 0.13, 8), "bottom_input": (8.0, 0.13, 8),
          "charge": (4.0, 0.13, 4), "connect": (8.0, 0.13, 8), "hold_q": (0.3, 0.5, 1), "q_guard": (4.0, 0.13, 4),
-         "q_pull": (4.0, 0.13, 4), "gate_guard": (4.0, 0.13, 4), "gate_pull": (4.0, 0.13, 4)}
+         "q_pull": (4.0, 0.13, 4), "q_release": (4.0, 0.13, 4), "gate_guard": (4.0, 0.13, 4),
+         "gate_pull": (4.0, 0.13, 4), "gate_keeper": (2.0, 0.13, 2)}
 LARGE_CB_UM = (12.0, 12.0)
 
 
@@ -132,13 +133,16 @@ def test_every_pmos_lies_within_reach_of_a_tie_in_its_well(drawn):
                 assert reach <= TIE_REACH_UM, f"PMOS at {corner} is {reach:.1f} um from the ties"
 
 
-def test_the_boosted_well_stands_apart_from_the_supply_well(drawn):
+def test_the_boosted_well_stands_apart_from_the_supply_wells(drawn):
+    # the gate keeper has a VDD well of its own beside XD1
     wells, = flat_layers(drawn, NWELL)
-    assert len(wells) == 2
-    (a0, b0), (a1, b1) = wells[0].bounding_box()
-    (c0, d0), (c1, d1) = wells[1].bounding_box()
-    apart = max(c0 - a1, a0 - c1, d0 - b1, b0 - d1)
-    assert apart >= NWELL_APART_UM - 1e-6
+    assert len(wells) == 3
+    for index, first in enumerate(wells):
+        for second in wells[index + 1:]:
+            (a0, b0), (a1, b1) = first.bounding_box()
+            (c0, d0), (c1, d1) = second.bounding_box()
+            apart = max(c0 - a1, a0 - c1, d0 - b1, b0 - d1)
+            assert apart >= NWELL_APART_UM - 1e-6
 
 
 def test_script_fails_without_a_role(tmp_path):
