@@ -376,3 +376,19 @@ def test_boosted_switches_are_found_by_their_nets():
 def test_no_boosted_switch_fails():
     with pytest.raises(bench.BenchError, match="no boosted switch"):
         bench.boosted_switches([Device("xsp.x3", bench.NMOS, "xsp.cbn", "xsp.g", "VINP", "0")])
+
+
+def test_the_chain_splits_with_one_period_shared():
+    periods = list(range(11))
+    assert bench.split(periods, 2) == [periods[0:6], periods[5:11]]
+    assert bench.split(periods, 1) == [periods]
+    with pytest.raises(bench.BenchError):
+        bench.split(periods[:1], 2)
+
+
+@pytest.mark.parametrize("first, second, expected", [(1.40, 1.30, 1.40), (1.30, 1.40, 1.40)])
+def test_two_chains_keep_the_larger_voltage_in_either_order(first, second, expected):
+    one = [bench.Worst(first, "xsp.x1 (chain 1)", "|Vgs|", 1e-9), None]
+    two = [bench.Worst(second, "xsp.x1 (chain 2)", "|Vgs|", 2e-9), bench.Worst(0.5, "xsp.x2", "|Vds|", 0.0)]
+    found = bench.merged(one, two)
+    assert found[0].value == expected and found[1].value == 0.5

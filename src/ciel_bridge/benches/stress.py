@@ -1,7 +1,8 @@
 import math
 import os
 import re
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,7 @@ CONTROL_EDGE = 0.2e-9
 INPUT_EDGE = 0.2e-9
 TIME_STEP = 10e-12
 RSHUNT = 1e12
+CHAINS = 2                   # transients run side by side, one ngspice thread each
 MAX_STEP = 20e-12            # five points or more on every control edge, so no peak falls between points
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
@@ -574,9 +576,23 @@ def boosted_switches(devices):
     return found
 
 
-def run(corner, schematics, periods=None, precharge=PRECHARGE):
-    """The stress transient of one corner: the bootstrap from the corner's netlist, the drivers and the
-    array from their schematics."""
+def split(periods, count=CHAINS):
+    """The periods as `count` chains run side by side; each chain starts with the last period of the one before,
+    so that every code return and input step of the whole chain still happens once."""
+    if count < 1 or len(periods) < count:
+        raise BenchError(f"{len(periods)} periods can't make {count} chains")
+    edges = [round(index * (len(periods) - 1) / count) for index in range(count + 1)]
+    return [periods[edges[index]:edges[index + 1] + 1] for index in range(count)]
+
+
+def merged(first, second):
+    """Each device's larger Worst of two runs, the first on a tie."""
+    return [a if b is None or (a is not None and a.value >= b.value) else b for a, b in zip(first, second)]
+
+
+def run(corner, schematics, periods=None, precharge=PRECHARGE, count=CHAINS):
+    """The stress transients of one corner: the bootstrap from the corner's netlist, the drivers and the
+    array from their schematics, with the periods in `count` chains run at once."""
     netlists = [corner.netlist, *schematics]
     subckts = read_netlists(netlists)
     placed = instances()
@@ -585,15 +601,27 @@ def run(corner, schematics, periods=None, precharge=PRECHARGE):
         if instance.cell in MOS_CELLS and not any(device.name.startswith(instance.name + ".") for device in devices):
             raise BenchError(f".subckt {instance.cell} holds no {NMOS} or {PMOS}")
     nodes = saved_nodes(devices)
-    text, stop = deck(corner, subckts, netlists, placed, nodes, schedule() if periods is None else periods,
-                      precharge)
-    simulate(text, corner.folder)
-    time, waves = read_raw(corner.folder / "stress.raw")
-    if time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"the transient stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    judged = stress(devices, time, waves)
+    jobs = []
+    for index, chain in enumerate(split(schedule() if periods is None else periods, count)):
+        text, stop = deck(corner, subckts, netlists, placed, nodes, chain, precharge)
+        jobs.append((text, corner.folder / f"chain{index + 1}", stop))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda job: simulate(job[0], job[1]), jobs))
+
+    judged, total = None, 0.0
+    for index, (_, folder, stop) in enumerate(jobs):
+        time, waves = read_raw(folder / "stress.raw")
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"chain {index + 1} stopped at {time[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        found = stress(devices, time, waves)
+        found = Stress(*([None if worst is None else replace(worst, device=f"{worst.device} (chain {index + 1})")
+                          for worst in worsts] for worsts in (found.across, found.forward, found.terminals)))
+        judged = found if judged is None else Stress(merged(judged.across, found.across),
+                                                     merged(judged.forward, found.forward),
+                                                     merged(judged.terminals, found.terminals))
+        total += stop
     switch = largest([judged.terminals[index] for index in boosted_switches(devices)])
-    return Result(judged, len(devices), stop, switch)
+    return Result(judged, len(devices), total, switch)
 
 
 def show(name, value):
