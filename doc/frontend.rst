@@ -104,3 +104,36 @@ The P side's node B is reset to VREFN through an NMOS (XRP) and the N side's to 
 to remove what node A's move at the start of the track phase couples through the bridge (about 25 mV at
 full scale). The tool sizes them from the tables' on-resistance at ss_cold so that this falls to 1 mV
 within the 17 ns of boost.
+
+Device stress
+-------------
+
+The stress bench (benches/stress.py, a sign-off command on the bootstrap cell) judges every device of both
+extracted samplers and of the schematic drivers. It runs the whole conversion sequence in a chain of
+periods: full-scale input steps and steps 5% beyond full scale both ways, the code return from D = 1023,
+D = 0 and D[4:0] = 31 with 0.2 ns and 1 ns driver edges, and 0.2 ns of skew between SAMPLE and BOOST falling
+both ways. SAMPLE and BOOST have 0.2 ns edges. The chain runs as two transients side by side, each starting
+in hold with the boost capacitors charged and sharing one period with the other. The bench prints three
+figures:
+
+- ``device_v``, the largest |Vgs|, |Vgd| or |Vds| of any device, and |Vgb| while neither Vgs nor Vgd
+  reaches 0.3 V, which stands in for the threshold (own_stress_voltage, 1.32 V);
+- ``forward_v``, the largest forward bias of any source or drain junction and of any n-well to the
+  substrate (own_stress_junction, 0.3 V);
+- ``switch_v``, the largest |Vgs|, |Vgd| or |Vds| of the two boosted switches (own_switch_stress, 1.32 V).
+  This is the voltage that a switch closing on a node A far from its input raises, and the fault
+  boost_without_precharge, which raises BOOST with SAMPLE, must fail it.
+
+own_stress_voltage is not met. Three kinds of device carry more than 1.32 V for a fraction of a
+nanosecond, and the attempts below did not remove them:
+
+- The latch and inverters of the sampler, and the drivers' pre-inverters, overshoot their rails by
+  Miller coupling when their inputs switch. At ff the supply itself is 1.32 V, so any overshoot passes
+  the limit (1.40 V to 1.41 V). Slower control edges (0.2 ns in place of 0.1 ns) left it unchanged, and
+  logic of 0.4 um length made it worse (1.52 V).
+- XD1 carries G - VDD + Vt while the gate discharges, because P can't rise above VDD - Vt once XD1
+  conducts. At ss_cold with a 1.04 V input this reaches 1.42 V. A weak XD2, the keeper XD3 and the boost
+  ratio of 0.70 brought it from 1.57 V to 1.31 V with a 4-finger switch, but the 10-finger switch that
+  tracking then needs holds more charge on G.
+- As the switch turns off at a 1.04 V input, its gate passes through the region without a channel while
+  still above 1.32 V over the substrate (VIN + 0.3 V).
