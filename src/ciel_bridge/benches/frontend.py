@@ -1,0 +1,504 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..runlog import NUMBER
+from .stress import FATAL, NMOS, PMOS, BenchError, instances, logical_lines, read_netlists
+
+CELLS = ("bootstrap", "drivers", "cdac")
+SCHEMATIC = "build/netlist/{cell}.spice"
+WORKERS = 2
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+# FINGERS
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    nets: tuple         # drain, gate, source, bulk as written
+    model: str
+    parameters: tuple   # (key, value) as written
+
+    def normalised(self):
+        """(drain, gate, source, bulk) and parameters with drain and source in name order; ad/as and pd/ps
+        follow them."""
+        drain, gate, source, bulk = self.nets
+        if drain.lower() <= source.lower():
+            return self.nets, self.parameters
+        parameters = tuple((SWAPPED.get(key.lower(), key), value) for key, value in self.parameters)
+        return (source, gate, drain, bulk), parameters
+
+    def key(self):
+        nets, parameters = self.normalised()
+        found = {}
+        for key, value in parameters:
+            if key.lower() == "m":
+                continue
+            found[key.lower()] = value.lower()
+        return (self.model.lower(), tuple(net.lower() for net in nets), tuple(sorted(found.items())),
+                self.multiplier())
+
+    def multiplier(self):
+        for key, value in self.parameters:
+            if key.lower() == "m":
+                try:
+                    count = float(value)
+                except ValueError:
+                    raise BenchError(f"{self.name}: m={value} is not a number") from None
+                if count < 1 or count != int(count):
+                    raise BenchError(f"{self.name}: m={value} is not a whole count")
+                return int(count)
+        return 1
+
+
+def read_finger(line, where):
+    """A MOS line as a Finger, or None for any other line; a garbled MOS line fails."""
+    words = line.split()
+    if not any(word.lower() in (NMOS, PMOS) for word in words):
+        return None
+    positional = [word for word in words if "=" not in word]
+    pairs = [word.split("=", 1) for word in words if "=" in word]
+    if words[0][0].lower() != "x" or len(positional) != 6 or positional[5].lower() not in (NMOS, PMOS):
+        raise BenchError(f"{where}: can't read the MOS line {line[:100]!r}")
+    if words[:6] != positional:
+        raise BenchError(f"{where}: a parameter comes before the model in {line[:100]!r}")
+    keys = [key.lower() for key, _ in pairs]
+    if not all(key and value for key, value in pairs) or len(set(keys)) != len(keys):
+        raise BenchError(f"{where}: garbled parameters in {line[:100]!r}")
+    return Finger(positional[0], tuple(positional[1:5]), positional[5], tuple((key, value) for key, value in pairs))
+
+
+def joined_line(fingers):
+    first = fingers[0]
+    nets, parameters = first.normalised()
+    words = [first.name, *nets, first.model]
+    words += [f"{key}={value}" for key, value in parameters if key.lower() != "m"]
+    words.append(f"m={first.multiplier() * len(fingers)}")
+    return " ".join(words)
+
+
+def join_fingers(text, where):
+    """The netlist with parallel fingers joined: MOS devices of one model on the same four nets, drain and
+    source either way round, with the same parameters, become one device with m = their count. Comments go."""
+    out, groups, order = [], {}, []
+    inside = False
+
+    def flush():
+        for key in order:
+            fingers = groups[key]
+            out[fingers[0][0]] = joined_line([finger for _, finger in fingers])
+        groups.clear()
+        order.clear()
+
+    for line in logical_lines(text, where):
+        head = line.split()[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            flush()
+            inside = False
+        finger = read_finger(line, where) if inside and head not in (".subckt", ".ends") else None
+        if finger is None:
+            out.append(line)
+            continue
+        key = finger.key()
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            out.append(None)
+            groups[key].append((len(out) - 1, finger))
+        else:
+            groups[key].append((None, finger))
+    if inside:
+        raise BenchError(f"{where}: a .subckt has no .ends")
+    return "\n".join(line for line in out if line is not None) + "\n"
+
+
+def count_devices(text, where):
+    return sum(1 for line in logical_lines(text, where) if read_finger(line, where) is not None)
+
+
+# NETLISTS
+
+def netlists(corner, cell, folder, root=Path(".")):
+    """The cell's own netlist with its fingers joined, written into the run folder, and the other cells'
+    schematics; (paths, subckts, devices before, devices after)."""
+    own = corner.netlist
+    text = own.read_text()
+    joined = join_fingers(text, str(own))
+    path = Path(folder) / f"{cell}.joined.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(joined)
+    paths = [path] + [Path(root) / SCHEMATIC.format(cell=other) for other in CELLS if other != cell]
+    subckts = read_netlists(paths)
+    if cell not in subckts or cell not in read_netlists([path]):
+        raise BenchError(f"{own} holds no .subckt {cell}")
+    for other in CELLS:
+        if other not in subckts:
+            raise BenchError(f"no .subckt {other} in {', '.join(str(item) for item in paths)}")
+    return paths, subckts, count_devices(text, str(own)), count_devices(joined, str(path))
+
+
+def top_lines(subckts):
+    return [instance.line(subckts) for instance in instances()]
+
+
+# RUNS
+
+def split(cases, parts=WORKERS):
+    """The cases dealt out in turn, so the parts differ by one case at most."""
+    return [cases[index::parts] for index in range(parts) if cases[index::parts]]
+
+
+def run_decks(decks, folder):
+    """Run the decks at once in their own folders; their logs in order."""
+    jobs = [(text, Path(folder) / f"part{index}") for index, text in enumerate(decks)]
+    try:
+        outputs = spice.run_all(jobs, WORKERS)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    for (_, part), output in zip(jobs, outputs):
+        fatal = FATAL.search(output)
+        if fatal:
+            raise BenchError(f"ngspice in {part}: {fatal[0]}\n{spice.tail(output)}")
+    return outputs
+
+
+def value(text, what, case):
+    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+        raise BenchError(f"{what} {text} of the case {case} is not a number")
+    return float(text)
+
+
+def read_cases(texts, pattern, expected, describe):
+    """{case: figures} from the case lines of the logs; every expected case must be printed once."""
+    found = {}
+    for text in texts:
+        for line in text.splitlines():
+            if not line.startswith("case "):
+                continue
+            match = pattern.fullmatch(line.strip())
+            if not match:
+                raise BenchError(f"garbled case line: {line.strip()}")
+            case, numbers = match.group("case"), match.groupdict()
+            key = expected.get(case)
+            if key is None:
+                raise BenchError(f"unknown case {case}")
+            if key in found:
+                raise BenchError(f"the case {describe(key)} is printed twice")
+            found[key] = {name: value(text_value, name, describe(key))
+                          for name, text_value in numbers.items() if name != "case"}
+    missing = [key for key in expected.values() if key not in found]
+    if missing:
+        raise BenchError(f"{len(missing)} of {len(expected)} cases are missing, the first {describe(missing[0])}")
+    return found
+
+
+def worst(found, name):
+    """The case of the largest figure, the first in case order on a tie."""
+    if not found:
+        raise BenchError("no case to judge")
+    best = None
+    for case, figures in found.items():
+        if best is None or figures[name] > found[best][name]:
+            best = case
+    return best
+
+
+# TRACKING
+
+OLD = ("0.18", "1.02")
+FINAL = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1.0")
+SKEW = ("-0.2n", "0.2n")
+ALL_TRACKING = [(old, final, skew) for old in OLD for final in FINAL for skew in SKEW]
+# the largest errors at ss_cold in the sizing's ordering
+LARGEST = [("0.18", "0.6"), ("0.18", "0.7"), ("0.18", "0.8"), ("1.02", "0.4")]
+FEW_TRACKING = [(old, final, skew) for old, final in LARGEST for skew in SKEW]
+SLOWEST = "ss_cold"
+TRACKING_STOP = "34n"
+HELD_DELAY = "1n"
+
+TRACKING_STIMULUS = """.param vfinal = 0.3
+.param vold = 0.18
+.param skew = -0.2n
+.param tedge = 0.1n
+.param tcode = 1n
+.param tsample = 7n
+.param treturn = {tsample - 4.5n}
+.param tboost = {tsample + 8n}
+.param tfall = {tsample + 25n}
+* an old sample below VCM ends its conversion at D = 1023, one above it at D = 0
+.param dold = {vold < vcm ? vdd : 0}
+
+* SUPPLIES AND REFERENCES
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VREFP VREFP 0 {vrefp}
+VREFN VREFN 0 {vrefn}
+VCM VCM 0 {vcm}
+
+* INPUTS
+* The input moves from the old sample to its final value as SAMPLE rises.
+VINP VINP 0 PWL(0 {vold} {tsample} {vold} {tsample + tedge} {vfinal})
+VINN VINN 0 PWL(0 {2*vcm - vold} {tsample} {2*vcm - vold} {tsample + tedge} {2*vcm - vfinal})
+
+* CONTROL
+VSAMPLE SAMPLE 0 PWL(0 0 {tsample} 0 {tsample + tedge} {vdd} {tfall} {vdd} {tfall + tedge} 0)
+VBOOST BOOST 0 PWL(0 0 {tboost} 0 {tboost + tedge} {vdd} {tfall + skew} {vdd} {tfall + skew + tedge} 0)
+
+* CODE
+* Midscale at the start, the old sample's code from tcode, then the return in two steps.
+VD9 D9 0 PWL(0 {vdd} {tcode} {vdd} {tcode + tedge} {dold} {tsample} {dold} {tsample + tedge} {vdd})
+VD8 D8 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {tsample} {dold} {tsample + tedge} 0)
+VD7 D7 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {tsample} {dold} {tsample + tedge} 0)
+VD6 D6 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {tsample} {dold} {tsample + tedge} 0)
+VD5 D5 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {tsample} {dold} {tsample + tedge} 0)
+VD4 D4 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {treturn} {dold} {treturn + tedge} 0)
+VD3 D3 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {treturn} {dold} {treturn + tedge} 0)
+VD2 D2 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {treturn} {dold} {treturn + tedge} 0)
+VD1 D1 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {treturn} {dold} {treturn + tedge} 0)
+VD0 D0 0 PWL(0 0 {tcode} 0 {tcode + tedge} {dold} {treturn} {dold} {treturn + tedge} 0)
+
+* HOLD AT THE START
+* The run starts in hold with the old sample on node A at midscale, because the transmission gate's latch
+* has two stable states with SAMPLE high and the operating point would pick one.
+.ic v(TOPP)={vold} v(TOPN)={2*vcm - vold} v(BRP)={vrefn} v(BRN)={vrefp}
+"""
+
+TRACKING_CASE = re.compile(r"case (?P<case>from \S+ to \S+ skew \S+): error (?P<error>\S+) LSB, "
+                           r"held (?P<held>\S+) LSB, reset (?P<reset>\S+) mV")
+
+
+def tracking_cases(corner_name):
+    return list(ALL_TRACKING) if corner_name == SLOWEST else list(FEW_TRACKING)
+
+
+def tracking_label(case):
+    old, final, skew = case
+    return f"from {old} to {final} skew {skew}"
+
+
+def describe_tracking(case):
+    old, final, skew = case
+    side = "before" if skew.startswith("-") else "after"
+    return f"from {old} V to {final} V, BOOST falling {skew.lstrip('-+').rstrip('n')} ns {side} SAMPLE"
+
+
+def list_tracking(cases):
+    """The cases on one line, steps first and their skews after."""
+    steps = []
+    for old, final, _ in cases:
+        if (old, final) not in steps:
+            steps.append((old, final))
+    skews = sorted({skew for *_, skew in cases}, key=lambda skew: skew.startswith("-"), reverse=True)
+    words = ", ".join(f"{old} to {final} V" for old, final in steps)
+    edges = " and ".join(f"{skew.lstrip('-+').rstrip('n')} ns {'before' if skew.startswith('-') else 'after'}"
+                         for skew in skews)
+    return f"{len(cases)} cases: {words}; BOOST falling {edges} SAMPLE"
+
+
+def tracking_control(cases, extra=(), saves=()):
+    lines = [".control", "save v(topp) v(topn) v(vinp) v(vinn) v(brp) v(brn) v(boost) v(sample) v(vdd) v(vrefp) "
+             "v(vrefn)" + "".join(f" {save}" for save in saves)]
+    for case in cases:
+        old, final, skew = case
+        lines += [
+            f"alterparam vold = {old}", f"alterparam vfinal = {final}", f"alterparam skew = {skew}", "reset",
+            # the end covers SAMPLE falling at 32 ns, 0.2 ns of skew, and the held instant 1 ns later
+            f"tran 20p {TRACKING_STOP}",
+            "let vhalf = v(vdd)[0] / 2",
+            "let refp = v(vrefp)[0]",
+            "let refn = v(vrefn)[0]",
+            "let lsb = 2 * (refp - refn) / 1024",
+            "let top = v(topp) - v(topn)",
+            "let in = v(vinp) - v(vinn)",
+            "meas tran instant when v(boost)=$&vhalf fall=1",
+            "meas tran opened when v(sample)=$&vhalf fall=1",
+            "meas tran held find top at=$&instant",
+            "meas tran input find in at=$&instant",
+            "meas tran node_p find v(brp) at=$&instant",
+            "meas tran node_n find v(brn) at=$&instant",
+            "let later = instant",
+            "if opened > instant",
+            "  let later = opened",
+            "end",
+            f"let later = later + {HELD_DELAY}",
+            "meas tran held_late find top at=$&later",
+            "meas tran input_late find in at=$&later",
+            "let error_lsb = abs(held - input) / lsb",
+            "let held_lsb = abs(held_late - input_late) / lsb",
+            "let reset_mv = abs(node_p - refn) * 1000",
+            "if abs(node_n - refp) * 1000 > reset_mv",
+            "  let reset_mv = abs(node_n - refp) * 1000",
+            "end",
+            *extra,
+            f'echo "case {tracking_label(case)}: error $&error_lsb LSB, held $&held_lsb LSB, reset $&reset_mv mV"',
+            "destroy all",
+        ]
+    return lines + [".endc"]
+
+
+def tracking_deck(corner, paths, subckts, cases, extra=(), saves=()):
+    lines = [f"* sampler tracking, node-B reset and held error at {corner.name}", f'.include "{corner.header}"',
+             *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts), TRACKING_STIMULUS,
+             *tracking_control(cases, extra, saves), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_tracking(texts, cases):
+    expected = {tracking_label(case): case for case in cases}
+    found = read_cases(texts, TRACKING_CASE, expected, describe_tracking)
+    return {case: (figures["error"], figures["held"], figures["reset"]) for case, figures in found.items()}
+
+
+def tracking_figures(found):
+    """(figure name, value, worst case line) of error_lsb, held_lsb and reset_mv."""
+    figures = {case: {"error": error, "held": held, "reset": reset} for case, (error, held, reset) in found.items()}
+    out = []
+    for name, key, what in (("error_lsb", "error", "worst tracking error"), ("held_lsb", "held", "worst held error"),
+                            ("reset_mv", "reset", "worst reset error")):
+        case = worst(figures, key)
+        out.append((name, figures[case][key], f"{what} {describe_tracking(case)}"))
+    return out
+
+
+def tracking(corner, root=Path(".")):
+    folder = Path(corner.folder)
+    paths, subckts, before, after = netlists(corner, "bootstrap", folder, root)
+    cases = tracking_cases(corner.name)
+    decks = [tracking_deck(corner, paths, subckts, part) for part in split(cases)]
+    found = read_tracking(run_decks(decks, folder), cases)
+    return cases, found, before, after
+
+
+# DRIVER SETTLING
+
+PATHS = (1022, 0, 682, 340)
+BITS = tuple(range(8, -1, -1))
+SETTLING_STOP = "199n"
+
+SETTLING_STIMULUS = """* Bit j of path is 1 where the trial of bit j is kept; a rejected trial switches back as the next bit is set.
+.param path = 1022
+.param tedge = 0.1n
+.param tfirst = 1n
+.param tcycle = 22n
+.param keep9 = {floor(path/512) - 2*floor(path/1024)}
+.param keep8 = {floor(path/256) - 2*floor(path/512)}
+.param keep7 = {floor(path/128) - 2*floor(path/256)}
+.param keep6 = {floor(path/64) - 2*floor(path/128)}
+.param keep5 = {floor(path/32) - 2*floor(path/64)}
+.param keep4 = {floor(path/16) - 2*floor(path/32)}
+.param keep3 = {floor(path/8) - 2*floor(path/16)}
+.param keep2 = {floor(path/4) - 2*floor(path/8)}
+.param keep1 = {floor(path/2) - 2*floor(path/4)}
+.param t8 = {tfirst}
+.param t7 = {tfirst + tcycle}
+.param t6 = {tfirst + 2*tcycle}
+.param t5 = {tfirst + 3*tcycle}
+.param t4 = {tfirst + 4*tcycle}
+.param t3 = {tfirst + 5*tcycle}
+.param t2 = {tfirst + 6*tcycle}
+.param t1 = {tfirst + 7*tcycle}
+.param t0 = {tfirst + 8*tcycle}
+
+* SUPPLIES AND REFERENCES
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VREFP VREFP 0 {vrefp}
+VREFN VREFN 0 {vrefn}
+VCM VCM 0 {vcm}
+VTSETTLE TSETTLE 0 {tsettle}
+
+* HOLD
+* A zero input was sampled, and the samplers stay open for the whole conversion.
+VINP VINP VCM 0
+VINN VINN VCM 0
+VSAMPLE SAMPLE 0 0
+VBOOST BOOST 0 0
+.ic v(TOPP)={vcm} v(TOPN)={vcm} v(BRP)={vrefn} v(BRN)={vrefp}
+
+* CODE
+* Bit j is set at tj and keeps its value or clears at the next edge.
+VD9 D9 0 PWL(0 {vdd} {t8} {vdd} {t8 + tedge} {keep9*vdd})
+VD8 D8 0 PWL(0 0 {t8} 0 {t8 + tedge} {vdd} {t7} {vdd} {t7 + tedge} {keep8*vdd})
+VD7 D7 0 PWL(0 0 {t7} 0 {t7 + tedge} {vdd} {t6} {vdd} {t6 + tedge} {keep7*vdd})
+VD6 D6 0 PWL(0 0 {t6} 0 {t6 + tedge} {vdd} {t5} {vdd} {t5 + tedge} {keep6*vdd})
+VD5 D5 0 PWL(0 0 {t5} 0 {t5 + tedge} {vdd} {t4} {vdd} {t4 + tedge} {keep5*vdd})
+VD4 D4 0 PWL(0 0 {t4} 0 {t4 + tedge} {vdd} {t3} {vdd} {t3 + tedge} {keep4*vdd})
+VD3 D3 0 PWL(0 0 {t3} 0 {t3 + tedge} {vdd} {t2} {vdd} {t2 + tedge} {keep3*vdd})
+VD2 D2 0 PWL(0 0 {t2} 0 {t2 + tedge} {vdd} {t1} {vdd} {t1 + tedge} {keep2*vdd})
+VD1 D1 0 PWL(0 0 {t1} 0 {t1 + tedge} {vdd} {t0} {vdd} {t0 + tedge} {keep1*vdd})
+VD0 D0 0 PWL(0 0 {t0} 0 {t0 + tedge} {vdd})
+"""
+
+SETTLING_CASE = re.compile(r"case (?P<case>path \d+ bit \d+): error (?P<error>\S+) LSB")
+
+
+def settling_control(paths):
+    lines = [".control", "save v(topp) v(topn) v(vrefp) v(vrefn) v(tsettle)"]
+    for path in paths:
+        lines += [
+            f"alterparam path = {path}", "reset",
+            # the edge times repeat tfirst, tcycle and tedge
+            f"tran 20p {SETTLING_STOP}",
+            "let lsb = 2 * (v(vrefp)[0] - v(vrefn)[0]) / 1024",
+            "let tsettle = v(tsettle)[0]",
+            "let top = v(topp) - v(topn)",
+        ]
+        for bit in BITS:
+            lines += [
+                f"let edge = 1n + {8 - bit} * 22n + 0.05n",
+                "let early = edge + tsettle",
+                "let late = edge + 21.5n",
+                "meas tran at_tsettle find top at=$&early",
+                "meas tran settled find top at=$&late",
+                "let error_lsb = abs(at_tsettle - settled) / lsb",
+                f'echo "case path {path} bit {bit}: error $&error_lsb LSB"',
+                # a measure that fails keeps its last value, so clear them for the next bit
+                "unlet at_tsettle settled error_lsb",
+            ]
+        lines.append("destroy all")
+    return lines + [".endc"]
+
+
+def settling_deck(corner, paths, subckts, conversion_paths):
+    lines = [f"* bit driver settling at tsettle at {corner.name}", f'.include "{corner.header}"',
+             *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts), SETTLING_STIMULUS,
+             *settling_control(conversion_paths), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def codes(path, bit):
+    """The code before and after the edge at which `bit` is tried on `path`."""
+    decided = sum(path & (1 << j) for j in range(bit + 2, 10))
+    before = decided | 1 << (bit + 1)
+    after = decided | (path & 1 << (bit + 1)) | 1 << bit
+    return before, after
+
+
+def describe_settling(case):
+    path, bit = case
+    before, after = codes(path, bit)
+    verdict = "kept" if path & 1 << (bit + 1) else "rejected"
+    return f"bit {bit} set with bit {bit + 1} {verdict}, code {before} to {after}"
+
+
+def read_settling(texts, paths=PATHS):
+    expected = {f"path {path} bit {bit}": (path, bit) for path in paths for bit in BITS}
+    found = read_cases(texts, SETTLING_CASE, expected, describe_settling)
+    return {case: figures["error"] for case, figures in found.items()}
+
+
+def settling_figure(found):
+    case = worst({key: {"error": error} for key, error in found.items()}, "error")
+    return found[case], f"worst settling {describe_settling(case)}"
+
+
+def settling(corner, root=Path(".")):
+    folder = Path(corner.folder)
+    paths, subckts, before, after = netlists(corner, "drivers", folder, root)
+    decks = [settling_deck(corner, paths, subckts, part) for part in split(list(PATHS))]
+    return read_settling(run_decks(decks, folder)), before, after
