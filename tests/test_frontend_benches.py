@@ -3,15 +3,18 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, edited, run_ngspice
 from ciel_bridge import frontend, kit
+from ciel_bridge.benches import frontend as bench
+from ciel_bridge.benches.stress import BenchError, Corner, read_netlists
 from ciel_bridge.netlist import cdac_netlist
 
-TRACKING_POST = ROOT / "benches" / "tracking.py"
-SETTLING_POST = ROOT / "benches" / "driver_settling.py"
+TRACKING_COMMAND = ROOT / "benches" / "tracking.py"
+SETTLING_COMMAND = ROOT / "benches" / "driver_settling.py"
 LEAKAGE_POST = ROOT / "benches" / "leakage.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LSB = 1.5625e-3
@@ -50,61 +53,95 @@ def assert_failed(result):
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
 
 
-# TRACKING POST
+# TRACKING FIGURES
 
-def tracking_line(case, error=0.05, reset=1.0):
+def tracking_line(case, error=0.05, held=0.1, reset=1.0):
     old, final, skew = case
-    return f"case from {old} to {final} skew {skew}: error {error:g} LSB, reset {reset:g} mV"
+    return f"case from {old} to {final} skew {skew}: error {error:g} LSB, held {held:g} LSB, reset {reset:g} mV"
 
 
-def tracking_log(errors=None, resets=None, cases=TRACKING_CASES):
-    errors, resets = errors or {}, resets or {}
+def tracking_log(errors=None, helds=None, resets=None, cases=TRACKING_CASES):
+    errors, helds, resets = errors or {}, helds or {}, resets or {}
     # ngspice's own measure lines sit between the cases
     lines = ["instant             =  3.185000e-08"]
-    lines += [tracking_line(case, errors.get(case, 0.05), resets.get(case, 1.0)) for case in cases]
+    lines += [tracking_line(case, errors.get(case, 0.05), helds.get(case, 0.1), resets.get(case, 1.0))
+              for case in cases]
     return "\n".join(lines) + "\n"
 
 
-def test_tracking_post_prints_figures_just_past_the_limits(tmp_path):
+def tracking_figures(logs, cases=TRACKING_CASES):
+    found = bench.read_tracking(logs, cases)
+    return {name: (figure, line) for name, figure, line in bench.tracking_figures(found)}
+
+
+def test_ss_cold_runs_every_tracking_case_and_the_others_the_eight_largest():
+    assert bench.tracking_cases("ss_cold") == TRACKING_CASES
+    few = bench.tracking_cases("ff_hot")
+    assert few == bench.tracking_cases("tt") == bench.tracking_cases("ss_hot") == bench.tracking_cases("ff_cold")
+    assert few == [("0.18", "0.6", "-0.2n"), ("0.18", "0.6", "0.2n"), ("0.18", "0.7", "-0.2n"),
+                   ("0.18", "0.7", "0.2n"), ("0.18", "0.8", "-0.2n"), ("0.18", "0.8", "0.2n"),
+                   ("1.02", "0.4", "-0.2n"), ("1.02", "0.4", "0.2n")]
+    assert bench.list_tracking(few) == ("8 cases: 0.18 to 0.6 V, 0.18 to 0.7 V, 0.18 to 0.8 V, 1.02 to 0.4 V; "
+                                        "BOOST falling 0.2 ns before and 0.2 ns after SAMPLE")
+
+
+@pytest.mark.parametrize("count", [32, 8, 9, 1])
+def test_cases_are_split_evenly_over_two_runs(count):
+    cases = list(range(count))
+    parts = bench.split(cases)
+    assert sorted(case for part in parts for case in part) == cases
+    assert max(map(len, parts)) - min(map(len, parts)) <= 1 and len(parts) == min(2, count)
+
+
+def test_tracking_figures_just_past_the_limits():
     case = ("1.02", "0.7", "0.2n")
-    found, plain = printed(run_post(TRACKING_POST, tmp_path, tracking_log({case: 0.2501}, {case: 5.001})))
-    assert found["error_lsb"] == pytest.approx(0.2501) and found["error_lsb"] > 0.25
-    assert found["reset_mv"] == pytest.approx(5.001) and found["reset_mv"] > 5
-    assert plain == ["worst tracking error from 1.02 V to 0.7 V, BOOST falling 0.2 ns after SAMPLE",
-                     "worst reset error from 1.02 V to 0.7 V, BOOST falling 0.2 ns after SAMPLE"]
+    log = tracking_log({case: 0.2501}, {case: 0.2502}, {case: 5.001})
+    figures = tracking_figures([log])
+    assert figures["error_lsb"][0] == pytest.approx(0.2501) and figures["error_lsb"][0] > 0.25
+    assert figures["held_lsb"][0] == pytest.approx(0.2502) and figures["held_lsb"][0] > 0.25
+    assert figures["reset_mv"][0] == pytest.approx(5.001) and figures["reset_mv"][0] > 5
+    where = "from 1.02 V to 0.7 V, BOOST falling 0.2 ns after SAMPLE"
+    assert [line for _, line in figures.values()] == [f"worst tracking error {where}", f"worst held error {where}",
+                                                      f"worst reset error {where}"]
 
 
 @pytest.mark.parametrize("first, second", [(0.2, 0.1), (0.1, 0.2)])
-def test_tracking_post_takes_the_worst_case(tmp_path, first, second):
+def test_tracking_figures_take_the_worst_case_over_both_runs(first, second):
     early, late = ("0.18", "0.4", "-0.2n"), ("1.02", "0.9", "0.2n")
-    log = tracking_log({early: first, late: second}, {early: 10 * second, late: 10 * first})
-    found, plain = printed(run_post(TRACKING_POST, tmp_path, log))
-    assert found["error_lsb"] == pytest.approx(0.2)
-    assert found["reset_mv"] == pytest.approx(2.0)
-    error_case = "from 0.18 V to 0.4 V, BOOST falling 0.2 ns before SAMPLE"
-    reset_case = "from 1.02 V to 0.9 V, BOOST falling 0.2 ns after SAMPLE"
+    logs = [tracking_log({early: first}, {early: second}, {early: 10 * second}, cases=TRACKING_CASES[:16]),
+            tracking_log({late: second}, {late: first}, {late: 10 * first}, cases=TRACKING_CASES[16:])]
+    figures = tracking_figures(logs)
+    assert figures["error_lsb"][0] == figures["held_lsb"][0] == pytest.approx(0.2)
+    assert figures["reset_mv"][0] == pytest.approx(2.0)
+    one = "from 0.18 V to 0.4 V, BOOST falling 0.2 ns before SAMPLE"
+    other = "from 1.02 V to 0.9 V, BOOST falling 0.2 ns after SAMPLE"
     if first < second:
-        error_case, reset_case = reset_case, error_case
-    assert plain == [f"worst tracking error {error_case}", f"worst reset error {reset_case}"]
-
-
-def test_tracking_post_fails_without_a_log(tmp_path):
-    assert_failed(run_post(TRACKING_POST, tmp_path))
+        one, other = other, one
+    assert figures["error_lsb"][1] == f"worst tracking error {one}"
+    assert figures["held_lsb"][1] == f"worst held error {other}"
+    assert figures["reset_mv"][1] == f"worst reset error {other}"
 
 
 @pytest.mark.parametrize("log", [
     tracking_log(cases=TRACKING_CASES[:-1]),
     tracking_log() + tracking_line(TRACKING_CASES[3]) + "\n",
     tracking_log().replace("error 0.05 LSB", "error nan LSB", 1),
+    tracking_log().replace("held 0.1 LSB", "held $&held_lsb LSB", 1),
     tracking_log().replace(", reset 1 mV", "", 1),
     tracking_log().replace("skew 0.2n", "skew 0.3n", 1),
     "",
-], ids=["missing case", "twice", "nan", "truncated", "unknown case", "empty"])
-def test_tracking_post_fails_on_a_garbled_log(tmp_path, log):
-    assert_failed(run_post(TRACKING_POST, tmp_path, log))
+], ids=["missing case", "twice", "nan", "unexpanded", "truncated", "unknown case", "empty"])
+def test_tracking_figures_fail_on_a_garbled_log(log):
+    with pytest.raises(BenchError):
+        bench.read_tracking([log], TRACKING_CASES)
 
 
-# DRIVER SETTLING POST
+def test_a_tracking_case_outside_the_corner_list_fails():
+    with pytest.raises(BenchError, match="unknown case"):
+        bench.read_tracking([tracking_log()], bench.tracking_cases("tt"))
+
+
+# DRIVER SETTLING FIGURES
 
 def settling_log(errors=None, cases=SETTLING_CASES):
     errors = errors or {}
@@ -112,25 +149,23 @@ def settling_log(errors=None, cases=SETTLING_CASES):
     return "\n".join(lines) + "\n"
 
 
-def test_settling_post_prints_a_figure_just_past_the_limit(tmp_path):
-    found, plain = printed(run_post(SETTLING_POST, tmp_path, settling_log({(0, 8): 0.5001})))
-    assert found["error_lsb"] == pytest.approx(0.5001) and found["error_lsb"] > 0.5
-    assert plain == ["worst settling bit 8 set with bit 9 rejected, code 512 to 256"]
+def test_settling_figure_just_past_the_limit():
+    figure, line = bench.settling_figure(bench.read_settling([settling_log({(0, 8): 0.5001})]))
+    assert figure == pytest.approx(0.5001) and figure > 0.5
+    assert line == "worst settling bit 8 set with bit 9 rejected, code 512 to 256"
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3)])
-def test_settling_post_takes_the_worst_case(tmp_path, first, second):
-    found, plain = printed(run_post(SETTLING_POST, tmp_path, settling_log({(1022, 8): first, (682, 3): second})))
-    assert found["error_lsb"] == pytest.approx(0.3)
+def test_settling_figure_takes_the_worst_case_over_both_runs(first, second):
+    errors = {(1022, 8): first, (682, 3): second}
+    logs = [settling_log(errors, SETTLING_CASES[:18]), settling_log(errors, SETTLING_CASES[18:])]
+    figure, line = bench.settling_figure(bench.read_settling(logs))
+    assert figure == pytest.approx(0.3)
     if first > second:
-        assert plain == ["worst settling bit 8 set with bit 9 kept, code 512 to 768"]
+        assert line == "worst settling bit 8 set with bit 9 kept, code 512 to 768"
     else:
         # 682 keeps the trials of bits 9, 7, 5, 3 and 1
-        assert plain == ["worst settling bit 3 set with bit 4 rejected, code 688 to 680"]
-
-
-def test_settling_post_fails_without_a_log(tmp_path):
-    assert_failed(run_post(SETTLING_POST, tmp_path))
+        assert line == "worst settling bit 3 set with bit 4 rejected, code 688 to 680"
 
 
 @pytest.mark.parametrize("log", [
@@ -139,9 +174,176 @@ def test_settling_post_fails_without_a_log(tmp_path):
     settling_log().replace("error 0.01 LSB", "error inf LSB", 1),
     settling_log().replace(": error 0.01 LSB", ": error", 1),
     settling_log() + "case path 5 bit 4: error 0.01 LSB\n",
-], ids=["missing case", "twice", "inf", "truncated", "unknown path"])
-def test_settling_post_fails_on_a_garbled_log(tmp_path, log):
-    assert_failed(run_post(SETTLING_POST, tmp_path, log))
+    "",
+], ids=["missing case", "twice", "inf", "truncated", "unknown path", "empty"])
+def test_settling_figure_fails_on_a_garbled_log(log):
+    with pytest.raises(BenchError):
+        bench.read_settling([log])
+
+
+# JOINED FINGERS
+
+FINGERS = """* fingers of a made-up cell
+.subckt pair A B OUT VSS
+X1 OUT A MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
+X2 MID A OUT VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X3 OUT A MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X4 MID A OUT VSS sg13_lv_nmos ad=0.19p pd=1.38u
++ as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X5 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X6 MID B VSS VSS sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X7 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.14u pre_layout=0
+X8 VSS B MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=2
+C1 OUT VSS 1.5f
+.ends pair
+"""
+
+
+def mos_lines(text):
+    return [line for line in text.splitlines() if "sg13_lv" in line]
+
+
+def test_fingers_on_the_same_nets_either_way_round_are_joined():
+    joined = bench.join_fingers(FINGERS, "pair")
+    assert mos_lines(joined) == [
+        # X2 is X1 turned round, with ad/as and pd/ps following drain and source
+        "X1 MID A OUT VSS sg13_lv_nmos as=0.19p ps=1.38u ad=0.34p pd=2.68u w=1u l=0.13u pre_layout=0 m=2",
+        "X3 MID A OUT VSS sg13_lv_nmos as=0.19p ps=1.38u ad=0.19p pd=1.38u w=1u l=0.13u pre_layout=0 m=2",
+        # X5 and X8 share nets and parameters, and X8 already counts twice
+        "X5 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=3",
+        "X6 MID B VSS VSS sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=1",
+        "X7 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.14u pre_layout=0 m=1",
+    ]
+    assert "C1 OUT VSS 1.5f" in joined.splitlines()
+    assert bench.count_devices(FINGERS, "pair") == 8 and bench.count_devices(joined, "pair") == 5
+
+
+def test_fingers_join_whatever_their_order():
+    lines = FINGERS.replace("\n+ ", " ").splitlines()
+    body = [line for line in lines if line.startswith("X")]
+    reordered = "\n".join(lines[:2] + body[::-1] + lines[-2:]) + "\n"
+    joined = mos_lines(bench.join_fingers(reordered, "pair"))
+    assert [line.split()[0] for line in joined] == ["X8", "X7", "X6", "X4", "X2"]
+    assert [line.rsplit("m=", 1)[1] for line in joined] == ["3", "1", "1", "2", "2"]
+    assert joined[0].split()[1:5] == ["MID", "B", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X5 MID B VSS VSS sg13_lv_nmos", "X5 MID B VSS sg13_lv_nmos", "can't read"),
+    ("X5 MID B VSS VSS sg13_lv_nmos", "M5 MID B VSS VSS sg13_lv_nmos", "can't read"),
+    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B VSS VSS sg13_lv_nmos ad=", "garbled parameters"),
+    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B VSS VSS sg13_lv_nmos ad=0.19p ad=0.2p", "garbled"),
+    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B w=1u VSS VSS sg13_lv_nmos ad=0.19p", "before the model"),
+    ("pre_layout=0 m=2", "pre_layout=0 m=1.5", "whole count"),
+    (".ends pair\n", "", "has no .ends"),
+])
+def test_a_garbled_finger_fails(old, new, message):
+    with pytest.raises(BenchError, match=message):
+        bench.join_fingers(edited(FINGERS, old, new), "pair")
+
+
+def test_ngspice_honours_m_on_the_kit_devices(tmp_path):
+    device = "sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0"
+    lines = ["* m against four fingers", ".lib cornerMOSlv.lib mos_tt", "vg g 0 0.8", "vone one 0 0.6",
+             "vfour four 0 0.6", f"XM one g 0 0 {device} m=4"]
+    lines += [f"XF{index} four g 0 0 {device}" for index in range(4)]
+    lines += [".control", "op", "print i(vone) i(vfour)", ".endc", ".end"]
+    _, output = run_ngspice("\n".join(lines), tmp_path)
+    one = float(re.search(r"^i\(vone\) = (\S+)", output, re.M).group(1))
+    four = float(re.search(r"^i\(vfour\) = (\S+)", output, re.M).group(1))
+    assert one == pytest.approx(four, rel=1e-9) and abs(one) > 1e-5
+
+
+def fingered(schematic):
+    """The schematic with every device of ng fingers written as single fingers, turned round in turn, with
+    end fingers carrying larger source and drain areas, as an extraction lists them."""
+    out = []
+    for line in schematic.splitlines():
+        match = re.fullmatch(r"(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([\d.]+)u l=([\d.]+)u ng=(\d+)",
+                             line.strip())
+        if not match:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, w, l, ng = match.groups()
+        width = float(w) / int(ng)
+        inner, outer = f"{0.19 * width:.4g}p", f"{0.34 * width:.4g}p"
+        for index in range(int(ng)):
+            ends = (outer if index == 0 else inner, outer if index == int(ng) - 1 else inner)
+            nets = (drain, source) if index % 2 == 0 else (source, drain)
+            out.append(f"{name}_{index} {nets[0]} {gate} {nets[1]} {bulk} {model} ad={ends[index % 2]} pd=1.38u "
+                       f"as={ends[1 - index % 2]} ps=1.38u w={width:.4g}u l={l}u pre_layout=0")
+    return "\n".join(out) + "\n"
+
+
+def test_joined_and_fingered_samplers_agree_in_ngspice(tmp_path, design):
+    """One tracking edge of the sampler alone into 1 pF, fingered and joined; joining is exact, so only the
+    time steps differ."""
+    fingers = fingered(frontend.bootstrap_netlist(design.bootstrap))
+    joined = bench.join_fingers(fingers, "bootstrap")
+    assert bench.count_devices(joined, "bootstrap") < bench.count_devices(fingers, "bootstrap")
+    results = []
+    for name, text in (("fingered", fingers), ("joined", joined)):
+        lines = [f"* sampler {name}", SS_COLD, text, "xs vdd 0 vin va sample boost bootstrap", "ca va 0 1p",
+                 "vvdd vdd 0 1.08", "vin vin 0 0.8", "vsample sample 0 pwl(0 0 1n 0 1.1n 1.08 12n 1.08 12.1n 0)",
+                 "vboost boost 0 pwl(0 0 5n 0 5.1n 1.08 11.8n 1.08 11.9n 0)", ".ic v(va)=0.2",
+                 ".control", "tran 5p 14n 0 10p"]
+        lines += [f"meas tran va{index} find v(va) at={time}n" for index, time in enumerate((3, 6, 8, 11.5, 13.5))]
+        lines += [f"meas tran g{index} find v(xs.g) at={time}n" for index, time in enumerate((6, 11.5))]
+        lines += [".endc", ".end"]
+        _, output = run_ngspice("\n".join(lines), tmp_path / name)
+        results.append({key: float(value) for key, value in re.findall(r"^(va\d|g\d)\s+=\s+(\S+)", output, re.M)})
+    assert len(results[0]) == 7 and results[0].keys() == results[1].keys()
+    for key, value in results[0].items():
+        assert results[1][key] == pytest.approx(value, rel=1e-4), key
+
+
+# COMMANDS
+
+def command_environment(tmp_path, netlist_text):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "own.spice").write_text(netlist_text)
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_VREFP": "1.0",
+            "SIGNOFF_VREFN": "0.2", "SIGNOFF_VCM": "0.6", "SIGNOFF_TSETTLE": "4n", "SIGNOFF_DIR": str(tmp_path / "run"),
+            "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "own.spice")}
+
+
+@pytest.mark.parametrize("command, cell", [(TRACKING_COMMAND, "bootstrap"), (SETTLING_COMMAND, "drivers")])
+@pytest.mark.parametrize("damage", ["no netlist variable", "netlist file", "schematic", "garbled", "other cell"])
+def test_the_commands_exit_non_zero_on_missing_or_garbled_input(tmp_path, command, cell, damage):
+    own = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+    environment = command_environment(tmp_path, own)
+    project = tmp_path / "project"
+    (project / "build" / "netlist").mkdir(parents=True)
+    others = [other for other in bench.CELLS if other != cell]
+    for other in others[1:] if damage == "schematic" else others:
+        (project / "build" / "netlist" / f"{other}.spice").write_text(
+            (ROOT / "build" / "netlist" / f"{other}.spice").read_text())
+    if damage == "no netlist variable":
+        del environment["SIGNOFF_NETLIST"]
+    elif damage == "netlist file":
+        (tmp_path / "own.spice").unlink()
+    elif damage == "garbled":
+        first = next(line for line in own.splitlines() if "sg13_lv" in line)
+        (tmp_path / "own.spice").write_text(own.replace(first, first.replace(" sg13_lv", " extra sg13_lv"), 1))
+    elif damage == "other cell":
+        (tmp_path / "own.spice").write_text((ROOT / "build" / "netlist" / "cdac.spice").read_text())
+    result = subprocess.run([sys.executable, str(command)], cwd=project, capture_output=True, text=True,
+                            env=dict(os.environ, **environment))
+    assert result.returncode != 0
+    assert_failed(result)
+    assert f"{command.stem}:" in result.stderr
+
+
+def test_a_deck_holds_the_joined_cell_and_the_other_schematics(tmp_path):
+    environment = command_environment(tmp_path, (ROOT / "build" / "netlist" / "bootstrap.spice").read_text())
+    corner = Corner("tt", 1.2, 1.0, 0.2, 0.6, tmp_path / "run", tmp_path / "header.spice",
+                    Path(environment["SIGNOFF_NETLIST"]))
+    paths, subckts, _, _ = bench.netlists(corner, "bootstrap", corner.folder, ROOT)
+    assert [path.name for path in paths] == ["bootstrap.joined.spice", "drivers.spice", "cdac.spice"]
+    deck = bench.tracking_deck(corner, paths, subckts, bench.tracking_cases("tt")[:1])
+    assert f'.include "{tmp_path / "header.spice"}"' in deck
+    assert deck.count("\ntran 20p 34n") == 1 and "alterparam vfinal = 0.6" in deck
+    assert "xsp vdd vss vinp topp sample boost bootstrap" in deck
 
 
 # LEAKAGE POST
@@ -231,30 +433,27 @@ def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
     bootstrap = frontend.bootstrap_netlist(design.bootstrap)
     drivers = frontend.drivers_netlist(design.drivers)
     array = cdac_netlist(design)
-    deck = (ROOT / "benches" / "tracking.sp").read_text()
-    tboost = float(re.search(r"^\.param tsample = (\d+)n", deck, re.M).group(1)) + 8
+    tboost = 7 + 8
     early = tboost + 2
 
     # ONE CASE WITH THE P SIDE READ
-    body = deck.split("\n", 1)[1]
-    body = edited(body, "foreach old 0.18 1.02", "foreach old 0.18")
-    body = edited(body, "foreach final 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0", "foreach final 0.8")
-    body = edited(body, "foreach skew -0.2n 0.2n", "foreach skew -0.2n")
-    body = edited(body, "save v(topp)", "save v(xsp.g) v(topp)")
-    body = edited(body, "      destroy all", "\n".join([
-        "      let side_p = v(topp) - v(vinp)",
-        "      let side_n = v(topn) - v(vinn)",
-        "      let gate_time = instant - 1n",
-        f"      meas tran early_p find side_p at={early}n",
-        "      meas tran held_p find side_p at=$&instant",
-        "      meas tran held_n find side_n at=$&instant",
-        "      meas tran gate find v(xsp.g) at=$&gate_time",
-        "      destroy all",
-    ]))
-    cells = "\n".join([bootstrap, drivers, array])
-    _, output = run_ngspice("\n".join(["* tracking, one case at ss_cold", SS_COLD, cells, body]), tmp_path / "bench")
+    for name, text in (("bootstrap", bootstrap), ("drivers", drivers), ("cdac", array)):
+        (tmp_path / f"{name}.spice").write_text(text)
+    (tmp_path / "header.spice").write_text(SS_COLD + "\n")
+    corner = Corner("ss_cold", 1.08, 1.0, 0.2, 0.6, tmp_path, tmp_path / "header.spice", tmp_path / "bootstrap.spice")
+    paths = [tmp_path / f"{name}.spice" for name in ("bootstrap", "drivers", "cdac")]
+    extra = ["let side_p = v(topp) - v(vinp)",
+             "let side_n = v(topn) - v(vinn)",
+             "let gate_time = instant - 1n",
+             f"meas tran early_p find side_p at={early}n",
+             "meas tran held_p find side_p at=$&instant",
+             "meas tran held_n find side_n at=$&instant",
+             "meas tran gate find v(xsp.g) at=$&gate_time"]
+    deck = bench.tracking_deck(corner, paths, read_netlists(paths), [("0.18", "0.8", "-0.2n")], extra, ["v(xsp.g)"])
+    _, output = run_ngspice(deck, tmp_path / "bench")
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", output, re.M)}
     figure = float(re.search(r"^case from 0.18 to 0.8 skew -0.2n: error (\S+) LSB", output, re.M).group(1))
+    assert bench.read_tracking([output], [("0.18", "0.8", "-0.2n")])
 
     # the printed figure is the two sides' errors at the instant
     assert figure == pytest.approx(abs(values["held_p"] - values["held_n"]) / LSB, abs=1e-3)

@@ -38,8 +38,8 @@ class Finger:
             if key.lower() == "m":
                 continue
             found[key.lower()] = value.lower()
-        return (self.model.lower(), tuple(net.lower() for net in nets), tuple(sorted(found.items())),
-                self.multiplier())
+        self.multiplier()
+        return self.model.lower(), tuple(net.lower() for net in nets), tuple(sorted(found.items()))
 
     def multiplier(self):
         for key, value in self.parameters:
@@ -76,7 +76,7 @@ def joined_line(fingers):
     nets, parameters = first.normalised()
     words = [first.name, *nets, first.model]
     words += [f"{key}={value}" for key, value in parameters if key.lower() != "m"]
-    words.append(f"m={first.multiplier() * len(fingers)}")
+    words.append(f"m={sum(finger.multiplier() for finger in fingers)}")
     return " ".join(words)
 
 
