@@ -101,7 +101,8 @@ def test_tracking_figures_just_past_the_limits():
     assert figures["held_lsb"][0] == pytest.approx(0.2502) and figures["held_lsb"][0] > 0.25
     assert figures["reset_mv"][0] == pytest.approx(5.001) and figures["reset_mv"][0] > 5
     where = "from 1.02 V to 0.7 V, BOOST falling 0.2 ns after SAMPLE"
-    assert [line for _, line in figures.values()] == [f"worst tracking error {where}", f"worst held error {where}",
+    lines = [line for name, (_, line) in figures.items() if name != "skew_lsb"]
+    assert lines == [f"worst tracking error {where}", f"worst held error {where}",
                                                       f"worst reset error {where}"]
 
 
@@ -470,3 +471,30 @@ def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
     hand_ns = (switch * node_a_ff + sum(r * c * c for r, c in zip(driver, bits_ff)) / node_a_ff) * 1e-6
     bench_ns = (values["instant"] * 1e9 - early) / math.log(abs(values["early_p"] / values["held_p"]))
     assert 0.7 < bench_ns / hand_ns < 1.3, (bench_ns, hand_ns, switch, node_a_ff)
+
+
+# SKEW
+
+def test_skew_error_just_past_a_tenth_of_an_lsb():
+    step = ("0.18", "0.8")
+    log = tracking_log(helds={(*step, "-0.2n"): 0.2001, (*step, "0.2n"): 0.1})
+    figures = tracking_figures([log])
+    assert figures["skew_lsb"][0] == pytest.approx(0.1001)
+    assert figures["skew_lsb"][1] == "largest change of the held sample between the skews, from 0.18 V to 0.8 V"
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.1), (-0.1, 0.3)])
+def test_skew_error_keeps_the_sign_of_each_sample(first, second):
+    # samples of opposite sign differ by their sum, which their magnitudes alone would hide
+    step = ("1.02", "0.4")
+    log = tracking_log(helds={(*step, "-0.2n"): first, (*step, "0.2n"): second})
+    figures = tracking_figures([log])
+    assert figures["skew_lsb"][0] == pytest.approx(0.4)
+    assert figures["held_lsb"][0] == pytest.approx(0.3)
+
+
+def test_skew_error_needs_both_skews_of_a_step():
+    cases = [case for case in TRACKING_CASES if case[2] == "0.2n"]
+    found = bench.read_tracking([tracking_log(cases=cases)], cases)
+    with pytest.raises(bench.BenchError, match="both skews"):
+        bench.tracking_figures(found)

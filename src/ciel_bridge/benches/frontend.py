@@ -10,6 +10,9 @@ from .stress import FATAL, NMOS, PMOS, BenchError, instances, logical_lines, rea
 CELLS = ("bootstrap", "drivers", "cdac")
 SCHEMATIC = "build/netlist/{cell}.spice"
 WORKERS = 2
+# The largest transient step. 100 ps moved a driver-settling figure of 3 LSB by 0.02 LSB against 20 ps, at a
+# fifth of the time.
+MAX_STEP = "100p"
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -308,7 +311,7 @@ def tracking_control(cases, extra=(), saves=()):
         lines += [
             f"alterparam vold = {old}", f"alterparam vfinal = {final}", f"alterparam skew = {skew}", "reset",
             # the end covers SAMPLE falling at 32 ns, 0.2 ns of skew, and the held instant 1 ns later
-            f"tran 20p {TRACKING_STOP}",
+            f"tran 20p {TRACKING_STOP} 0 {MAX_STEP}",
             "let vhalf = v(vdd)[0] / 2",
             "let refp = v(vrefp)[0]",
             "let refn = v(vrefn)[0]",
@@ -329,7 +332,7 @@ def tracking_control(cases, extra=(), saves=()):
             "meas tran held_late find top at=$&later",
             "meas tran input_late find in at=$&later",
             "let error_lsb = abs(held - input) / lsb",
-            "let held_lsb = abs(held_late - input_late) / lsb",
+            "let held_lsb = (held_late - input_late) / lsb",
             "let reset_mv = abs(node_p - refn) * 1000",
             "if abs(node_n - refp) * 1000 > reset_mv",
             "  let reset_mv = abs(node_n - refp) * 1000",
@@ -349,19 +352,35 @@ def tracking_deck(corner, paths, subckts, cases, extra=(), saves=()):
 
 
 def read_tracking(texts, cases):
+    """Each case's (error, held sample, reset); the held sample's error keeps its sign."""
     expected = {tracking_label(case): case for case in cases}
     found = read_cases(texts, TRACKING_CASE, expected, describe_tracking)
     return {case: (figures["error"], figures["held"], figures["reset"]) for case, figures in found.items()}
 
 
+def skew_errors(found):
+    """|held sample with BOOST falling first - held sample with SAMPLE falling first| of each input step, in LSB.
+    A transmission gate that conducts again for the skew moves the first one only."""
+    steps = {}
+    for (old, final, skew), (_, held, _) in found.items():
+        steps.setdefault((old, final), {})[skew.startswith("-")] = held
+    return {(old, final): abs(pair[True] - pair[False]) for (old, final), pair in steps.items() if len(pair) == 2}
+
+
 def tracking_figures(found):
-    """(figure name, value, worst case line) of error_lsb, held_lsb and reset_mv."""
-    figures = {case: {"error": error, "held": held, "reset": reset} for case, (error, held, reset) in found.items()}
+    """(figure name, value, worst case line) of error_lsb, held_lsb, skew_lsb and reset_mv."""
+    figures = {case: {"error": error, "held": abs(held), "reset": reset} for case, (error, held, reset) in found.items()}
     out = []
     for name, key, what in (("error_lsb", "error", "worst tracking error"), ("held_lsb", "held", "worst held error"),
                             ("reset_mv", "reset", "worst reset error")):
         case = worst(figures, key)
         out.append((name, figures[case][key], f"{what} {describe_tracking(case)}"))
+    skews = skew_errors(found)
+    if not skews:
+        raise BenchError("no input step ran with both skews")
+    step = max(skews, key=skews.get)
+    out.append(("skew_lsb", skews[step], f"largest change of the held sample between the skews, from {step[0]} V "
+                                         f"to {step[1]} V"))
     return out
 
 
@@ -443,7 +462,7 @@ def settling_control(paths):
         lines += [
             f"alterparam path = {path}", "reset",
             # the edge times repeat tfirst, tcycle and tedge
-            f"tran 20p {SETTLING_STOP}",
+            f"tran 20p {SETTLING_STOP} 0 {MAX_STEP}",
             "let lsb = 2 * (v(vrefp)[0] - v(vrefn)[0]) / 1024",
             "let tsettle = v(tsettle)[0]",
             "let top = v(topp) - v(topn)",

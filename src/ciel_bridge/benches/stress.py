@@ -593,7 +593,15 @@ def merged(first, second):
 def run(corner, schematics, periods=None, precharge=PRECHARGE, count=CHAINS):
     """The stress transients of one corner: the bootstrap from the corner's netlist, the drivers and the
     array from their schematics, with the periods in `count` chains run at once."""
-    netlists = [corner.netlist, *schematics]
+    # the extraction's parallel fingers are joined exactly (m), which halves the devices to simulate
+    from .frontend import join_fingers
+    joined = Path(corner.folder) / "bootstrap.joined.spice"
+    joined.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        joined.write_text(join_fingers(Path(corner.netlist).read_text(), str(corner.netlist)))
+    except OSError as error:
+        raise BenchError(f"{corner.netlist}: {error.strerror}") from None
+    netlists = [joined, *schematics]
     subckts = read_netlists(netlists)
     placed = instances()
     devices = top_devices(subckts, placed)
