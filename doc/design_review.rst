@@ -29,9 +29,10 @@ First review
        The MOS tables carry a source-bulk axis and the triode resistance.
      - The MOS tables carry the source-bulk axis and the triode resistance; at ss_cold, 0.88 V of drive
        and 0.2 V of source-bulk bias the table is 2.6% below a direct operating point for 1 um fingers
-       (doc/kit.rst). ``ciel-bridge size`` sizes the drivers from transients of the MSB/2 steps on the
-       schematic array at ss_cold and ss_hot, and test_driver_sizing_agrees_with_one_transient_at_ss_cold
-       holds its figure against separate decks. own_driver_settling reads the worst transition of every
+       (doc/kit.rst). ``ciel-bridge size`` sizes the drivers from transients of the trial steps of bits 8
+       to 3 on the schematic array at ss_cold and ss_hot, with the extracted wiring on each driver's gate,
+       and test_driver_sizing_agrees_with_one_transient_at_ss_cold holds its figure against separate
+       decks. A sizing from the MSB/2 step alone left 8.2 LSB on bit 8 at ss_cold. own_driver_settling reads the worst transition of every
        bit cycle at tsettle on the extracted drivers and array at five corners (doc/frontend.rst).
        dac_settling waits for the core.
    * - R2
@@ -207,8 +208,9 @@ Review of the revised sampling sequence
      - B
      - Cb from the ff_cold peak at the lowest input, and the switch from a transient of the whole sampler
        at ss_cold.
-     - The tool fits Cgnd and Cg of Vgs = (Cb VDD - Cgnd VIN)/(Cb + Cg) to two transients at ff_cold and
-       sizes the switch from transients of both samplers at ss_cold.
+     - The tool fits Cgnd and Cg of Vgs = (Cb VDD - Cgnd VIN)/(Cb + Cg) to two transients at ff_cold, adds
+       the extracted wiring of the boosted node, and sizes the switch from transients of both samplers at
+       ss_cold.
        test_gate_drive_formula_agrees_with_a_transient_at_ss_cold holds the fitted formula within 5% of
        a transient at ss_cold and 1.0 V (tests/test_frontend_size.py).
    * - T2
@@ -222,9 +224,10 @@ Review of the revised sampling sequence
        defines the sample.
      - B
      - The gate is driven by a latch that SAMPLE arms and BOOST clears.
-     - The latch is in the template and the drawn cell. own_tracking reads the held sample after both
-       edges with 0.2 ns of skew both ways, and the fault tg_without_latch, which gates the transmission
-       gate with SAMPLE and not BOOST's latch, fails it.
+     - The latch is in the template and the drawn cell. own_skew compares the held sample after both edges
+       between 0.2 ns of skew each way, and the fault tg_without_latch, which gates the transmission gate
+       with SAMPLE and BOOST alone, fails it. The faulted gate pulls node A toward the input, so it lowers
+       own_tracking and could not be caught there (doc/frontend.rst).
    * - T4
      - A boost of 0.85 VDD leaves no margin on Vgd: 0.85 x 1.32 V + 0.2 V = 1.322 V.
      - C

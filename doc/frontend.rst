@@ -70,20 +70,25 @@ The stress bench set the devices around the boosted node:
 - XD1 is four fingers beside a weak XD2 (0.3/0.5 um), and XD3 holds P at VDD in the boosted phase. P can't
   rise above VDD - Vt once XD1 conducts, so XD1 carries G - VDD + Vt while the gate discharges, and a fast
   XD2 made that 1.57 V at ss_cold.
-- The design's boost ratio is 0.70 of VDD at ff_cold and 0.18 V in, under the 0.84 limit, because XD1's
-  share grows with the boost at ss with a 1.04 V input.
+- The design's boost ratio is 0.76 of VDD at ff_cold and 0.18 V in, under the 0.84 limit, because XD1's
+  share grows with the boost at ss with a 1.04 V input. At 0.70 XD1 came closer to its limit, but the
+  extracted sampler missed own_tracking at ss_cold (0.30 LSB), where the switch runs with little
+  overdrive at mid inputs and a few tens of millivolts of gate drive decide the error.
 
 Part of the boosted node's capacitance charges from 0 V, so the switch's gate drive falls with the input:
 
     Vgs = (Cb VDD - Cgnd VIN) / (Cb + Cg)
 
 with Cg the whole boosted node besides Cb and Cgnd its grounded part. The tool fits Cgnd and Cg to two
-transients of the sampler at the boost corner (ff_cold), at 0.18 V and at 1.0 V, adds 8 fF of wiring to
-both, and takes the largest square Cb that keeps Vgs at 0.18 V within the design's ratio (0.70 VDD). The
-design file refuses a Cb whose ratio passes 0.84 VDD at ff_cold. The extraction of the drawn cell put about
-6 fF of wiring from the boosted node to ground and 9 fF in all. The same Cb gives less drive at ss_cold,
+transients of the sampler at the boost corner (ff_cold), at 0.18 V and at 1.0 V, adds 14 fF of wiring to
+both, and takes the largest square Cb that keeps Vgs at 0.18 V within the design's ratio (0.76 VDD). The
+design file refuses a Cb whose ratio passes 0.84 VDD at ff_cold. The same Cb gives less drive at ss_cold,
 so the switch is then sized from transients of both samplers on the schematic array at ss_cold, with the
-8 fF on G, over final inputs from 0.3 V to 1.0 V reached from 0.18 V and from 1.02 V.
+14 fF on G, over final inputs from 0.3 V to 1.0 V reached from 0.18 V and from 1.02 V.
+
+The 14 fF is the extraction of the drawn cell, 7.2 fF on G and 6.4 fF on CBP, copied by hand into the
+target. A first sizing assumed 8 fF. Its extracted sampler had 0.07 V less gate drive than the schematic at
+ss_cold, and its tracking error at a 0.8 V input grew from 0.065 LSB to 1.0 LSB.
 
 Drivers and resets
 ------------------
@@ -104,6 +109,61 @@ The P side's node B is reset to VREFN through an NMOS (XRP) and the N side's to 
 to remove what node A's move at the start of the track phase couples through the bridge (about 25 mV at
 full scale). The tool sizes them from the tables' on-resistance at ss_cold so that this falls to 1 mV
 within the 17 ns of boost.
+
+Benches
+-------
+
+Each bench runs on the extracted cell it holds, with the other cells from their schematics in
+build/netlist, because a sign-off command gets only its own cell. The extraction lists every finger as a
+device of its own. The commands join fingers of one model on the same four nets with the same parameters
+into one device with m, which is exact (a joined and an unjoined drivers extraction gave the same figures
+to six digits), and run their cases in two ngspice processes at once. Both samplers, the drivers and the
+array are in every run, with ideal sources only for the supplies, references, VCM, the inputs, SAMPLE,
+BOOST and D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - cell
+     - what it runs
+     - rows
+   * - tracking
+     - bootstrap
+     - final inputs 0.3 V to 1.0 V in 0.1 V steps, each from 0.18 V (old code 1023) and from 1.02 V (old
+       code 0), after the code return, BOOST falling 0.2 ns before and after SAMPLE; all 32 cases at
+       ss_cold, where the switch is slowest, and the 8 of largest error there (0.18 V to 0.6, 0.7 and 0.8 V,
+       1.02 V to 0.4 V, both skews) at the other corners
+     - own_tracking (error at BOOST falling, 0.25 LSB), own_skew (change of the held sample between the
+       skews, 0.1 LSB), own_reset_error (node B against its reference at BOOST falling, 5 mV)
+   * - driver_settling
+     - drivers
+     - four conversion paths (every trial kept, every trial rejected, and alternating both ways), each bit
+       cycle read 4 ns after its D edge against its value 21.5 ns later
+     - own_driver_settling (0.5 LSB)
+   * - leakage
+     - bootstrap
+     - a sample of 0 V differential held for 75 ns with the inputs moved to either full scale within the
+       first nanosecond of hold, at ff_hot
+     - own_hold_leakage (drift from 1 ns after BOOST falls, 0.1 LSB)
+   * - stress
+     - bootstrap
+     - below
+     - own_stress_voltage, own_stress_junction, own_switch_stress
+
+The held sample 1 ns after both edges also carries the switch's charge injection and gate feedthrough,
+which are about the same for both skews. own_skew compares the two skews because a transmission gate that
+conducts again when BOOST falls first pulls node A back toward the input: the fault tg_without_latch
+(the gate driven by SAMPLE and BOOST without its latch) lowered the tracking error but moved the held
+sample by up to 0.26 LSB between the skews on the schematic at ss_cold, against 0.04 LSB for the latch.
+
+The tracking figure is held against a hand calculation at ss_cold and a 0.8 V input
+(test_tracking_error_follows_the_switch_time_constant). One side's decay from 2 ns after BOOST rises to the
+sampling instant must have a time constant within 0.7 to 1.3 of Ron C + sum(Rk Ck^2)/C, with Ron the
+switch's on-resistance from an operating point at the gate voltage of the run, C the node-A capacitance of
+the schematic (31 units and Ca, node B being held) and Rk the driver holding the units Ck. On the first
+sizing the bench gave 2.52 ns, Ron C alone 1.97 ns and the whole hand figure 2.38 ns, so the drivers'
+share is about a fifth.
 
 Device stress
 -------------
@@ -132,8 +192,8 @@ nanosecond, and the attempts below did not remove them:
   the limit (1.40 V to 1.41 V). Slower control edges (0.2 ns in place of 0.1 ns) left it unchanged, and
   logic of 0.4 um length made it worse (1.52 V).
 - XD1 carries G - VDD + Vt while the gate discharges, because P can't rise above VDD - Vt once XD1
-  conducts. At ss_cold with a 1.04 V input this reaches 1.42 V. A weak XD2, the keeper XD3 and the boost
-  ratio of 0.70 brought it from 1.57 V to 1.31 V with a 4-finger switch, but the 10-finger switch that
-  tracking then needs holds more charge on G.
+  conducts, and it peaks at ss_cold with a 1.04 V input. A weak XD2, the keeper XD3 and a boost ratio of
+  0.70 brought it from 1.57 V to 1.31 V with a 4-finger switch, but the extracted wiring then called for
+  a wider switch and a ratio of 0.76, which hold more charge on G.
 - As the switch turns off at a 1.04 V input, its gate passes through the region without a channel while
   still above 1.32 V over the substrate (VIN + 0.3 V).

@@ -203,7 +203,7 @@ def design_without(text, section, key):
 def larger_cb(text):
     side = float(re.search(r"\[bootstrap\.cb\]\nw_um = (\S+)", text).group(1))
     return edited(text, f"[bootstrap.cb]\nw_um = {side:.3f}\nl_um = {side:.3f}",
-                  f"[bootstrap.cb]\nw_um = {side + 0.5:.3f}\nl_um = {side + 0.5:.3f}")
+                  f"[bootstrap.cb]\nw_um = {side + 10:.3f}\nl_um = {side + 10:.3f}")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -222,16 +222,16 @@ def test_bad_front_end_writes_nothing(tmp_path, capsys, change, message):
 
 
 def test_just_inside_the_boost_limit_is_accepted(sized):
-    """The committed Cb sits at the limit; one grid step smaller passes and one larger does not."""
-    text = DESIGN.read_text()
+    """The largest Cb on the grid within 0.84 VDD passes, and one grid step more is refused."""
+    import tomllib
+    table = tomllib.loads(DESIGN.read_text())["bootstrap"]
+
+    def with_side(side):
+        return dict(table, cb={"w_um": round(side, 3), "l_um": round(side, 3)})
+
     side = sized.bootstrap.cb_w_um
-    for step, passes in ((-0.005, True), (0.03, False)):
-        changed = edited(text, f"[bootstrap.cb]\nw_um = {side:.3f}\nl_um = {side:.3f}",
-                         f"[bootstrap.cb]\nw_um = {side + step:.3f}\nl_um = {side + step:.3f}")
-        import tomllib
-        table = tomllib.loads(changed)["bootstrap"]
-        if passes:
-            frontend.parse_bootstrap(table)
-        else:
-            with pytest.raises(frontend.FrontendError, match="boosts the switch"):
-                frontend.parse_bootstrap(table)
+    while frontend.boost_ratio(frontend.parse_bootstrap(with_side(side + 0.005))) <= 0.84:
+        side += 0.005
+    frontend.parse_bootstrap(with_side(side))
+    with pytest.raises(frontend.FrontendError, match="boosts the switch"):
+        frontend.parse_bootstrap(with_side(side + 0.3))

@@ -23,7 +23,7 @@ MOS_CELLS = ("bootstrap", "drivers")
 # TIMING
 TRACK = 25e-9
 PRECHARGE = 8e-9             # SAMPLE rising to BOOST rising
-HOLD = 35e-9                 # the bit cycles are left out, the code jumps straight to the code under test
+HOLD = 22e-9                 # the bit cycles are left out, the code jumps straight to the code under test
 RETURN_LEAD = 4.5e-9         # D[4:0] to midscale before SAMPLE rises
 CODE_DELAY = 3e-9            # after SAMPLE falls
 INPUT_DELAY = 10e-9          # after SAMPLE falls
@@ -35,7 +35,7 @@ INPUT_EDGE = 0.2e-9
 TIME_STEP = 10e-12
 RSHUNT = 1e12
 CHAINS = 2                   # transients run side by side, one ngspice thread each
-MAX_STEP = 20e-12            # five points or more on every control edge, so no peak falls between points
+MAX_STEP = 20e-12             # five points or more on every control edge, so no peak falls between points
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
                    r"Unknown model", re.I)
