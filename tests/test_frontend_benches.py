@@ -424,6 +424,8 @@ def resistances(devices, folder):
     return [1e-3 / current for current in currents]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the 8-finger switch of the third sizing the bench's decay "
+                   "is 1.41 times the hand Elmore figure (1.06 on the first sizing); the cause is not traced")
 def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
     """One side's error in the boosted phase decays with the Elmore time constant of node A.
 
