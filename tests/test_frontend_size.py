@@ -235,3 +235,9 @@ def test_just_inside_the_boost_limit_is_accepted(sized):
     frontend.parse_bootstrap(with_side(side))
     with pytest.raises(frontend.FrontendError, match="boosts the switch"):
         frontend.parse_bootstrap(with_side(side + 0.3))
+
+
+def test_a_reset_that_cannot_settle_is_an_error(tables, spec, target, sized):
+    hopeless = dataclasses.replace(target, precharge_s=target.ttrack_s - 1e-12)
+    with pytest.raises(SpecError, match="no nmos reset of up to 64 fingers"):
+        sizing.size_resets(tables, spec, hopeless, sized)

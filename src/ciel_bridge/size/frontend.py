@@ -17,6 +17,7 @@ SETTLED_S = 13e-9            # after a driver step, taken as its final value
 # trials of bits 8 to 3, each earlier trial rejected at the same edge; a kept trial is the same step on the
 # other side's drivers
 DRIVER_STEPS = ((512, 256), (256, 128), (128, 64), (64, 32), (32, 16), (16, 8))
+RESET_FINGERS_MAX = 64
 PRE_FINGERS_MIN = 2          # the pre-inverters also drive the gate wiring of their driver
 PROBES = 4                   # cases of largest pre-charge gap that steer the switch search
 CB_START_UM = 10.0           # first Cb of a 6 um switch, scaled with the square root of the switch width
@@ -25,10 +26,9 @@ NODE_A_LOAD_F = 4.5e-12      # node A of one side while the gate drive is fitted
 RESULT = re.compile(r"^case\s+(.*)$", re.MULTILINE)
 
 # FIXED SIZES (w_um, l_um, fingers)
-# The charge, hold and discharge devices are set by the stress bench: XB3 strong and XB1 weak, so that the gate
-# falls and XB3 holds the top plate at VDD before the bottom plate lets go; XB5 and XB8 lift Q quickly at
-# BOOST falling; XD1 wide beside a narrow XD2, with XD3 holding P at VDD in the boosted phase, so that the gate
-# follows P down and XD1 never carries the whole swing.
+# The charge, hold and discharge devices come from the stress bench: XB3 strong and XB1 weak, so that XB3
+# holds the top plate at VDD while the bottom plate lets go; XB5 and XB8 lift Q at BOOST falling; XD1 wide
+# beside a weak XD2, with XD3 holding P at VDD in the boosted phase, so that the gate follows P down.
 LOGIC = {"logic_p": (1.0, 0.13, 1), "logic_n": (0.5, 0.13, 1), "tg_driver_p": (4.0, 0.13, 4),
          "tg_driver_n": (2.0, 0.13, 2), "charge": (4.0, 0.13, 4), "hold_q": (1.0, 0.13, 1),
          "q_guard": (4.0, 0.13, 4), "q_pull": (4.0, 0.13, 4), "q_release": (2.0, 0.13, 2),
@@ -209,7 +209,7 @@ def driver_set(per_unit_um, target, reset_fingers=(2, 2)):
 
 
 def driver_deck(drivers, cdac_text, corner, spec, target):
-    """MSB/2 steps of the drivers on the schematic array, top plates floating from VCM."""
+    """The trial steps of the drivers on the schematic array, top plates floating from VCM."""
     period = 14e-9
     chained = all(before == DRIVER_STEPS[index - 1][1] for index, (before, _) in enumerate(DRIVER_STEPS) if index)
     if not chained:
@@ -281,7 +281,7 @@ def size_drivers(spec, target, cdac_text, folder, progress=print):
     chosen, tried = least(target.driver_per_unit_um, evaluate)
     if chosen is None:
         raise SpecError(f"frontend: no driver of up to {target.driver_per_unit_um[-1]:g} um a unit settles the "
-                        f"MSB/2 step to {target.driver_error_lsb} LSB")
+                        f"trial steps to {target.driver_error_lsb} LSB")
     return chosen, tried
 
 
@@ -307,6 +307,9 @@ def size_resets(tables, spec, target, design):
         fingers = target.reset_fingers_min
         while table.on_resistance_ohm(vgs, vsb, LENGTH_UM, fingers) * capacitance > time_constant:
             fingers += 1
+            if fingers > RESET_FINGERS_MAX:
+                raise SpecError(f"frontend: no {device} reset of up to {RESET_FINGERS_MAX} fingers takes node B "
+                                f"to {target.reset_error_v * 1e3:g} mV in {window * 1e9:g} ns")
         resistance = float(table.on_resistance_ohm(vgs, vsb, LENGTH_UM, fingers))
         found[role] = (fingers, resistance)
     return found, capacitance, time_constant
