@@ -98,8 +98,8 @@ and the N side's takes DD, so a set bit drives DP to VREFP and DN to VREFN. The 
 VREFP and their NMOS source is VREFN, with bulks at VDD and VSS. The NMOS sees only VDD - VREFN of drive
 with 0.2 V of source-bulk bias, and both devices slew through most of a large step, so the tool sizes them
 from transients on the schematic array at ss_cold and ss_hot. The steps are the trials of bits 8 to 3, each
-with the earlier trial rejected at the same edge (a kept trial is the same step on the other side), and each driver's gate carries 50 fF, the
-wiring that the extraction of the drawn cell put on those nets. The widths scale with the bit's unit
+with the earlier trial rejected at the same edge (a kept trial is the same step on the other side), and
+each driver's gate carries 50 fF, the wiring that the extraction of the drawn cell put on those nets. The widths scale with the bit's unit
 count, the PMOS at 1.6 times the NMOS and the pre-inverters at half the driver, two fingers at least. A
 first sizing from the bit-9 step alone, with pre-inverters at a quarter, left 8.2 LSB at tsettle on the
 extraction at ss_cold, on bit 8 falling while bit 7 rose.

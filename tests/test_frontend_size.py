@@ -1,5 +1,6 @@
 import dataclasses
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -143,7 +144,7 @@ def test_driver_sizing_agrees_with_one_transient_at_ss_cold(tmp_path, spec, targ
     wiring = "\n".join(f"cw{net}{bit} {net}{bit} VSS {target.driver_gate_wiring_f:g}"
                        for bit in frontend.BITS for net in ("DB", "DD"))
     drivers = frontend.drivers_netlist(sized.drivers).replace(".ends drivers", wiring + "\n.ends drivers")
-    errors = []
+    decks = {}
     for before, after in ((512, 256), (256, 128)):
         sources = []
         for bit in frontend.BITS:
@@ -164,7 +165,13 @@ def test_driver_sizing_agrees_with_one_transient_at_ss_cold(tmp_path, spec, targ
             ".control", "tran 10p 30n", "let vd = v(TOPP) - v(TOPN)",
             "meas tran early find vd at=6n", "meas tran late find vd at=29n", ".endc", ".end",
         ])
-        _, output = run_ngspice(deck, tmp_path / f"step{after}")
+        decks[after] = deck
+
+    # the two decks run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = list(pool.map(lambda after: run_ngspice(decks[after], tmp_path / f"step{after}")[1], decks))
+    errors = []
+    for output in outputs:
         values = {key: float(value) for key, value in re.findall(r"^(early|late)\s*=\s*(\S+)", output, re.MULTILINE)}
         assert set(values) == {"early", "late"}, output[-2000:]
         errors.append(abs(values["early"] - values["late"]) / spec.lsb_v)
