@@ -172,7 +172,7 @@ Second review
        (doc/sar10_core.rst). The same run gave 1.32 V with an ideal boost of VDD.
      - build/probes/boost_turn_on. The drawn sampler has the transmission gate and the charge-shared
        boost; own_tracking runs both phases and own_stress_voltage the turn-on at five corners. The fault
-       boost_without_precharge closes the boosted switch with SAMPLE and fails own_stress_voltage
+       boost_without_precharge closes the boosted switch with SAMPLE and fails own_switch_stress
        (doc/frontend.rst).
    * - S3
      - The noise row reads .noise of the preamplifier with the latch in reset, so a latch of 0.157 LSB

@@ -191,9 +191,9 @@ BOOST and D.
 
 The held sample 1 ns after both edges also carries the switch's charge injection and gate feedthrough,
 which are about the same for both skews. own_skew compares the two skews because a transmission gate that
-conducts again when BOOST falls first pulls node A back toward the input: the fault tg_without_latch
-(the gate driven by SAMPLE and BOOST without its latch) lowered the tracking error but moved the held
-sample by up to 0.26 LSB between the skews on the schematic at ss_cold, against 0.04 LSB for the latch.
+conducts again when BOOST falls first sets the sample with its own charge injection when SAMPLE falls.
+The fault tg_without_latch (the gate driven by SAMPLE and BOOST without its latch) moved the held sample
+by 0.288 LSB between the skews on the schematic at ss_cold, against 0.011 LSB with the latch.
 
 The tracking figure is held against a hand calculation at ss_cold and a 0.8 V input
 (test_tracking_error_follows_the_switch_time_constant). One side's decay from 2 ns after BOOST rises to the
@@ -221,9 +221,16 @@ figures:
   reaches 0.3 V, which stands in for the threshold (own_stress_voltage, 1.32 V);
 - ``forward_v``, the largest forward bias of any source or drain junction and of any n-well to the
   substrate (own_stress_junction, 0.3 V);
-- ``switch_v``, the largest |Vgs|, |Vgd| or |Vds| of the two boosted switches (own_switch_stress, 1.32 V).
-  This is the voltage that a switch closing on a node A far from its input raises, and the fault
-  boost_without_precharge, which raises BOOST with SAMPLE, must fail it.
+- ``switch_v``, the largest |Vgs|, |Vgd| or |Vds| of the two boosted switches (own_switch_stress, 1.32 V,
+  judged at ff_cold, where the boost is set). This is the voltage that a switch closing on a node A far
+  from its input raises, and the fault boost_without_precharge, which raises BOOST with SAMPLE, must fail
+  it. On the schematic at ff_cold the fault put 1.49 V across the switch against 1.07 V without it.
+
+The two faults were first meant to fail own_stress_voltage and own_tracking. The clean design already
+misses own_stress_voltage, so no fault can turn it from pass to fail. The faulted transmission gate
+conducts again only after BOOST has fallen, so the error at the sampling instant stays as it was (0.0321
+LSB faulted against 0.0316 LSB clean, schematic, ss_cold). own_switch_stress and own_skew are the rows
+that see them: the same runs gave a skew figure of 0.288 LSB faulted against 0.011 LSB clean.
 
 own_stress_voltage is not met. Three kinds of device carry more than 1.32 V for a fraction of a
 nanosecond, and the attempts below did not remove them:
@@ -238,3 +245,74 @@ nanosecond, and the attempts below did not remove them:
   a wider switch and a ratio of 0.76, which hold more charge on G.
 - As the switch turns off at a 1.04 V input, its gate passes through the region without a channel while
   still above 1.32 V over the substrate (VIN + 0.3 V).
+
+Results
+-------
+
+The figures below are from the sign-off inside ``.ci/run`` on a clean clone of commit e0cde9a, on the
+extracted cells, on 2026-12-20. The stress bench names extracted devices by the schematic device that
+their nets identify.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tracking error, LSB (case)
+     - skew, LSB
+     - node-B reset, mV
+     - driver settling, LSB (step)
+     - peak device voltage, V (device)
+     - junction, V (XB3)
+     - switch, V
+   * - tt
+     - 0.021 (0.18 V to 0.8 V)
+     - 0.007
+     - 0.53
+     - 0.006 (768 to 640)
+     - 1.339 (XD1, |Vds|)
+     - 0.247
+     - 1.077
+   * - ss_hot
+     - 0.022 (0.18 V to 0.8 V)
+     - 0.003
+     - 0.75
+     - 0.015 (512 to 256)
+     - 1.339 (XD1, |Vds|)
+     - 0.221
+     - 1.121
+   * - ss_cold
+     - 0.067 (0.18 V to 1.0 V)
+     - 0.008
+     - 0.74
+     - 0.007 (768 to 640)
+     - 1.413 (XD1, |Vds|)
+     - 0.277
+     - 1.179
+   * - ff_hot
+     - 0.020 (0.18 V to 0.8 V)
+     - 0.027
+     - 0.61
+     - 0.007 (64 to 32)
+     - 1.408 (bit-9 N-side driver PMOS, |Vgd|)
+     - 0.228
+     - 1.095
+   * - ff_cold
+     - 0.026 (0.18 V to 0.8 V)
+     - 0.014
+     - 0.60
+     - 0.011 (512 to 256)
+     - 1.397 (XB8, |Vgb| without channel, BOOSTB above VDD)
+     - 0.256
+     - 1.070
+
+own_tracking (0.25 LSB), own_skew (0.1 LSB, judged at ss_cold), own_reset_error (5 mV),
+own_driver_settling (0.5 LSB), own_stress_junction (0.3 V) and own_switch_stress (1.32 V, judged at
+ff_cold) are met. own_stress_voltage (1.32 V) is not, and stays on the pending list. Hold leakage at
+ff_hot moved the held sample by 0.0063 LSB over 75 ns (own_hold_leakage, 0.1 LSB).
+
+The held sample carries 0.23 LSB to 0.43 LSB of charge injection and gate feedthrough, which no row
+judges, and the leakage bench showed that a 0.4 V input step in hold couples about 1 LSB onto the held
+top plates. That step goes through 6.6 fF of wiring between VA and VIN in the sampler's layout, mostly the
+interleaved source and drain columns of the transmission gate and the switch. A converter whose input
+moves during the conversion will see it, and the core will need a cross-coupled compensation or a layout
+that shields VA from VIN.
