@@ -49,8 +49,8 @@ XB7 R BOOST CBN VSS sg13_lv_nmos w={q_pull.w} l={q_pull.l} ng={q_pull.ng}
 XB8 Q BOOSTB VDD VSS sg13_lv_nmos w={q_release.w} l={q_release.l} ng={q_release.ng}
 
 * GATE DISCHARGE
-* XD1 keeps the boosted gate's swing off XD2, and XD3 holds P at VDD while the gate is boosted, so that
-* XD1 carries no more than the boost above VDD.
+* XD1 keeps the boosted gate's swing off XD2, and XD3 holds P at VDD while the gate is boosted. While the
+* gate discharges, P falls to VDD - Vt and XD1 carries the rest of the gate's swing.
 XD1 G VDD P VSS sg13_lv_nmos w={gate_guard.w} l={gate_guard.l} ng={gate_guard.ng}
 XD2 P BOOSTB VSS VSS sg13_lv_nmos w={gate_pull.w} l={gate_pull.l} ng={gate_pull.ng}
 XD3 P BOOSTB VDD VDD sg13_lv_pmos w={gate_keeper.w} l={gate_keeper.l} ng={gate_keeper.ng}
