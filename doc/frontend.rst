@@ -233,18 +233,39 @@ LSB faulted against 0.0316 LSB clean, schematic, ss_cold). own_switch_stress and
 that see them: the same runs gave a skew figure of 0.288 LSB faulted against 0.011 LSB clean.
 
 own_stress_voltage is not met. Three kinds of device carry more than 1.32 V for a fraction of a
-nanosecond, and the attempts below did not remove them:
+nanosecond:
 
 - The latch and inverters of the sampler, and the drivers' pre-inverters, overshoot their rails by
   Miller coupling when their inputs switch. At ff the supply itself is 1.32 V, so any overshoot passes
-  the limit (1.40 V to 1.41 V). Slower control edges (0.2 ns in place of 0.1 ns) left it unchanged, and
-  logic of 0.4 um length made it worse (1.52 V).
+  the limit.
 - XD1 carries G - VDD + Vt while the gate discharges, because P can't rise above VDD - Vt once XD1
-  conducts, and it peaks at ss_cold with a 1.04 V input. A weak XD2, the keeper XD3 and a boost ratio of
-  0.70 brought it from 1.57 V to 1.31 V with a 4-finger switch, but the extracted wiring then called for
-  a wider switch and a ratio of 0.76, which hold more charge on G.
+  conducts, and it peaks at ss_cold with a 1.04 V input.
 - As the switch turns off at a 1.04 V input, its gate passes through the region without a channel while
   still above 1.32 V over the substrate (VIN + 0.3 V).
+
+Three attempts are recorded for the row's out_of_reach, each in a file of signoff/out_of_reach with the
+change, the run and the figure. All three were run on commit 62e0ffe on 2026-12-20 with ``signoff sim``
+on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - corner
+     - device_v, V
+     - against the present design
+   * - SAMPLE and BOOST edges of 0.2 ns in place of 0.1 ns
+     - ff_hot
+     - 1.408 (0.1 ns: 1.439)
+     - the present bench
+   * - logic devices of 0.4 um length
+     - ff_hot
+     - 1.499
+     - 1.408
+   * - boost ratio 0.70 with a 10-finger switch (design of commit 17a4a9a)
+     - ss_cold
+     - 1.336, and own_stress_junction (0.325 V) and own_tracking (0.995 LSB) missed
+     - 1.413
 
 Results
 -------
