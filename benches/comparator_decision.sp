@@ -38,8 +38,9 @@ EINPDOWN INP_DOWN CM DDOWN 0 0.5
 EINNDOWN INN_DOWN CM DDOWN 0 -0.5
 
 .control
-* the times below repeat tfirst and tbit, which .control can't read
-tran 1p 16n 0 2p
+* The times below repeat tfirst and tbit, which .control can't read. The run stops just after the
+* last reading, and 10 ps steps moved the decision time by under 1 ps against 2 ps steps at ss_cold.
+tran 1p 11.5n 0 10p
 let vhalf = v(vdd)[0] / 2
 meas tran clock_edge when v(clkc)=$&vhalf rise=2
 

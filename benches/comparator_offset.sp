@@ -22,8 +22,18 @@ EINP INP CM D 0 0.5
 EINN INN CM D 0 -0.5
 
 .control
-* A mismatch sample beyond +-50 mV has no crossing, and its failed measure voids the run.
-dc VD -50m 50m 0.05m
+* COARSE SWEEP
+* A mismatch sample beyond +-50 mV has no crossing, and its failed measure voids the run. The sweep
+* starts one step below -50 mV, because meas never looks for a crossing in the first step of a sweep.
+dc VD -52m 50m 2m
+let diff = v(xdut.pp) - v(xdut.pn)
+meas dc coarse when diff=0
+
+* FINE SWEEP
+* The true crossing lies within one coarse step of the coarse one.
+let low = coarse - 2.5m
+let high = coarse + 2.5m
+dc VD $&low $&high 0.05m
 let diff = v(xdut.pp) - v(xdut.pn)
 meas dc offset when diff=0
 let offset_mv = offset * 1000

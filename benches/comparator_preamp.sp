@@ -50,14 +50,15 @@ let gain_up = mag(v(xup.pp) - v(xup.pn))
 print gain_down gain_up
 
 * READINGS
-* Third CLKC edge, 4.5 ns after the step, and the seventh, 30 ns later, as settled.
+* Third CLKC edge, 4.5 ns after the step, and the fourth, 7.5 ns later, as settled. At ss_cold the
+* fourth edge read within 2 uV of the seventh, and 10 ps steps within 1e-4 LSB of 5 ps steps.
 * The time span repeats tfirst and tbit, which .control can't read.
-tran 1p 46.5n 0 5p
+tran 1p 24n 0 10p
 let vhalf = v(vdd)[0] / 2
 let lsb = v(lsb)[0]
 print lsb
 meas tran edge_time when v(clkc)=$&vhalf rise=3
-meas tran settled_time when v(clkc)=$&vhalf rise=7
+meas tran settled_time when v(clkc)=$&vhalf rise=4
 let diff_down = v(xdown.pp) - v(xdown.pn)
 let diff_up = v(xup.pp) - v(xup.pn)
 meas tran edge_down find diff_down at=$&edge_time
