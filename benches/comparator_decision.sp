@@ -38,8 +38,8 @@ EINPDOWN INP_DOWN CM DDOWN 0 0.5
 EINNDOWN INN_DOWN CM DDOWN 0 -0.5
 
 .control
-* The times below repeat tfirst and tbit, which .control can't read. The run stops just after the
-* last reading, and 10 ps steps moved the decision time by under 1 ps against 2 ps steps at ss_cold.
+* The times below repeat tfirst and tbit, which .control can't read. The run ends just after the
+* last reading, and steps of up to 10 ps hold the decision time to a picosecond.
 tran 1p 11.5n 0 10p
 let vhalf = v(vdd)[0] / 2
 meas tran clock_edge when v(clkc)=$&vhalf rise=2

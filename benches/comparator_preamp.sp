@@ -50,9 +50,8 @@ let gain_up = mag(v(xup.pp) - v(xup.pn))
 print gain_down gain_up
 
 * READINGS
-* Third CLKC edge, 4.5 ns after the step, and the fourth, 7.5 ns later, as settled. At ss_cold the
-* fourth edge read within 2 uV of the seventh, and 10 ps steps within 1e-4 LSB of 5 ps steps.
-* The time span repeats tfirst and tbit, which .control can't read.
+* Third CLKC edge, 4.5 ns after the step, and the fourth, 7.5 ns later, as settled; later edges read
+* the same to a few microvolts. The time span repeats tfirst and tbit, which .control can't read.
 tran 1p 24n 0 10p
 let vhalf = v(vdd)[0] / 2
 let lsb = v(lsb)[0]

@@ -252,6 +252,233 @@ transimpedance from its drain current to v(PP) - v(PN), so the two alone give th
 voltage gain can't stand in for Z, because capacitive feedthrough from the inputs flattens it above the
 pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z.
 
+Decision bench
+--------------
+
+The decision bench clocks two comparators on one CLKC at the 7.5 ns bit cycle. Xup sees -0.8 V through
+the first cycle and +0.5 LSB from the DAC control edge 3 ns after the first CLKC rise, so COMPP must rise
+after the second CLKC edge. Xdown sees the mirror, and COMPN must rise. The figure is the time from that
+edge to the rising output at VDD/2, the slower of the two. A comparator that decides the full-scale input
+wrongly, or the half LSB wrongly or not before CLKC falls, reads 1000 ns.
+
+The deck benches/comparator_decision.sp is run by benches/comparator_decision.py as a command bench. The
+command joins the identical fingers of the extraction with m, 380 devices into 51, and includes the
+corner's header and the joined netlist under the deck's title line. The kit hands m to PSP as its
+multiplier, so the join is exact. Fingers whose drain and source areas differ stay apart. The run ends at
+11.5 ns, just after the last reading 2.9 ns after the second CLKC edge, with steps of at most 10 ps.
+
+We chose the step in scratch copies of the deck at ss_cold, on the extraction that signoff made for the
+old form's run below.
+The joined netlist gave the same crossings as the fingered one to 0.01 ps (16 ns at 2 ps steps). With
+the joined netlist, steps of up to 10 ps moved the time by 0.55 ps and steps of up to 20 ps by 3.2 ps,
+against 2 ps.
+
+The old form is the deck on every finger, run to 16 ns with steps of at most 2 ps. Both forms were run
+on 2026-12-20 with ``taskset -c 0,1 signoff sim signoff/sar10.toml decision``: the old one on an export
+of commit 62e0ffe with this branch's build tree, the new one on commit e113d6e. The tolerance is a tenth
+of the margin to 2.0 ns or 2% of the figure, the larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - old form (ns)
+     - new form (ns)
+     - tolerance (ns)
+   * - tt
+     - 0.91388
+     - 0.91314
+     - 0.109
+   * - ss_hot
+     - 1.0747
+     - 1.0742
+     - 0.093
+   * - ss_cold
+     - 1.8150
+     - 1.81445
+     - 0.036
+   * - ff_hot
+     - 0.59516
+     - 0.59484
+     - 0.140
+   * - ff_cold
+     - 0.84710
+     - 0.84614
+     - 0.115
+
+The worst corner is ss_cold, where the time moved by 0.0006 ns.
+
+Preamplifier settling bench
+---------------------------
+
+The settling bench steps the input of Xdown from +255.5 LSB, held for a whole bit cycle, to -0.5 LSB at
+the DAC control edge of the second cycle, and Xup sees the mirror. The latch is clocked throughout, so its
+kickback is in both readings. v(PP) - v(PN) is read at the third CLKC edge, 4.5 ns after the step, and at
+the fourth edge as the settled value. The difference is referred to the input by the .ac gain at the
+final input, and the worse sign is the figure.
+
+benches/comparator_preamp.py runs the deck benches/comparator_preamp.sp on the joined extraction, as the
+decision bench does. The run ends at 24 ns with steps of at most 10 ps. The old form read the settled
+value at the seventh edge, 30 ns after the third, and ran to 46.5 ns with steps of at most 5 ps.
+
+In scratch copies of the deck at ss_cold the joined netlist gave the same readings as the fingered one
+within 1 nV. The fourth, fifth and sixth edges read 1.3 uV, 0.04 uV and 0.002 uV from the seventh, and
+1.3 uV at PP and PN is 8e-5 LSB at the input. With the reading at the fourth edge, steps of up to 10 ps
+moved the error by 5e-6 LSB and steps of up to 20 ps by 1e-4 LSB, against 5 ps.
+
+Both forms were run on 2026-12-20 with ``taskset -c 0,1 signoff sim signoff/sar10.toml preamp``, the old
+one on an export of commit 62e0ffe with this branch's build tree and the new one on commit e113d6e. The
+tolerance is a tenth of the margin to 0.25 LSB or 2% of the figure, the larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - old form (LSB)
+     - new form (LSB)
+     - tolerance (LSB)
+   * - tt
+     - 0.13418
+     - 0.13411
+     - 0.0116
+   * - ss_hot
+     - 0.09503
+     - 0.09498
+     - 0.0155
+   * - ss_cold
+     - 0.203291
+     - 0.203211
+     - 0.0047
+   * - ff_hot
+     - 0.07899
+     - 0.07880
+     - 0.0171
+   * - ff_cold
+     - 0.11205
+     - 0.11207
+     - 0.0138
+
+The worst corner is ss_cold, where the error moved by 0.00008 LSB.
+
+Offset bench
+------------
+
+The offset bench sweeps the differential input of one comparator with CLKC low, so the latch is in reset
+and draws no current from PP and PN, and reads the input at which v(PP) = v(PN). It runs 40 mismatch
+samples at tt. The mismatch draws follow the devices, so the bench stays a deck and its fingers stay
+apart.
+
+The sweep runs in two passes in one run. A coarse sweep in 2 mV steps finds the crossing, and a fine sweep
+in 0.05 mV steps over 2.5 mV either side of it reads the figure. meas interpolates linearly between points
+in both. The true crossing lies within one coarse step of the coarse one, so the fine sweep always holds
+it. The old form swept -50 mV to 50 mV in 0.05 mV steps in one pass (2001 points).
+
+ngspice's meas never finds a crossing in the first step of a sweep, so the old sweep accepted crossings
+from -49.95 mV to 50 mV. The coarse sweep starts at -52 mV to accept -50 mV to 50 mV. A sample outside that
+span has no coarse crossing, and its failed measure voids the run as before.
+
+Both forms were run on 2026-12-20, the old one with ``taskset -c 0,1 signoff sim signoff/sar10.toml
+offset --corner tt`` on commit 62e0ffe and the new one with the same command without ``--corner`` on commit
+e113d6e. The sigma of the 40 samples is 1.353029 mV in
+both, against a tolerance of 0.027 mV, and no sample's offset moved by more than 1e-6 mV, the precision
+that ngspice prints.
+
+======  ============  ============
+sample  old (mV)      new (mV)
+======  ============  ============
+     1     0.9939097     0.9939097
+     2     -3.452012     -3.452012
+     3     0.1483696     0.1483695
+     4    -0.4929506    -0.4929507
+     5    -0.8621931    -0.8621933
+     6     -1.075729     -1.075729
+     7      2.464815      2.464816
+     8    -0.9370889    -0.9370889
+     9    0.05468884    0.05468889
+    10    -0.1014225    -0.1014225
+    11     0.9654272     0.9654272
+    12     -1.600007     -1.600007
+    13    -0.5857488    -0.5857487
+    14      1.124241      1.124241
+    15   -0.02431826    -0.0243184
+    16      2.072592      2.072592
+    17     -2.024955     -2.024955
+    18     -1.575591     -1.575591
+    19     0.4082253     0.4082256
+    20      1.777983      1.777983
+    21     -2.143655     -2.143655
+    22     -1.710345     -1.710346
+    23       0.86515     0.8651501
+    24    -0.6564123    -0.6564122
+    25      1.213392      1.213391
+    26       1.44138       1.44138
+    27     0.5178929     0.5178932
+    28    -0.6609504    -0.6609506
+    29     0.8572057     0.8572057
+    30     -1.926848     -1.926848
+    31    -0.9052125    -0.9052125
+    32     0.1830309     0.1830309
+    33     0.8206136     0.8206135
+    34      1.942831      1.942832
+    35    -0.5189787    -0.5189789
+    36     -2.172333     -2.172333
+    37     0.3575469     0.3575467
+    38        1.2957        1.2957
+    39    -0.8461404    -0.8461405
+    40     0.5362015     0.5362016
+======  ============  ============
+
+Bench cost
+----------
+
+Every run below was timed on this 8-core machine while other work kept its load average between 5 and 8.
+signoff was held to two cores with taskset and ran two runs at once, and each run is one ngspice process.
+A core-minute is the seconds of every run, summed, over 60.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - form
+     - runs
+     - s per run
+     - core-minutes
+   * - decision
+     - old
+     - 5 corners
+     - 170 to 175
+     - 14.4
+   * - decision
+     - new
+     - 5 corners
+     - 3.1 to 5.0
+     - 0.36
+   * - preamp
+     - old
+     - 5 corners
+     - 201 to 390
+     - 27.7
+   * - preamp
+     - new
+     - 5 corners
+     - 5.6 to 8.2
+     - 0.59
+   * - offset
+     - old
+     - 40 samples at tt
+     - 15.8 to 43.2
+     - 16.7
+   * - offset
+     - new
+     - 40 samples at tt
+     - 2.3 to 4.0
+     - 2.3
+
+The three benches take 3.3 core-minutes in the new form, against 58.8 in the old form under the same
+load. In a scratch run of one offset sample, 1.3 s of its 2.5 s went to reading the 380 devices with
+their mismatch draws and 0.2 s to the first operating point, so the two sweeps are no longer what the
+bench costs.
+
 Results
 -------
 
