@@ -38,8 +38,9 @@ EINPDOWN INP_DOWN CM DDOWN 0 0.5
 EINNDOWN INN_DOWN CM DDOWN 0 -0.5
 
 .control
-* the times below repeat tfirst and tbit, which .control can't read
-tran 1p 16n 0 2p
+* The times below repeat tfirst and tbit, which .control can't read. The run ends just after the
+* last reading, and steps of up to 10 ps hold the decision time to a picosecond.
+tran 1p 11.5n 0 10p
 let vhalf = v(vdd)[0] / 2
 meas tran clock_edge when v(clkc)=$&vhalf rise=2
 
