@@ -8,6 +8,9 @@ DESIGN := design/sar10.toml
 EXTRACTION := design/sar10.extraction.toml
 EXTRACTED := build/signoff/sar10/netlists/cdac.spice
 PASSES := 6
+WORKERS ?= 2
+PYTEST := $(BIN)/python -m pytest -q -n $(WORKERS) --dist loadfile
+STAMPS := build/stamps
 
 .PHONY: all kit design draw redraw size test unit signoff probes power study clean
 
@@ -20,6 +23,7 @@ $(BIN)/activate: pyproject.toml
 	touch $@
 
 kit: | $(BIN)/activate
+	mkdir -p $(STAMPS) && date +%s > $(STAMPS)/kit
 	$(CIEL) characterise
 
 design: kit
@@ -48,12 +52,18 @@ size: kit
 	done; \
 	echo "size: no fixed point in $(PASSES) passes"; exit 1
 
+# STAGE STAMPS
+# .ci/run reads the start of the kit, pytest and the sign-off from $(STAMPS).
+# The sizing test is left out here, because `draw` has just sized the design and .ci/run compares that file with
+# the committed one.
 test: draw
-	$(BIN)/python -m pytest -q
+	mkdir -p $(STAMPS) && date +%s > $(STAMPS)/pytest
+	$(PYTEST) -m 'not sizing'
+	date +%s > $(STAMPS)/signoff
 	$(SIGNOFF) run signoff/sar10.toml
 
 unit: | $(BIN)/activate
-	$(BIN)/python -m pytest -q
+	$(PYTEST)
 
 signoff: draw
 	$(SIGNOFF) run signoff/sar10.toml

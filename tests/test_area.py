@@ -1,16 +1,14 @@
 import gdstk
 import pytest
 
-from conftest import ROOT
-from ciel_bridge import cli
 from ciel_bridge.bridge import array_area_um2
-from ciel_bridge.cdac_layout import ArrayLayout
+from ciel_bridge.cdac_layout import ArrayLayout, draw
 
 
 def test_area_model_equals_the_drawn_bounding_box(tmp_path, design):
-    build = tmp_path / "build"
-    assert cli.main(["draw", "--design", str(ROOT / "design" / "sar10.toml"), "--build", str(build)]) == 0
-    library = gdstk.read_gds(str(build / "gds" / "cdac.gds"))
+    gds = tmp_path / "cdac.gds"
+    draw(design)[1].library.write_gds(gds)
+    library = gdstk.read_gds(str(gds))
     (low_x, low_y), (high_x, high_y) = library.top_level()[0].bounding_box()
     drawn = (high_x - low_x) * (high_y - low_y)
     assert array_area_um2(design) == pytest.approx(drawn, abs=0.01)

@@ -43,6 +43,11 @@ def quiet(line):
     pass
 
 
+@pytest.fixture(scope="module")
+def sized_narrow(tables, spec, narrow):
+    return sizing.size_preamp(tables, spec.corners, narrow, quiet)
+
+
 # WORST CORNER
 @pytest.mark.parametrize("values,expected", [
     ({"ss_hot": 0.21, "tt": 0.12}, "ss_hot"),
@@ -114,22 +119,20 @@ def test_headroom_just_past_its_target_fails(target, margin, passing, failing):
 
 
 # SEARCH
-def test_noise_target_just_past_the_sized_figure_takes_a_larger_pair(tables, spec, narrow):
-    first = sizing.size_preamp(tables, spec.corners, narrow, quiet)
-    noise = max(float(result["noise_lsb"]) for _, result in first.corners.values())
+def test_noise_target_just_past_the_sized_figure_takes_a_larger_pair(tables, spec, narrow, sized_narrow):
+    noise = max(float(result["noise_lsb"]) for _, result in sized_narrow.corners.values())
     tighter = dataclasses.replace(narrow, noise_lsb=noise * (1 - 1e-3) * (1 + sizing.ROUNDING_MARGIN) ** -1)
     second = sizing.size_preamp(tables, spec.corners, tighter, quiet)
-    assert second.preamp.input_fingers > first.preamp.input_fingers
+    assert second.preamp.input_fingers > sized_narrow.preamp.input_fingers
     assert max(float(result["noise_lsb"]) for _, result in second.corners.values()) <= tighter.noise_lsb
 
 
-def test_sized_preamplifier_meets_its_target(tables, spec, narrow):
-    sized = sizing.size_preamp(tables, spec.corners, narrow, quiet)
-    for name, (point, result) in sized.corners.items():
+def test_sized_preamplifier_meets_its_target(narrow, sized_narrow):
+    for name, (point, result) in sized_narrow.corners.items():
         assert result["gain"] >= narrow.gain, name
         assert result["noise_lsb"] <= narrow.noise_lsb, name
         assert point["tail_margin_v"] >= narrow.tail_margin_v, name
-    assert sized.preamp.cross_fingers <= narrow.cross_ratio_max * sized.preamp.load_fingers
+    assert sized_narrow.preamp.cross_fingers <= narrow.cross_ratio_max * sized_narrow.preamp.load_fingers
 
 
 def test_unreachable_noise_is_an_error(tables, spec, narrow):
@@ -137,12 +140,11 @@ def test_unreachable_noise_is_an_error(tables, spec, narrow):
         sizing.size_preamp(tables, spec.corners, dataclasses.replace(narrow, noise_lsb=0.01), quiet)
 
 
-def test_design_section_reads_back(tables, spec, narrow):
-    sized = sizing.size_preamp(tables, spec.corners, narrow, quiet)
+def test_design_section_reads_back(narrow, sized_narrow):
     import tomllib
-    data = tomllib.loads(sizing.section(sized, narrow))
+    data = tomllib.loads(sizing.section(sized_narrow, narrow))
     parsed = comparator.parse(data["comparator"])
-    assert parsed.devices["input"].fingers == sized.preamp.input_fingers
+    assert parsed.devices["input"].fingers == sized_narrow.preamp.input_fingers
     assert parsed.devices["latch_input"] == narrow.latch["latch_input"]
     assert "at ss_hot, the worst corner" in data["comparator"]["sizing"]["noise_reason"]
 

@@ -175,9 +175,13 @@ def test_design_text_reads_back_and_repeats(spec):
     assert "9.00 um misses dnl in 1 of 40 sets" in texts[0]
 
 
+# The whole sizing takes about 4 minutes. make test leaves this test out, because make has just sized the design
+# and .ci/run compares that file with the committed one.
+@pytest.mark.sizing
 def test_committed_design_is_what_size_writes(tmp_path):
     from ciel_bridge.characterise import load
     from ciel_bridge.size import size
     out = tmp_path / "sar10.toml"
-    size(SPEC, load(ROOT / "build" / "kit"), out=out, root=ROOT, progress=lambda line: None)
+    size(SPEC, load(ROOT / "build" / "kit"), out=out, root=ROOT, progress=lambda line: None,
+         runs=tmp_path / "frontend")
     assert out.read_text() == (ROOT / "design" / "sar10.toml").read_text()

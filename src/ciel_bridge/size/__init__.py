@@ -1,4 +1,6 @@
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import annotate
@@ -95,19 +97,29 @@ def design_text(spec, chosen, candidates, mims, pelgrom_percent_um, comparator_t
     return text
 
 
-def size(spec_path, tables, out=None, root=None, progress=print):
+def size(spec_path, tables, out=None, root=None, progress=print, runs=None):
     spec = read(spec_path, root)
+    data = read_toml(spec.path, SpecError)
+    target = comparator.read_target(spec, data)
+    front_target = frontend.read_target(spec, data, read_toml(spec.limits_path, SpecError))
     mims = {corner.name: tables.mim(corner.name) for corner in spec.corners}
     pelgrom = tables.mim_mismatch.pelgrom_percent_um
-    candidates, chosen = size_dac(spec, mims, pelgrom, progress)
-    target = comparator.read_target(spec, read_toml(spec.path, SpecError))
-    sized = comparator.size_preamp(tables, spec.corners, target, progress)
-    text = design_text(spec, chosen, candidates, mims, pelgrom, comparator.section(sized, target))
-    data = read_toml(spec.path, SpecError)
-    front_target = frontend.read_target(spec, data, read_toml(spec.limits_path, SpecError))
-    folder = (Path(root) if root else Path.cwd()) / "build" / "size" / "frontend"
-    bootstrap, drivers, reasons = frontend.size_frontend(tables, spec, front_target, parse(tomllib.loads(text)),
-                                                          folder, progress)
+    folder = Path(runs) if runs else (Path(root) if root else Path.cwd()) / "build" / "size" / "frontend"
+    lock = threading.Lock()
+
+    def report(line):
+        with lock:
+            progress(line)
+
+    # The comparator search keeps one core busy in numpy while the front end mostly waits on ngspice, so it runs
+    # in a thread beside the DAC and the front end. Neither of those reads the comparator.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        preamp = pool.submit(comparator.size_preamp, tables, spec.corners, target, report)
+        candidates, chosen = size_dac(spec, mims, pelgrom, report)
+        dac_only = parse(tomllib.loads(design_text(spec, chosen, candidates, mims, pelgrom)))
+        bootstrap, drivers, reasons = frontend.size_frontend(tables, spec, front_target, dac_only, folder, report)
+        sized = preamp.result()
+
     text = design_text(spec, chosen, candidates, mims, pelgrom,
                        comparator.section(sized, target) + frontend.section(bootstrap, drivers, reasons))
     out = Path(out) if out else (Path(root) if root else Path.cwd()) / "design" / f"{spec.name}.toml"

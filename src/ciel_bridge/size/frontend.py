@@ -507,11 +507,16 @@ def size_switch(tables, spec, target, cdac_text, tg_fingers, probes, folder, pro
     until every case meets the target.
     """
     corner = next(corner for corner in spec.corners if corner.name == target.track_corner)
+    samplers = {}
 
+    # Cb is fitted once for each switch, because the chosen one is run again on every case
     def sampler(fingers):
-        trial = bootstrap_set(tg_fingers, fingers, 8.0)
-        side, ratio, to_ground, to_input, peak = size_cb(tables, spec, target, trial, Path(folder) / f"cb_{fingers}")
-        return replace(trial, cb_w_um=side, cb_l_um=side), ratio, to_ground, to_input, peak
+        if fingers not in samplers:
+            trial = bootstrap_set(tg_fingers, fingers, 8.0)
+            side, ratio, to_ground, to_input, peak = size_cb(tables, spec, target, trial,
+                                                             Path(folder) / f"cb_{fingers}")
+            samplers[fingers] = replace(trial, cb_w_um=side, cb_l_um=side), ratio, to_ground, to_input, peak
+        return samplers[fingers]
 
     def evaluate(fingers, cases=probes, label="probe"):
         bootstrap, ratio, to_ground, to_input, peak = sampler(fingers)
