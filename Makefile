@@ -9,6 +9,8 @@ EXTRACTION := design/sar10.extraction.toml
 EXTRACTED := build/signoff/sar10/netlists/cdac.spice
 PASSES := 6
 WORKERS ?= 2
+# Tests are spread by file, so that one worker owns the characterise tests, which rewrite build/kit, and each
+# layout fixture is drawn once.
 PYTEST := $(BIN)/python -m pytest -q -n $(WORKERS) --dist loadfile
 STAMPS := build/stamps
 
