@@ -185,3 +185,32 @@ def test_committed_design_is_what_size_writes(tmp_path):
     size(SPEC, load(ROOT / "build" / "kit"), out=out, root=ROOT, progress=lambda line: None,
          runs=tmp_path / "frontend")
     assert out.read_text() == (ROOT / "design" / "sar10.toml").read_text()
+
+
+def test_a_comparator_that_cant_be_sized_stops_sizing(tmp_path, monkeypatch):
+    """The comparator search runs beside the front end, so its error must still reach the caller."""
+    import ciel_bridge.size as package
+    from ciel_bridge.characterise import load
+    whole_dac = package.size_dac
+    designs = []
+
+    def one_unit(spec, *args):
+        return whole_dac(dataclasses.replace(spec, unit_sides_um=(9.25,)), *args)
+
+    def no_preamplifier(*args):
+        raise SpecError("comparator: no preamplifier in the search meets gain, noise and headroom at every corner")
+
+    def front_end(tables, spec, target, design, folder, progress):
+        designs.append(design)
+        return None, None, {}
+
+    monkeypatch.setattr(package, "size_dac", one_unit)
+    monkeypatch.setattr(package.comparator, "size_preamp", no_preamplifier)
+    monkeypatch.setattr(package.frontend, "size_frontend", front_end)
+    out = tmp_path / "sar10.toml"
+    with pytest.raises(SpecError, match="no preamplifier"):
+        package.size(SPEC, load(ROOT / "build" / "kit"), out=out, root=ROOT, progress=lambda line: None,
+                     runs=tmp_path / "frontend")
+    assert [design.comparator for design in designs] == [None]
+    assert designs[0].unit.w_um == 9.25
+    assert not out.exists()

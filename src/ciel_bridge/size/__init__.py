@@ -112,7 +112,8 @@ def size(spec_path, tables, out=None, root=None, progress=print, runs=None):
             progress(line)
 
     # The comparator search keeps one core busy in numpy while the front end mostly waits on ngspice, so it runs
-    # in a thread beside the DAC and the front end. Neither of those reads the comparator.
+    # in a thread beside the DAC and the front end, neither of which reads it. A comparator target that can't be
+    # met is therefore reported only once the front end is sized.
     with ThreadPoolExecutor(max_workers=1) as pool:
         preamp = pool.submit(comparator.size_preamp, tables, spec.corners, target, report)
         candidates, chosen = size_dac(spec, mims, pelgrom, report)
