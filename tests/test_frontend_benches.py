@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, edited, run_ngspice
@@ -15,7 +16,7 @@ from ciel_bridge.netlist import cdac_netlist
 
 TRACKING_COMMAND = ROOT / "benches" / "tracking.py"
 SETTLING_COMMAND = ROOT / "benches" / "driver_settling.py"
-LEAKAGE_POST = ROOT / "benches" / "leakage.py"
+LEAKAGE_COMMAND = ROOT / "benches" / "leakage.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 LSB = 1.5625e-3
 
@@ -26,26 +27,6 @@ TRACKING_CASES = [(old, final, skew) for old in OLD for final in FINAL for skew 
 PATHS = (1022, 0, 682, 340)
 SETTLING_CASES = [(path, bit) for path in PATHS for bit in range(8, -1, -1)]
 LEAKAGE_CASES = ("1.0", "0.2")
-
-
-def run_post(script, folder, log=None):
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def printed(result):
-    """The figures and the plain lines of a post script that passed."""
-    assert result.returncode == 0, result.stderr
-    found, plain = {}, []
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-        else:
-            plain.append(line)
-    return found, plain
 
 
 def assert_failed(result):
@@ -182,6 +163,35 @@ def test_settling_figure_fails_on_a_garbled_log(log):
         bench.read_settling([log])
 
 
+def word(sources, time):
+    """The code on D9 to D0 at `time`, each bit high above half the supply."""
+    code = 0
+    for bit in range(10):
+        points = sources[f"vd{bit}"]
+        times, levels = zip(*points)
+        code |= (float(np.interp(time, times, levels)) > 0.6) << bit
+    return code
+
+
+@pytest.mark.parametrize("path", PATHS)
+def test_settling_sources_step_each_path_through_its_codes(path):
+    corner = Corner("ss_hot", 1.08, 1.0, 0.2, 0.6, ROOT, ROOT, ROOT)
+    sources = bench.settling_sources(corner, path)
+    assert word(sources, 0) == 512
+    for bit in bench.BITS:
+        edge = bench.edge_ns(bit) * 1e-9
+        before, after = bench.codes(path, bit)
+        assert word(sources, edge - 1e-12) == before, bit
+        assert word(sources, edge + 0.1e-9 + 1e-12) == after, bit
+    assert word(sources, bench.settling_stop() * 1e-9) == path | 1
+
+
+def test_the_settled_reference_comes_before_the_next_edge():
+    assert bench.edge_ns(7) - bench.edge_ns(8) == bench.CYCLE_NS == 8
+    assert bench.SETTLED_NS + 0.05 < bench.CYCLE_NS
+    assert bench.settling_stop() == pytest.approx(bench.edge_ns(0) + bench.SETTLED_NS + 0.5)
+
+
 # JOINED FINGERS
 
 FINGERS = """* fingers of a made-up cell
@@ -255,6 +265,30 @@ def test_ngspice_honours_m_on_the_kit_devices(tmp_path):
     assert one == pytest.approx(four, rel=1e-9) and abs(one) > 1e-5
 
 
+def test_alter_of_a_pwl_source_runs_as_a_fresh_deck(tmp_path):
+    """The benches change their sources between cases with alter; the second case must read as if it had a deck
+    of its own, edges and all."""
+    def deck(first, second=None):
+        lines = ["* pwl source altered", ".lib cornerMOSlv.lib mos_tt", f"vg g 0 pwl({first})", "vdd vdd 0 1.2",
+                 "rl vdd d 10k", "cl d 0 20f", "XM d g 0 0 sg13_lv_nmos w=1u l=0.13u", ".control"]
+        cases = [first] if second is None else [first, second]
+        for index, points in enumerate(cases):
+            lines += [f"alter @vg[pwl] = [ {points} ]", "tran 5p 3n 0 20p",
+                      f"meas tran mid{index} find v(d) at=1.3n", f"meas tran late{index} find v(d) at=2.5n"]
+        return "\n".join(lines + [".endc", ".end"])
+
+    def measures(output):
+        return {name: float(value) for name, value in re.findall(r"^(mid\d|late\d)\s+=\s+(\S+)", output, re.M)}
+
+    first, second = "0 0 1n 0 1.1n 1.2", "0 0 1.2n 0 1.4n 0.9 2n 0.9 2.05n 0"
+    altered = measures(run_ngspice(deck(first, second), tmp_path / "altered")[1])
+    fresh = measures(run_ngspice(deck(second), tmp_path / "fresh")[1])
+    assert len(altered) == 4 and len(fresh) == 2
+    assert altered["mid1"] != pytest.approx(altered["mid0"], rel=1e-3)
+    assert altered["mid1"] == pytest.approx(fresh["mid0"], rel=1e-9)
+    assert altered["late1"] == pytest.approx(fresh["late0"], rel=1e-9)
+
+
 def fingered(schematic):
     """The schematic with every device of ng fingers written as single fingers, turned round in turn, with
     end fingers carrying larger source and drain areas, as an extraction lists them."""
@@ -308,7 +342,8 @@ def command_environment(tmp_path, netlist_text):
             "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "own.spice")}
 
 
-@pytest.mark.parametrize("command, cell", [(TRACKING_COMMAND, "bootstrap"), (SETTLING_COMMAND, "drivers")])
+@pytest.mark.parametrize("command, cell", [(TRACKING_COMMAND, "bootstrap"), (SETTLING_COMMAND, "drivers"),
+                                           (LEAKAGE_COMMAND, "bootstrap")])
 @pytest.mark.parametrize("damage", ["no netlist variable", "netlist file", "schematic", "garbled", "other cell"])
 def test_the_commands_exit_non_zero_on_missing_or_garbled_input(tmp_path, command, cell, damage):
     own = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
@@ -335,19 +370,52 @@ def test_the_commands_exit_non_zero_on_missing_or_garbled_input(tmp_path, comman
     assert f"{command.stem}:" in result.stderr
 
 
+def corner_for(tmp_path, name="tt", vdd=1.2, cell="bootstrap"):
+    environment = command_environment(tmp_path, (ROOT / "build" / "netlist" / f"{cell}.spice").read_text())
+    return Corner(name, vdd, 1.0, 0.2, 0.6, tmp_path / "run", tmp_path / "header.spice",
+                  Path(environment["SIGNOFF_NETLIST"]))
+
+
 def test_a_deck_holds_the_joined_cell_and_the_other_schematics(tmp_path):
-    environment = command_environment(tmp_path, (ROOT / "build" / "netlist" / "bootstrap.spice").read_text())
-    corner = Corner("tt", 1.2, 1.0, 0.2, 0.6, tmp_path / "run", tmp_path / "header.spice",
-                    Path(environment["SIGNOFF_NETLIST"]))
+    corner = corner_for(tmp_path)
     paths, subckts, _, _ = bench.netlists(corner, "bootstrap", corner.folder, ROOT)
     assert [path.name for path in paths] == ["bootstrap.joined.spice", "drivers.spice", "cdac.spice"]
     deck = bench.tracking_deck(corner, paths, subckts, bench.tracking_cases("tt")[:1])
     assert f'.include "{tmp_path / "header.spice"}"' in deck
-    assert deck.count("\ntran 20p 34n") == 1 and "alterparam vfinal = 0.6" in deck
+    assert deck.count("\ntran 20p 34n") == 1 and ".param vold = 0.18" in deck
+    assert "alter @vinp[pwl] = [ 0 0.18 7e-09 0.18 7.1e-09 0.6 ]" in deck
     assert "xsp vdd vss vinp topp sample boost bootstrap" in deck
+    assert "\nreset\n" not in deck and "alterparam" not in deck
 
 
-# LEAKAGE POST
+def test_each_old_sample_runs_in_its_own_deck():
+    parts = bench.by_old_sample(bench.tracking_cases("ss_cold"))
+    assert [len(part) for part in parts] == [16, 16]
+    assert [{old for old, _, _ in part} for part in parts] == [{"0.18"}, {"1.02"}]
+    parts = bench.by_old_sample(bench.tracking_cases("ff_hot"))
+    assert [len(part) for part in parts] == [6, 2]
+    assert sorted(case for part in parts for case in part) == sorted(bench.tracking_cases("ff_hot"))
+
+
+def test_a_tracking_deck_of_two_old_samples_fails(tmp_path):
+    corner = corner_for(tmp_path)
+    paths, subckts, _, _ = bench.netlists(corner, "bootstrap", corner.folder, ROOT)
+    with pytest.raises(BenchError, match="one old sample"):
+        bench.tracking_deck(corner, paths, subckts, [("0.18", "0.8", "0.2n"), ("1.02", "0.8", "0.2n")])
+
+
+@pytest.mark.parametrize("skew, fall", [("-0.2n", 31.8e-9), ("0.2n", 32.2e-9)])
+def test_tracking_sources_step_the_input_and_skew_boost(skew, fall):
+    corner = Corner("ss_cold", 1.08, 1.0, 0.2, 0.6, ROOT, ROOT, ROOT)
+    sources = bench.tracking_sources(corner, ("1.02", "0.4", skew))
+    assert sources["vinp"] == [(0, 1.02), (7e-9, 1.02), (pytest.approx(7.1e-9), 0.4)]
+    assert [level for _, level in sources["vinn"]] == pytest.approx([0.18, 0.18, 0.8])
+    times, levels = zip(*sources["vboost"])
+    assert times == pytest.approx((0, 15e-9, 15.1e-9, fall, fall + 0.1e-9))
+    assert levels == (0, 0, 1.08, 1.08, 0)
+
+
+# LEAKAGE FIGURES
 
 def leakage_log(drift=None, step=None, cases=LEAKAGE_CASES):
     drift, step = drift or {}, step or {}
@@ -356,25 +424,22 @@ def leakage_log(drift=None, step=None, cases=LEAKAGE_CASES):
     return "\n".join(lines) + "\n"
 
 
-def test_leakage_post_prints_a_figure_just_past_the_limit(tmp_path):
-    found, plain = printed(run_post(LEAKAGE_POST, tmp_path, leakage_log({"0.2": 0.1001})))
-    assert found["drift_lsb"] == pytest.approx(0.1001) and found["drift_lsb"] > 0.1
-    assert plain[0] == "worst drift with VINP at 0.2 V"
+def test_leakage_figure_just_past_the_limit():
+    figure, lines = bench.leakage_figures(bench.read_leakage([leakage_log({"0.2": 0.1001})]))
+    assert figure == pytest.approx(0.1001) and figure > 0.1
+    assert lines[0] == "worst drift with VINP at 0.2 V"
 
 
 @pytest.mark.parametrize("first, second", [(0.03, 0.02), (0.02, 0.03)])
-def test_leakage_post_takes_the_worst_case(tmp_path, first, second):
-    log = leakage_log({"1.0": first, "0.2": second}, {"1.0": -second, "0.2": first})
-    found, plain = printed(run_post(LEAKAGE_POST, tmp_path, log))
-    assert found["drift_lsb"] == pytest.approx(0.03)
+def test_leakage_figure_takes_the_worst_case_over_both_runs(first, second):
+    drift, step = {"1.0": first, "0.2": second}, {"1.0": -second, "0.2": first}
+    logs = [leakage_log(drift, step, cases=("1.0",)), leakage_log(drift, step, cases=("0.2",))]
+    figure, lines = bench.leakage_figures(bench.read_leakage(logs))
+    assert figure == pytest.approx(0.03)
     worst = "1.0" if first > second else "0.2"
     other = "0.2" if first > second else "1.0"
-    assert plain == [f"worst drift with VINP at {worst} V",
+    assert lines == [f"worst drift with VINP at {worst} V",
                      f"largest input step through the open switches 0.03 LSB, VINP at {other} V"]
-
-
-def test_leakage_post_fails_without_a_log(tmp_path):
-    assert_failed(run_post(LEAKAGE_POST, tmp_path))
 
 
 @pytest.mark.parametrize("log", [
@@ -382,9 +447,21 @@ def test_leakage_post_fails_without_a_log(tmp_path):
     leakage_log() + "case input 0.2: drift 0.01 LSB, input step 0.02 LSB\n",
     leakage_log().replace("drift 0.01 LSB", "drift nan LSB", 1),
     leakage_log().replace(", input step 0.02 LSB", "", 1),
-], ids=["missing case", "twice", "nan", "truncated"])
-def test_leakage_post_fails_on_a_garbled_log(tmp_path, log):
-    assert_failed(run_post(LEAKAGE_POST, tmp_path, log))
+    leakage_log() + "case input 0.6: drift 0.01 LSB, input step 0.02 LSB\n",
+    "",
+], ids=["missing case", "twice", "nan", "truncated", "unknown case", "empty"])
+def test_leakage_figure_fails_on_a_garbled_log(log):
+    with pytest.raises(BenchError):
+        bench.read_leakage([log])
+
+
+def test_each_leakage_case_runs_in_its_own_deck(tmp_path):
+    corner = corner_for(tmp_path, "ff_hot", 1.32)
+    paths, subckts, _, _ = bench.netlists(corner, "bootstrap", corner.folder, ROOT)
+    deck = bench.leakage_deck(corner, paths, subckts, "0.2")
+    assert deck.count("\ntran ") == 1 and ".param vfinal = 0.2" in deck and ".option trtol=0.1" in deck
+    assert "xdrv vdd vss vrefp vrefn sample d9" in deck and "xsn vdd vss vinn topn sample boost bootstrap" in deck
+    assert "\nreset\n" not in deck and "alterparam" not in deck
 
 
 # TRACKING AGAINST A HAND TIME CONSTANT

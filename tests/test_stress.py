@@ -392,3 +392,13 @@ def test_two_chains_keep_the_larger_voltage_in_either_order(first, second, expec
     two = [bench.Worst(second, "xsp.x1 (chain 2)", "|Vgs|", 2e-9), bench.Worst(0.5, "xsp.x2", "|Vds|", 0.0)]
     found = bench.merged(one, two)
     assert found[0].value == expected and found[1].value == 0.5
+
+
+def test_the_deck_leaves_the_step_to_truncation_error_control():
+    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bootstrap", "drivers", "cdac")]
+    subckts = bench.read_netlists(netlists)
+    placed = bench.instances()
+    nodes = bench.saved_nodes(bench.top_devices(subckts, placed))
+    text, stop = bench.deck(CORNER, subckts, netlists, placed, nodes, bench.schedule()[:2])
+    assert ".option rshunt=1e+12 trtol=0.1" in text.splitlines()
+    assert f"tran 1e-11 {stop:.6e} 0 1e-09" in text.splitlines()

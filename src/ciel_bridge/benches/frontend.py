@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import spice
 from ..runlog import NUMBER
-from .stress import FATAL, NMOS, PMOS, BenchError, instances, logical_lines, read_netlists
+from .stress import FATAL, NMOS, PMOS, TRTOL, BenchError, instances, logical_lines, read_netlists
 
 CELLS = ("bootstrap", "drivers", "cdac")
 SCHEMATIC = "build/netlist/{cell}.spice"
@@ -13,6 +13,11 @@ WORKERS = 2
 # The largest transient step. 100 ps moved a driver-settling figure of 3 LSB by 0.02 LSB against 20 ps, at a
 # fifth of the time.
 MAX_STEP = "100p"
+# The hold drift is a few tens of microvolts, so the leakage run leaves the step to truncation error control at
+# the stress bench's tolerance, up to 1 ns in hold. Under the default tolerance a 100 ps step read 0.03 LSB of
+# drift where 20 ps read 0.007 LSB.
+TOLERANCE = f".option trtol={TRTOL:g}"
+LEAKAGE_STEP = "1n"
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -151,6 +156,23 @@ def top_lines(subckts):
 
 # RUNS
 
+NODES = {"vinp": "vinp", "vinn": "vinn", "vboost": "boost", **{f"vd{bit}": f"d{bit}" for bit in range(10)}}
+
+
+def pwl(points):
+    return " ".join(f"{value:.9g}" for point in points for value in point)
+
+
+def source_lines(sources):
+    return [f"{source} {NODES[source]} 0 PWL({pwl(points)})" for source, points in sources.items()]
+
+
+def alter_lines(sources):
+    """Lines that set each source's waveform in place. A case set this way runs as in a deck of its own, without
+    the reset after alterparam, which parses the deck and the kit's model files again (1.4 s a case)."""
+    return [f"alter @{source}[pwl] = [ {pwl(points)} ]" for source, points in sources.items()]
+
+
 def split(cases, parts=WORKERS):
     """The cases dealt out in turn, so the parts differ by one case at most."""
     return [cases[index::parts] for index in range(parts) if cases[index::parts]]
@@ -223,16 +245,13 @@ FEW_TRACKING = [(old, final, skew) for old, final in LARGEST for skew in SKEW]
 SLOWEST = "ss_cold"
 TRACKING_STOP = "34n"
 HELD_DELAY = "1n"
+EDGE = 0.1e-9
+SAMPLE_RISE = 7e-9
+BOOST_RISE = SAMPLE_RISE + 8e-9
+SAMPLE_FALL = SAMPLE_RISE + 25e-9
 
-TRACKING_STIMULUS = """.param vfinal = 0.3
-.param vold = 0.18
-.param skew = -0.2n
-.param tedge = 0.1n
-.param tcode = 1n
-.param tsample = 7n
+TRACKING_STIMULUS = """.param tcode = 1n
 .param treturn = {tsample - 4.5n}
-.param tboost = {tsample + 8n}
-.param tfall = {tsample + 25n}
 * an old sample below VCM ends its conversion at D = 1023, one above it at D = 0
 .param dold = {vold < vcm ? vdd : 0}
 
@@ -243,14 +262,8 @@ VREFP VREFP 0 {vrefp}
 VREFN VREFN 0 {vrefn}
 VCM VCM 0 {vcm}
 
-* INPUTS
-* The input moves from the old sample to its final value as SAMPLE rises.
-VINP VINP 0 PWL(0 {vold} {tsample} {vold} {tsample + tedge} {vfinal})
-VINN VINN 0 PWL(0 {2*vcm - vold} {tsample} {2*vcm - vold} {tsample + tedge} {2*vcm - vfinal})
-
 * CONTROL
 VSAMPLE SAMPLE 0 PWL(0 0 {tsample} 0 {tsample + tedge} {vdd} {tfall} {vdd} {tfall + tedge} 0)
-VBOOST BOOST 0 PWL(0 0 {tboost} 0 {tboost + tedge} {vdd} {tfall + skew} {vdd} {tfall + skew + tedge} 0)
 
 * CODE
 * Midscale at the start, the old sample's code from tcode, then the return in two steps.
@@ -303,13 +316,28 @@ def list_tracking(cases):
     return f"{len(cases)} cases: {words}; BOOST falling {edges} SAMPLE"
 
 
-def tracking_control(cases, extra=(), saves=()):
+def seconds(text):
+    return float(text.rstrip("n")) * 1e-9
+
+
+def tracking_sources(corner, case):
+    """{source: points} of the sources that change from case to case. The input moves from the old sample to
+    its final value as SAMPLE rises."""
+    old, final, skew = float(case[0]), float(case[1]), seconds(case[2])
+    vinp = [(0, old), (SAMPLE_RISE, old), (SAMPLE_RISE + EDGE, final)]
+    boost_fall = SAMPLE_FALL + skew
+    return {"vinp": vinp,
+            "vinn": [(time, 2 * corner.vcm - level) for time, level in vinp],
+            "vboost": [(0, 0), (BOOST_RISE, 0), (BOOST_RISE + EDGE, corner.vdd), (boost_fall, corner.vdd),
+                       (boost_fall + EDGE, 0)]}
+
+
+def tracking_control(corner, cases, extra=(), saves=()):
     lines = [".control", "save v(topp) v(topn) v(vinp) v(vinn) v(brp) v(brn) v(boost) v(sample) v(vdd) v(vrefp) "
              "v(vrefn)" + "".join(f" {save}" for save in saves)]
     for case in cases:
-        old, final, skew = case
+        lines += alter_lines(tracking_sources(corner, case))
         lines += [
-            f"alterparam vold = {old}", f"alterparam vfinal = {final}", f"alterparam skew = {skew}", "reset",
             # the end covers SAMPLE falling at 32 ns, 0.2 ns of skew, and the held instant 1 ns later
             f"tran 20p {TRACKING_STOP} 0 {MAX_STEP}",
             "let vhalf = v(vdd)[0] / 2",
@@ -345,10 +373,25 @@ def tracking_control(cases, extra=(), saves=()):
 
 
 def tracking_deck(corner, paths, subckts, cases, extra=(), saves=()):
+    """The cases of one old sample, which the initial condition sets; they differ in the input and BOOST only."""
+    olds = {old for old, _, _ in cases}
+    if len(olds) != 1:
+        raise BenchError(f"a tracking deck holds the cases of one old sample, not {len(olds)}")
     lines = [f"* sampler tracking, node-B reset and held error at {corner.name}", f'.include "{corner.header}"',
-             *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts), TRACKING_STIMULUS,
-             *tracking_control(cases, extra, saves), ".end"]
+             *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts),
+             f".param vold = {cases[0][0]}", f".param tedge = {EDGE:g}", f".param tsample = {SAMPLE_RISE:g}",
+             f".param tfall = {SAMPLE_FALL:g}", TRACKING_STIMULUS, "* INPUTS AND BOOST",
+             *source_lines(tracking_sources(corner, cases[0])),
+             *tracking_control(corner, cases, extra, saves), ".end"]
     return "\n".join(lines) + "\n"
+
+
+def by_old_sample(cases):
+    """The cases in one part for each old sample, which the deck's initial condition holds."""
+    parts = {}
+    for case in cases:
+        parts.setdefault(case[0], []).append(case)
+    return list(parts.values())
 
 
 def read_tracking(texts, cases):
@@ -388,7 +431,7 @@ def tracking(corner, root=Path(".")):
     folder = Path(corner.folder)
     paths, subckts, before, after = netlists(corner, "bootstrap", folder, root)
     cases = tracking_cases(corner.name)
-    decks = [tracking_deck(corner, paths, subckts, part) for part in split(cases)]
+    decks = [tracking_deck(corner, paths, subckts, part) for part in by_old_sample(cases)]
     found = read_tracking(run_decks(decks, folder), cases)
     return cases, found, before, after
 
@@ -397,33 +440,11 @@ def tracking(corner, root=Path(".")):
 
 PATHS = (1022, 0, 682, 340)
 BITS = tuple(range(8, -1, -1))
-SETTLING_STOP = "199n"
+FIRST_EDGE_NS = 1
+CYCLE_NS = 8
+SETTLED_NS = 7.5             # after the D edge, the reference the error is taken against
 
-SETTLING_STIMULUS = """* Bit j of path is 1 where the trial of bit j is kept; a rejected trial switches back as the next bit is set.
-.param path = 1022
-.param tedge = 0.1n
-.param tfirst = 1n
-.param tcycle = 22n
-.param keep9 = {floor(path/512) - 2*floor(path/1024)}
-.param keep8 = {floor(path/256) - 2*floor(path/512)}
-.param keep7 = {floor(path/128) - 2*floor(path/256)}
-.param keep6 = {floor(path/64) - 2*floor(path/128)}
-.param keep5 = {floor(path/32) - 2*floor(path/64)}
-.param keep4 = {floor(path/16) - 2*floor(path/32)}
-.param keep3 = {floor(path/8) - 2*floor(path/16)}
-.param keep2 = {floor(path/4) - 2*floor(path/8)}
-.param keep1 = {floor(path/2) - 2*floor(path/4)}
-.param t8 = {tfirst}
-.param t7 = {tfirst + tcycle}
-.param t6 = {tfirst + 2*tcycle}
-.param t5 = {tfirst + 3*tcycle}
-.param t4 = {tfirst + 4*tcycle}
-.param t3 = {tfirst + 5*tcycle}
-.param t2 = {tfirst + 6*tcycle}
-.param t1 = {tfirst + 7*tcycle}
-.param t0 = {tfirst + 8*tcycle}
-
-* SUPPLIES AND REFERENCES
+SETTLING_STIMULUS = """* SUPPLIES AND REFERENCES
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 VREFP VREFP 0 {vrefp}
@@ -438,40 +459,50 @@ VINN VINN VCM 0
 VSAMPLE SAMPLE 0 0
 VBOOST BOOST 0 0
 .ic v(TOPP)={vcm} v(TOPN)={vcm} v(BRP)={vrefn} v(BRN)={vrefp}
-
-* CODE
-* Bit j is set at tj and keeps its value or clears at the next edge.
-VD9 D9 0 PWL(0 {vdd} {t8} {vdd} {t8 + tedge} {keep9*vdd})
-VD8 D8 0 PWL(0 0 {t8} 0 {t8 + tedge} {vdd} {t7} {vdd} {t7 + tedge} {keep8*vdd})
-VD7 D7 0 PWL(0 0 {t7} 0 {t7 + tedge} {vdd} {t6} {vdd} {t6 + tedge} {keep7*vdd})
-VD6 D6 0 PWL(0 0 {t6} 0 {t6 + tedge} {vdd} {t5} {vdd} {t5 + tedge} {keep6*vdd})
-VD5 D5 0 PWL(0 0 {t5} 0 {t5 + tedge} {vdd} {t4} {vdd} {t4 + tedge} {keep5*vdd})
-VD4 D4 0 PWL(0 0 {t4} 0 {t4 + tedge} {vdd} {t3} {vdd} {t3 + tedge} {keep4*vdd})
-VD3 D3 0 PWL(0 0 {t3} 0 {t3 + tedge} {vdd} {t2} {vdd} {t2 + tedge} {keep3*vdd})
-VD2 D2 0 PWL(0 0 {t2} 0 {t2 + tedge} {vdd} {t1} {vdd} {t1 + tedge} {keep2*vdd})
-VD1 D1 0 PWL(0 0 {t1} 0 {t1 + tedge} {vdd} {t0} {vdd} {t0 + tedge} {keep1*vdd})
-VD0 D0 0 PWL(0 0 {t0} 0 {t0 + tedge} {vdd})
 """
+
+
+def edge_ns(bit):
+    """The start of the D edge at which `bit` is tried."""
+    return FIRST_EDGE_NS + (8 - bit) * CYCLE_NS
+
+
+def settling_sources(corner, path):
+    """{source: points} of D9 to D0 on a conversion path. Bit j is set at its edge and keeps its value or clears
+    at the next one, as bit j of the path says."""
+    high = corner.vdd
+    sources = {}
+    for bit in range(9, -1, -1):
+        points = [(0, high if bit == 9 else 0)]
+        if bit < 9:
+            start = edge_ns(bit) * 1e-9
+            points += [(start, 0), (start + EDGE, high)]
+        if bit > 0:
+            start = edge_ns(bit - 1) * 1e-9
+            points += [(start, high), (start + EDGE, high * ((path >> bit) & 1))]
+        sources[f"vd{bit}"] = points
+    return sources
+
 
 SETTLING_CASE = re.compile(r"case (?P<case>path \d+ bit \d+): error (?P<error>\S+) LSB")
 
 
-def settling_control(paths):
+def settling_control(corner, paths):
     lines = [".control", "save v(topp) v(topn) v(vrefp) v(vrefn) v(tsettle)"]
     for path in paths:
+        lines += alter_lines(settling_sources(corner, path))
         lines += [
-            f"alterparam path = {path}", "reset",
-            # the edge times repeat tfirst, tcycle and tedge
-            f"tran 20p {SETTLING_STOP} 0 {MAX_STEP}",
+            f"tran 20p {settling_stop():g}n 0 {MAX_STEP}",
             "let lsb = 2 * (v(vrefp)[0] - v(vrefn)[0]) / 1024",
             "let tsettle = v(tsettle)[0]",
             "let top = v(topp) - v(topn)",
         ]
         for bit in BITS:
             lines += [
-                f"let edge = 1n + {8 - bit} * 22n + 0.05n",
+                # the middle of the D edge
+                f"let edge = {edge_ns(bit) + EDGE * 0.5e9:g}n",
                 "let early = edge + tsettle",
-                "let late = edge + 21.5n",
+                f"let late = edge + {SETTLED_NS}n",
                 "meas tran at_tsettle find top at=$&early",
                 "meas tran settled find top at=$&late",
                 "let error_lsb = abs(at_tsettle - settled) / lsb",
@@ -483,10 +514,16 @@ def settling_control(paths):
     return lines + [".endc"]
 
 
+def settling_stop():
+    """The end of the transient in ns, 0.5 ns after the last bit's settled reference."""
+    return edge_ns(0) + SETTLED_NS + 0.5
+
+
 def settling_deck(corner, paths, subckts, conversion_paths):
     lines = [f"* bit driver settling at tsettle at {corner.name}", f'.include "{corner.header}"',
              *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts), SETTLING_STIMULUS,
-             *settling_control(conversion_paths), ".end"]
+             "* CODE", *source_lines(settling_sources(corner, conversion_paths[0])),
+             *settling_control(corner, conversion_paths), ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -521,3 +558,108 @@ def settling(corner, root=Path(".")):
     paths, subckts, before, after = netlists(corner, "drivers", folder, root)
     decks = [settling_deck(corner, paths, subckts, part) for part in split(list(PATHS))]
     return read_settling(run_decks(decks, folder)), before, after
+
+
+# HOLD LEAKAGE
+
+LEAKAGE_FINAL = ("1.0", "0.2")
+LEAKAGE_STOP = "103n"
+
+LEAKAGE_STIMULUS = """.param tedge = 0.1n
+.param tsample = 1n
+.param tboost = {tsample + 8n}
+.param tfall = {tsample + 25n}
+* The inputs move within the first nanosecond of hold, so that their step through the open switches'
+* capacitance is over before the drift window starts.
+.param tmove = {tfall + 0.4n}
+
+* SUPPLIES AND REFERENCES
+VVDD VDD 0 {vdd}
+VVSS VSS 0 0
+VREFP VREFP 0 {vrefp}
+VREFN VREFN 0 {vrefn}
+VCM VCM 0 {vcm}
+
+* INPUTS
+VINP VINP 0 PWL(0 {vcm} {tmove} {vcm} {tmove + tedge} {vfinal})
+VINN VINN 0 PWL(0 {vcm} {tmove} {vcm} {tmove + tedge} {2*vcm - vfinal})
+
+* CONTROL
+VSAMPLE SAMPLE 0 PWL(0 0 {tsample} 0 {tsample + tedge} {vdd} {tfall} {vdd} {tfall + tedge} 0)
+VBOOST BOOST 0 PWL(0 0 {tboost} 0 {tboost + tedge} {vdd} {tfall} {vdd} {tfall + tedge} 0)
+
+* CODE
+* Midscale throughout.
+VD9 D9 0 {vdd}
+VD8 D8 0 0
+VD7 D7 0 0
+VD6 D6 0 0
+VD5 D5 0 0
+VD4 D4 0 0
+VD3 D3 0 0
+VD2 D2 0 0
+VD1 D1 0 0
+VD0 D0 0 0
+
+* HOLD AT THE START
+.ic v(TOPP)={vcm} v(TOPN)={vcm} v(BRP)={vrefn} v(BRN)={vrefp}
+"""
+
+LEAKAGE_CASE = re.compile(r"case (?P<case>input \S+): drift (?P<drift>\S+) LSB, input step (?P<step>\S+) LSB")
+
+
+def leakage_control(final):
+    return [
+        ".control",
+        "save v(topp) v(topn) v(boost) v(vdd) v(vrefp) v(vrefn)",
+        f"tran 20p {LEAKAGE_STOP} 0 {LEAKAGE_STEP}",
+        "let lsb = 2 * (v(vrefp)[0] - v(vrefn)[0]) / 1024",
+        "let vhalf = v(vdd)[0] / 2",
+        "let top = v(topp) - v(topn)",
+        "meas tran instant when v(boost)=$&vhalf fall=1",
+        "let before = instant + 0.3n",
+        "let start = instant + 1n",
+        "let stop = start + 75n",
+        "meas tran top_before find top at=$&before",
+        "meas tran top_start find top at=$&start",
+        "meas tran top_high max top from=$&start to=$&stop",
+        "meas tran top_low min top from=$&start to=$&stop",
+        "let drift_lsb = max(abs(top_high - top_start), abs(top_low - top_start)) / lsb",
+        "let step_lsb = (top_start - top_before) / lsb",
+        f'echo "case input {final}: drift $&drift_lsb LSB, input step $&step_lsb LSB"',
+        ".endc",
+    ]
+
+
+def leakage_deck(corner, paths, subckts, final):
+    lines = [f"* hold drift of the sampled top plates at {corner.name}", f'.include "{corner.header}"',
+             *(f'.include "{Path(path).resolve()}"' for path in paths), *top_lines(subckts),
+             TOLERANCE, f".param vfinal = {final}", LEAKAGE_STIMULUS, *leakage_control(final), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def describe_leakage(final):
+    return f"with VINP at {final} V"
+
+
+def read_leakage(texts, finals=LEAKAGE_FINAL):
+    """(drift, input step) in LSB of each full-scale input; the step keeps its sign."""
+    expected = {f"input {final}": final for final in finals}
+    found = read_cases(texts, LEAKAGE_CASE, expected, describe_leakage)
+    return {final: (figures["drift"], figures["step"]) for final, figures in found.items()}
+
+
+def leakage_figures(found):
+    """The largest drift and the lines naming its case and the largest input step."""
+    drift = worst({final: {"drift": drift} for final, (drift, _) in found.items()}, "drift")
+    step = worst({final: {"step": abs(step)} for final, (_, step) in found.items()}, "step")
+    return found[drift][0], [f"worst drift {describe_leakage(drift)}",
+                             f"largest input step through the open switches {abs(found[step][1]):.3g} LSB, "
+                             f"VINP at {step} V"]
+
+
+def leakage(corner, root=Path(".")):
+    folder = Path(corner.folder)
+    paths, subckts, before, after = netlists(corner, "bootstrap", folder, root)
+    decks = [leakage_deck(corner, paths, subckts, final) for final in LEAKAGE_FINAL]
+    return read_leakage(run_decks(decks, folder)), before, after

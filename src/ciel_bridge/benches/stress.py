@@ -35,7 +35,11 @@ INPUT_EDGE = 0.2e-9
 TIME_STEP = 10e-12
 RSHUNT = 1e12
 CHAINS = 2                   # transients run side by side, one ngspice thread each
-MAX_STEP = 20e-12             # five points or more on every control edge, so no peak falls between points
+# The step is left to truncation error control at a tenth of its default tolerance (trtol), which keeps it at a
+# few picoseconds on every edge and lets it grow to MAX_STEP where nothing moves. A uniform 20 ps step cost 2.5
+# times as much, and 100 ps or more under the default tolerance read the 0.15 ns junction peak of XB3 17 mV low.
+TRTOL = 0.1
+MAX_STEP = 1e-9
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
                    r"Unknown model", re.I)
@@ -536,7 +540,7 @@ def deck(corner, subckts, netlists, placed, nodes, periods, precharge=PRECHARGE)
              *(f'.include "{Path(path).resolve()}"' for path in netlists),
              # Node A and node B float in hold. Without a shunt the transient's operating point failed at
              # ff_cold on the extracted bootstrap (timestep too small at EN); 1 Tohm leaks 1.3 pA at most.
-             f".option rshunt={RSHUNT:g}",
+             f".option rshunt={RSHUNT:g} trtol={TRTOL:g}",
              f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", f"vrefp vrefp 0 {corner.vrefp:g}",
              f"vrefn vrefn 0 {corner.vrefn:g}", f"vcm vcm 0 {corner.vcm:g}"]
     lines += [f"v{node} {node} 0 {wave.pwl()}" for node, wave in waves.items()]
