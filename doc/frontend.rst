@@ -159,6 +159,18 @@ to six digits), and run their cases in two ngspice processes at once. Both sampl
 array are in every run, with ideal sources only for the supplies, references, VCM, the inputs, SAMPLE,
 BOOST and D.
 
+A process runs its cases one after the other and sets each case's input, BOOST or D waveform with alter.
+An alterparam would need a reset, which parses the deck and the kit's model files again, about 1.4 s a
+case. The old sample is the deck's initial condition, so a tracking deck holds the cases of one old
+sample, as many as the old sample with fewer cases has: two decks of 16 cases at ss_cold and four of 2
+at the other corners.
+
+The tracking and driver-settling transients step at most 100 ps. The stress and leakage transients leave
+the step to ngspice's truncation error control at a tenth of its default tolerance (trtol = 0.1), with a
+ceiling of 1 ns, so the step is a few picoseconds on every edge and grows where nothing moves. Under the
+default tolerance a ceiling of 100 ps read the junction peak of XB3 (0.15 ns wide) 17 mV low and put
+0.03 LSB of numerical drift on the held top plates, against 0.007 LSB at 20 ps.
+
 .. list-table::
    :header-rows: 1
 
@@ -176,8 +188,9 @@ BOOST and D.
        skews, 0.1 LSB), own_reset_error (node B against its reference at BOOST falling, 5 mV)
    * - driver_settling
      - drivers
-     - four conversion paths (every trial kept, every trial rejected, and alternating both ways), each bit
-       cycle read 4 ns after its D edge against its value 21.5 ns later
+     - four conversion paths (every trial kept, every trial rejected, and alternating both ways) in bit
+       cycles of 8 ns, each read 4 ns after its D edge against its value 7.5 ns after the edge, just
+       before the next one
      - own_driver_settling (0.5 LSB)
    * - leakage
      - bootstrap

@@ -393,8 +393,8 @@ def test_each_old_sample_runs_in_its_own_deck():
     assert [len(part) for part in parts] == [16, 16]
     assert [{old for old, _, _ in part} for part in parts] == [{"0.18"}, {"1.02"}]
     parts = bench.by_old_sample(bench.tracking_cases("ff_hot"))
-    assert [len(part) for part in parts] == [6, 2]
-    assert sorted(case for part in parts for case in part) == sorted(bench.tracking_cases("ff_hot"))
+    assert [[old for old, _, _ in part] for part in parts] == [["0.18"] * 2] * 3 + [["1.02"] * 2]
+    assert [case for part in parts for case in part] == bench.tracking_cases("ff_hot")
 
 
 def test_a_tracking_deck_of_two_old_samples_fails(tmp_path):

@@ -387,11 +387,13 @@ def tracking_deck(corner, paths, subckts, cases, extra=(), saves=()):
 
 
 def by_old_sample(cases):
-    """The cases in one part for each old sample, which the deck's initial condition holds."""
-    parts = {}
+    """The cases in decks of one old sample each, which the deck's initial condition holds, and as many cases a
+    deck as the smallest old sample has, so that the processes get even shares."""
+    groups = {}
     for case in cases:
-        parts.setdefault(case[0], []).append(case)
-    return list(parts.values())
+        groups.setdefault(case[0], []).append(case)
+    size = min(len(group) for group in groups.values())
+    return [group[index:index + size] for group in groups.values() for index in range(0, len(group), size)]
 
 
 def read_tracking(texts, cases):
