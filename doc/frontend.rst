@@ -160,10 +160,10 @@ array are in every run, with ideal sources only for the supplies, references, VC
 BOOST and D.
 
 A process runs its cases one after the other and sets each case's input, BOOST or D waveform with alter.
-An alterparam would need a reset, which parses the deck and the kit's model files again, about 1.4 s a
-case. The old sample is the deck's initial condition, so a tracking deck holds the cases of one old
-sample, as many as the old sample with fewer cases has: two decks of 16 cases at ss_cold and four of 2
-at the other corners.
+An alterparam would need a reset, which parses the deck and the kit's model files again (about 0.3 s a
+case at ss_cold). The old sample is the deck's initial condition, so a tracking deck holds the cases of
+one old sample, as many as the old sample with fewer cases has: two decks of 16 cases at ss_cold and
+four of 2 at the other corners.
 
 The tracking and driver-settling transients step at most 100 ps. The stress and leakage transients leave
 the step to ngspice's truncation error control at a tenth of its default tolerance (trtol = 0.1), with a
@@ -329,3 +329,156 @@ top plates. That step goes through 6.6 fF of wiring between VA and VIN in the sa
 interleaved source and drain columns of the transmission gate and the switch. A converter whose input
 moves during the conversion will see it, and the core will need a cross-coupled compensation or a layout
 that shields VA from VIN.
+
+Bench costs
+-----------
+
+The sign-off has to fit CI on 2 cores, so the four benches were made cheaper without changing what they
+simulate. Every corner, case, input step and code return stays.
+
+- stress: the step is left to truncation error control (trtol = 0.1, at most 1 ns) in place of a uniform
+  20 ps step.
+- tracking: the cases of one old sample share a deck and set their input and BOOST with alter, without a
+  reset.
+- driver settling: bit cycles of 8 ns in place of 22 ns, with the settled reference 7.5 ns after each edge
+  in place of 21.5 ns, and the paths set with alter.
+- leakage: a sign-off command on the bootstrap's extraction with its fingers joined and the drivers and
+  the array from their schematics, one ngspice process for each input and the step under truncation error
+  control. It was a deck on all three extracted cells with every finger a device of its own.
+
+Each bench was run once in its old form (commit 62e0ffe) and once in its new form (commit 80bf58f, and
+ffdee49 for tracking) at every corner it serves, with ``signoff sim signoff/sar10.toml BENCH --corner
+CORNER`` on 2026-12-20. The machine has 8 cores, and other sessions kept its load average between 3.5 and
+7.6 during these runs. The figures at each row's worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - limit
+     - old
+     - new
+     - allowed difference
+   * - own_stress_voltage
+     - ss_cold
+     - 1.32 V
+     - 1.4134 V
+     - 1.4227 V
+     - 0.028 V
+   * - own_stress_junction
+     - ss_cold
+     - 0.3 V
+     - 0.2767 V
+     - 0.2781 V
+     - 0.0055 V
+   * - own_switch_stress
+     - ff_cold
+     - 1.32 V
+     - 1.0696 V
+     - 1.0701 V
+     - 0.025 V
+   * - own_tracking
+     - ss_cold
+     - 0.25 LSB
+     - 0.067264 LSB
+     - 0.067264 LSB
+     - 0.018 LSB
+   * - own_skew
+     - ss_cold
+     - 0.1 LSB
+     - 0.007744 LSB
+     - 0.007744 LSB
+     - 0.0092 LSB
+   * - own_reset_error
+     - ss_hot
+     - 5 mV
+     - 0.749 mV
+     - 0.749 mV
+     - 0.43 mV
+   * - own_driver_settling
+     - ss_hot
+     - 0.5 LSB
+     - 0.0151 LSB
+     - 0.0165 LSB
+     - 0.048 LSB
+   * - own_hold_leakage
+     - ff_hot
+     - 0.1 LSB
+     - 0.00626 LSB
+     - 0.00680 LSB
+     - 0.0094 LSB
+
+The allowed difference is a tenth of the row's margin or 2% of the figure, whichever is larger (2% for
+own_stress_voltage, which is not met). The tracking figures are the same to every printed digit at every
+corner, because alter sets the same waveforms that alterparam and a reset did.
+
+- The stress bench names the same devices and pairs as before: XD1's |Vds| at ss_cold, XB3's source
+  junction (Vsb) and the switch's |Vgd|. XD1 of the N side now leads at ss_cold, where the old run had
+  both sides at 1.4134 V. At ff_cold the old run read XB3's junction at 0.2565 V and the new one at
+  0.2718 V. A uniform 10 ps step gave 0.2687 V there and 0.2807 V at ss_cold, so the 20 ps step read this
+  0.15 ns peak low. ss_cold stays the junction's worst corner.
+- Driver settling at the other corners moved from 0.00576 to 0.00749 LSB (tt), 0.00736 to 0.00742 LSB
+  (ss_cold), 0.00736 to 0.00499 LSB (ff_hot) and 0.0109 to 0.0140 LSB (ff_cold).
+- The leakage bench now has the drivers and the array from their schematics. The input step through the
+  open switches reads 1.05 LSB where the extracted cells gave 1.03 LSB.
+
+The fault boost_without_precharge put 1.431 V across the switch at ff_cold in the new form (1.432 V in
+the old form), and tg_without_latch gave a skew figure of 0.382 LSB at ss_cold. Both rows fail as they
+must. These were run with ``signoff sim`` on patched copies of the project, not with ``signoff run
+--only faults``.
+
+The price of each bench, from the same runs. The seconds are each bench's own run_s, except the old
+leakage, which is the time of its ngspice run alone, timed again at a load near 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - old, s a run
+     - new, s a run
+     - ngspice at once, old and new
+     - old, core-minutes
+     - new, core-minutes
+   * - stress
+     - 5
+     - 65 to 79
+     - 20 to 34
+     - 2 and 2
+     - 11.8
+     - 4.4
+   * - tracking
+     - 5
+     - 54 at ss_cold, 13 to 16 elsewhere
+     - 51 at ss_cold, 11 to 15 elsewhere
+     - 2 and 2
+     - 3.7
+     - 3.5
+   * - driver_settling
+     - 5
+     - 25 to 36
+     - 12 to 16
+     - 2 and 2
+     - 5.0
+     - 2.4
+   * - leakage
+     - 1 (ff_hot)
+     - 170
+     - 3.7
+     - 1 and 2
+     - 2.8
+     - 0.1
+   * - total
+     -
+     -
+     -
+     -
+     - 23.3
+     - 10.3
+
+The stress and tracking benches hold most of what remains. The stress transients now spend their time on
+the edges, about 75 steps on each. Every tracking case takes its own operating point (about 0.6 s) and
+the whole 34 ns transient at a step of at most 100 ps. A larger step under a tighter truncation tolerance
+was no cheaper there, because the top plates move through the whole track phase, and it moved the skew
+figure. The reset that alter saves costs about 0.3 s of the 3.3 s that a case took at ss_cold.

@@ -169,7 +169,7 @@ def source_lines(sources):
 
 def alter_lines(sources):
     """Lines that set each source's waveform in place. A case set this way runs as in a deck of its own, without
-    the reset after alterparam, which parses the deck and the kit's model files again (1.4 s a case)."""
+    the reset after alterparam, which parses the deck and the kit's model files again."""
     return [f"alter @{source}[pwl] = [ {pwl(points)} ]" for source, points in sources.items()]
 
 
