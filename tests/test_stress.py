@@ -400,5 +400,5 @@ def test_the_deck_leaves_the_step_to_truncation_error_control():
     placed = bench.instances()
     nodes = bench.saved_nodes(bench.top_devices(subckts, placed))
     text, stop = bench.deck(CORNER, subckts, netlists, placed, nodes, bench.schedule()[:2])
-    assert ".option rshunt=1e+12 trtol=0.1" in text.splitlines()
+    assert ".option rshunt=1e+12 trtol=0.3" in text.splitlines()
     assert f"tran 1e-11 {stop:.6e} 0 1e-09" in text.splitlines()

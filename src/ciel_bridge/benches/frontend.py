@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import spice
 from ..runlog import NUMBER
-from .stress import FATAL, NMOS, PMOS, TRTOL, BenchError, instances, logical_lines, read_netlists
+from .stress import FATAL, NMOS, PMOS, BenchError, instances, logical_lines, read_netlists
 
 CELLS = ("bootstrap", "drivers", "cdac")
 SCHEMATIC = "build/netlist/{cell}.spice"
@@ -13,10 +13,10 @@ WORKERS = 2
 # The largest transient step. 100 ps moved a driver-settling figure of 3 LSB by 0.02 LSB against 20 ps, at a
 # fifth of the time.
 MAX_STEP = "100p"
-# The hold drift is a few tens of microvolts, so the leakage run leaves the step to truncation error control at
-# the stress bench's tolerance, up to 1 ns in hold. Under the default tolerance a 100 ps step read 0.03 LSB of
-# drift where 20 ps read 0.007 LSB.
-TOLERANCE = f".option trtol={TRTOL:g}"
+# The hold drift is a few tens of microvolts, so the leakage run leaves the step to truncation error control with
+# trtol at 0.1 in place of ngspice's 7, up to 1 ns in hold. Under the default trtol a 100 ps ceiling read 0.03 LSB
+# of drift where 20 ps read 0.007 LSB.
+TOLERANCE = ".option trtol=0.1"
 LEAKAGE_STEP = "1n"
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 

@@ -35,10 +35,10 @@ INPUT_EDGE = 0.2e-9
 TIME_STEP = 10e-12
 RSHUNT = 1e12
 CHAINS = 2                   # transients run side by side, one ngspice thread each
-# The step is left to truncation error control at a tenth of its default tolerance (trtol), which keeps it at a
-# few picoseconds on every edge and lets it grow to MAX_STEP where nothing moves. A uniform 20 ps step cost 2.5
-# times as much, and 100 ps or more under the default tolerance read the 0.15 ns junction peak of XB3 17 mV low.
-TRTOL = 0.1
+# The step is left to truncation error control with trtol at 0.3 in place of ngspice's 7, which keeps it at a few
+# picoseconds on every edge and lets it grow to MAX_STEP where nothing moves. A uniform 20 ps step cost three
+# times as much, and a 100 ps ceiling under the default trtol read the 0.15 ns junction peak of XB3 17 mV low.
+TRTOL = 0.3
 MAX_STEP = 1e-9
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
