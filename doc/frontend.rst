@@ -166,10 +166,11 @@ one old sample, as many as the old sample with fewer cases has: two decks of 16 
 four of 2 at the other corners.
 
 The tracking and driver-settling transients step at most 100 ps. The stress and leakage transients leave
-the step to ngspice's truncation error control at a tenth of its default tolerance (trtol = 0.1), with a
-ceiling of 1 ns, so the step is a few picoseconds on every edge and grows where nothing moves. Under the
-default tolerance a ceiling of 100 ps read the junction peak of XB3 (0.15 ns wide) 17 mV low and put
-0.03 LSB of numerical drift on the held top plates, against 0.007 LSB at 20 ps.
+the step to ngspice's truncation error control, with trtol at 0.3 (stress) and 0.1 (leakage) in place of
+the default 7 and a ceiling of 1 ns, so the step is a few picoseconds on every edge and grows where
+nothing moves. Under the default trtol a ceiling of 100 ps read the junction peak of XB3 (0.15 ns wide)
+17 mV low and put 0.03 LSB of numerical drift on the held top plates, against 0.007 LSB at 20 ps. A trtol
+of 0.1 cost the stress bench a third more than 0.3 and moved its figures by less than 3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -336,7 +337,7 @@ Bench costs
 The sign-off has to fit CI on 2 cores, so the four benches were made cheaper without changing what they
 simulate. Every corner, case, input step and code return stays.
 
-- stress: the step is left to truncation error control (trtol = 0.1, at most 1 ns) in place of a uniform
+- stress: the step is left to truncation error control (trtol = 0.3, at most 1 ns) in place of a uniform
   20 ps step.
 - tracking: the cases of one old sample share a deck and set their input and BOOST with alter, without a
   reset.
@@ -346,9 +347,10 @@ simulate. Every corner, case, input step and code return stays.
   the array from their schematics, one ngspice process for each input and the step under truncation error
   control. It was a deck on all three extracted cells with every finger a device of its own.
 
-Each bench was run once in its old form (commit 62e0ffe) and once in its new form (commit 80bf58f, and
-ffdee49 for tracking) at every corner it serves, with ``signoff sim signoff/sar10.toml BENCH --corner
-CORNER`` on 2026-12-20. The machine has 8 cores, and other sessions kept its load average between 3.5 and
+Each bench was run once in its old form (commit 62e0ffe) and once in its new form at every corner it
+serves, with ``signoff sim signoff/sar10.toml BENCH --corner CORNER`` on 2026-12-20. The new forms ran at
+commit 673af98 (stress), ffdee49 (tracking) and 80bf58f (driver settling and leakage, whose decks are the
+same at 673af98). The machine has 8 cores, and other sessions kept its load average between 3.5 and
 7.6 during these runs. The figures at each row's worst corner:
 
 .. list-table::
@@ -364,13 +366,13 @@ CORNER`` on 2026-12-20. The machine has 8 cores, and other sessions kept its loa
      - ss_cold
      - 1.32 V
      - 1.4134 V
-     - 1.4227 V
+     - 1.4229 V
      - 0.028 V
    * - own_stress_junction
      - ss_cold
      - 0.3 V
      - 0.2767 V
-     - 0.2781 V
+     - 0.2754 V
      - 0.0055 V
    * - own_switch_stress
      - ff_cold
@@ -415,9 +417,10 @@ corner, because alter sets the same waveforms that alterparam and a reset did.
 
 - The stress bench names the same devices and pairs as before: XD1's |Vds| at ss_cold, XB3's source
   junction (Vsb) and the switch's |Vgd|. XD1 of the N side now leads at ss_cold, where the old run had
-  both sides at 1.4134 V. At ff_cold the old run read XB3's junction at 0.2565 V and the new one at
-  0.2718 V. A uniform 10 ps step gave 0.2687 V there and 0.2807 V at ss_cold, so the 20 ps step read this
-  0.15 ns peak low. ss_cold stays the junction's worst corner.
+  both sides at 1.4134 V, and XB3's peak is the one at BOOST rising in the third period of the second
+  chain, where the old run had it in the first. At ff_cold the old run read XB3's junction at 0.2565 V and
+  the new one at 0.2711 V. A uniform 10 ps step gave 0.2687 V there and 0.2807 V at ss_cold, so the 20 ps
+  step read this 0.15 ns peak low. ss_cold stays the junction's worst corner.
 - Driver settling at the other corners moved from 0.00576 to 0.00749 LSB (tt), 0.00736 to 0.00742 LSB
   (ss_cold), 0.00736 to 0.00499 LSB (ff_hot) and 0.0109 to 0.0140 LSB (ff_cold).
 - The leakage bench now has the drivers and the array from their schematics. The input step through the
@@ -444,10 +447,10 @@ leakage, which is the time of its ngspice run alone, timed again at a load near 
    * - stress
      - 5
      - 65 to 79
-     - 20 to 34
+     - 14 to 26
      - 2 and 2
      - 11.8
-     - 4.4
+     - 3.4
    * - tracking
      - 5
      - 54 at ss_cold, 13 to 16 elsewhere
@@ -475,10 +478,10 @@ leakage, which is the time of its ngspice run alone, timed again at a load near 
      -
      -
      - 23.3
-     - 10.3
+     - 9.4
 
-The stress and tracking benches hold most of what remains. The stress transients now spend their time on
-the edges, about 75 steps on each. Every tracking case takes its own operating point (about 0.6 s) and
+The stress and tracking benches hold most of what remains. The stress transients now spend most of their
+steps on the edges. Every tracking case takes its own operating point (about 0.6 s) and
 the whole 34 ns transient at a step of at most 100 ps. A larger step under a tighter truncation tolerance
 was no cheaper there, because the top plates move through the whole track phase, and it moved the skew
 figure. The reset that alter saves costs about 0.3 s of the 3.3 s that a case took at ss_cold.
