@@ -29,15 +29,16 @@ def main(preamp_only):
         return
 
     # LATCH
-    # Every device's fingers are joined for the 64 comparators of the latch runs, which makes them about
-    # seven times faster; the preamplifier's .noise above keeps the signal fingers apart.
+    # Every device's fingers are joined for the latch runs, which makes them about seven times faster; the
+    # preamplifier's .noise above keeps the signal fingers apart.
     joined = bench.with_merged_fingers(corner, None, "joined.spice")
     found = bench.roles(joined.netlist.read_text())
     centre = bench.find_transition(joined, ibias, corner.folder)
     point = bench.latch_point(joined, found, ibias, centre, corner.folder / "latch_point")
-    read = bench.noisy_decisions(joined, ibias, bench.latch_sources(found, point), centre, corner.folder / "latch")
-    latch = bench.fit_transition(read.offsets, read.high)
-    split = bench.fit_transition(read.offsets, read.high, read.previous)
+    read = bench.noisy_decisions(joined, ibias, bench.latch_sources(found, point), centre, corner.folder / "latch",
+                                 copies=bench.LATCH_COPIES, span=point.window)
+    latch = bench.fit_transition(read.offsets, read.high, minimum=bench.MIN_LATCH_DECISIONS)
+    split = bench.fit_transition(read.offsets, read.high, read.previous, minimum=bench.MIN_LATCH_DECISIONS)
     bench.show("latch_window_ns", point.window * 1e9)
     bench.show("latch_gamma", (point.sid_a + point.sid_b) / (4 * bench.BOLTZMANN * corner.kelvin
                                                              * (point.gm_a + point.gm_b)))

@@ -10,6 +10,9 @@ from ciel_bridge.benches import comparator_noise as bench  # noqa: E402
 
 NOISE_OUTPUT = "v(xdut.pp,xdut.pn)"
 PREAMP_STEP = 20e-12
+# Longer steps outside the paced intervals leave the preamplifier's noise up to 7% low in mean square, so
+# the steps are held fine for 1.5 of its time constants at ss_hot before each CLKC edge.
+PREAMP_LEAD = 1e-9
 
 
 def preamp_sources(found, preamp):
@@ -34,7 +37,8 @@ def main():
     centre = bench.find_transition(corner, ibias, corner.folder)
     point = bench.latch_point(corner, found, ibias, centre, corner.folder / "latch_point")
     sources += bench.latch_sources(found, point)
-    read = bench.noisy_decisions(corner, ibias, sources, centre, corner.folder / "decisions")
+    read = bench.noisy_decisions(corner, ibias, sources, centre, corner.folder / "decisions", lead=PREAMP_LEAD,
+                                 span=point.window)
     total = bench.fit_transition(read.offsets, read.high)
     split = bench.fit_transition(read.offsets, read.high, read.previous)
 

@@ -229,6 +229,54 @@ def test_search_brackets_every_turn(pattern, expected):
     assert bench.bracket(offsets, decisions) == (expected[0], expected[1])
 
 
+@pytest.mark.parametrize("pattern, margin, expected", [
+    ("0000011111", 1, (2, 5)),
+    ("0000001011011111", 2, (2, 12)),
+    ("0111111111", 1, (-1, 1)),
+    ("0000000001", 2, (5, 8)),
+])
+def test_search_widens_a_bracket_within_the_grid(pattern, margin, expected):
+    offsets = np.arange(len(pattern), dtype=float) - 1
+    decisions = [character == "1" for character in pattern]
+    assert bench.bracket(offsets, decisions, margin) == (expected[0], expected[1])
+
+
+FAKE_CORNER = bench.Corner("ss_hot", 1.08, 125.0, 1.5625e-3, 1, None, None, None)
+
+
+def fake_search(monkeypatch, thresholds):
+    """find_transition on comparators that turn at thresholds[k] in pass k, with no ngspice."""
+    grids = []
+    monkeypatch.setattr(bench, "latch_deck", lambda corner, offsets, *args, **kwargs: grids.append(offsets) or "")
+    monkeypatch.setattr(bench, "simulate", lambda deck, folder: "")
+    monkeypatch.setattr(bench, "check_steps", lambda path, intervals: None)
+    monkeypatch.setattr(bench, "read_decisions", lambda path, count, cycles, vdd, strict: (
+        np.array([grids[-1] > thresholds[len(grids) - 1]]), 0))
+    return grids
+
+
+@pytest.mark.parametrize("margin, fails", [(0, True), (1, False)])
+def test_search_follows_a_turn_that_moves_between_passes(monkeypatch, tmp_path, margin, fails):
+    """The turn moves by less than one step of the first grid but out of its bracket, as the drawn cell's
+    third decision does at ff_hot."""
+    monkeypatch.setattr(bench, "SEARCH_MARGIN", margin)
+    grids = fake_search(monkeypatch, [0.02, -0.04])
+    if fails:
+        with pytest.raises(BenchError, match="does not go from low to high"):
+            bench.find_transition(FAKE_CORNER, 10e-6, tmp_path)
+    else:
+        assert bench.find_transition(FAKE_CORNER, 10e-6, tmp_path) == pytest.approx(-0.04, abs=0.007)
+        assert grids[0][0] == -bench.SEARCH_SPAN and grids[0][-1] == bench.SEARCH_SPAN
+        assert grids[1][-1] - grids[1][0] == pytest.approx(3 * 2 * bench.SEARCH_SPAN / (bench.SEARCH_POINTS - 1))
+
+
+@pytest.mark.parametrize("threshold", [-bench.SEARCH_SPAN - 0.01, bench.SEARCH_SPAN + 0.01])
+def test_search_fails_on_a_turn_outside_its_first_span(monkeypatch, tmp_path, threshold):
+    fake_search(monkeypatch, [threshold] * bench.SEARCH_PASSES)
+    with pytest.raises(BenchError, match="does not go from low to high"):
+        bench.find_transition(FAKE_CORNER, 10e-6, tmp_path)
+
+
 @pytest.mark.parametrize("pattern", ["0000000000", "1111111111", "1111100000", "1000000001", "0000011110"])
 def test_search_fails_without_a_rising_turn(pattern):
     with pytest.raises(BenchError, match="does not go from low to high"):
@@ -298,6 +346,21 @@ def test_fit_needs_1000_decisions():
         bench.fit_transition(offsets[1:], decisions[1:])
 
 
+def test_latch_fit_needs_256_decisions():
+    offsets, decisions = exact(GRID, [32] * 8, 0.01, 0.04)
+    fit = bench.fit_transition(offsets, decisions, minimum=bench.MIN_LATCH_DECISIONS)
+    assert fit.decisions == 256 and fit.sigma == pytest.approx(0.04, rel=0.05)
+    with pytest.raises(FitError, match="255 decisions, fewer than 256"):
+        bench.fit_transition(offsets[1:], decisions[1:], minimum=bench.MIN_LATCH_DECISIONS)
+
+
+def test_each_run_gives_its_fit_enough_decisions():
+    latch = len(bench.decision_offsets(0.0, bench.LATCH_COPIES)) * bench.COUNTED_CYCLES
+    whole = len(bench.decision_offsets(0.0)) * bench.COUNTED_CYCLES
+    assert latch == bench.MIN_LATCH_DECISIONS
+    assert whole >= bench.MIN_DECISIONS == 1000
+
+
 def test_fit_needs_two_offsets_with_both_decisions():
     levels = np.linspace(-0.35, 0.35, 8)
     offsets, decisions = exact(levels, [125] * 8, -0.05, 0.02)
@@ -338,6 +401,110 @@ def test_fit_refuses_unequal_inputs():
         bench.fit_transition(offsets, decisions[1:])
     with pytest.raises(FitError, match="previous decisions"):
         bench.fit_transition(offsets, decisions, decisions[1:])
+
+
+# TIME STEP
+
+INTERVALS = ((1e-9, 2e-9), (8.5e-9, 9.5e-9))
+
+
+def paced_times(longest, where):
+    """Time points of 40 ps steps inside both intervals and 500 ps steps between them, one step inside the
+    first interval `longest` long, at its start or at its end."""
+    first, last = (1e-9 + longest, 2e-9) if where == "start" else (1e-9, 2e-9 - longest)
+    short = np.arange(first, last - 1e-15, 40e-12).tolist()
+    times = [0.0, 0.5e-9, *([1e-9] if where == "start" else []), *short, last, *([2e-9] if where == "end" else [])]
+    while times[-1] < 8.5e-9:
+        times.append(min(times[-1] + 500e-12, 8.5e-9))
+    while times[-1] < 10e-9:
+        times.append(times[-1] + 40e-12)
+    return times
+
+
+def write_steps(path, times):
+    path.write_text("time v(pace0)\n" + "".join(f"{time:.12e} 10\n" for time in times))
+    return path
+
+
+@pytest.mark.parametrize("where", ["start", "end"])
+@pytest.mark.parametrize("longest, fails", [(bench.MAX_STEP, False), (bench.MAX_STEP + 0.1e-12, True)])
+def test_a_step_over_the_limit_inside_an_interval_fails(tmp_path, where, longest, fails):
+    path = write_steps(tmp_path / "steps.txt", paced_times(longest, where))
+    if fails:
+        with pytest.raises(BenchError, match="a step of 50.1 ps between 1.000 and 2.000 ns"):
+            bench.check_steps(path, INTERVALS)
+    else:
+        bench.check_steps(path, INTERVALS)
+
+
+def test_a_long_step_may_end_on_an_interval_but_not_cross_into_it(tmp_path):
+    times = paced_times(40e-12, "start")
+    bench.check_steps(write_steps(tmp_path / "steps.txt", [0.0, *times[2:]]), INTERVALS)
+    with pytest.raises(BenchError, match="a step of 540.0 ps"):
+        bench.check_steps(write_steps(tmp_path / "steps.txt", [0.0, 0.5e-9, *times[3:]]), INTERVALS)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda times: times[:-40], "do not cover the interval from 8.500 to 9.500 ns"),
+    (lambda times: times[3:], "do not cover the interval from 1.000 to 2.000 ns"),
+    (lambda times: times[:30] + [times[29]] + times[30:], "do not rise"),
+    (lambda times: times[::-1], "do not rise"),
+    (lambda times: times[:1], "do not rise"),
+    (lambda times: [], "no data"),
+])
+def test_a_short_or_garbled_time_list_fails(tmp_path, damage, message):
+    path = write_steps(tmp_path / "steps.txt", damage(paced_times(40e-12, "start")))
+    with pytest.raises(BenchError, match=message):
+        bench.check_steps(path, INTERVALS)
+
+
+def test_missing_or_unreadable_steps_fail(tmp_path):
+    with pytest.raises(BenchError, match="did not write"):
+        bench.check_steps(tmp_path / "steps.txt", INTERVALS)
+    path = write_steps(tmp_path / "steps.txt", paced_times(40e-12, "start"))
+    path.write_text(path.read_text().replace("v(pace0)", "v(pace1)"))
+    with pytest.raises(BenchError, match="header names"):
+        bench.check_steps(path, INTERVALS)
+    path.write_text("time v(pace0)\n1e-9 10\n1.04e-9 ten\n")
+    with pytest.raises(BenchError, match="not numbers"):
+        bench.check_steps(path, INTERVALS)
+
+
+@pytest.mark.parametrize("intervals", [((1e-9, 2e-9), (2.05e-9, 3e-9)), ((1e-9, 2e-9), (1.5e-9, 3e-9)),
+                                       ((2e-9, 1e-9),)])
+def test_pacer_refuses_intervals_that_overlap_or_run_backwards(intervals):
+    with pytest.raises(BenchError, match="overlaps or runs backwards"):
+        bench.pacer_lines(intervals, 10e-9)
+
+
+@pytest.mark.parametrize("lead", [0.0, 2e-9])
+def test_pacer_holds_the_step_inside_its_intervals_only(tmp_path, lead):
+    """A pulse into an RC, as the CLKC edges of the latch decks, and long quiet stretches between them."""
+    intervals = bench.paced_intervals(3, lead)
+    stop = bench.rise(2) + bench.READ
+    lines = ["* pacer", f".option method={bench.METHOD}",
+             f"vclk clk 0 pulse(0 1 {bench.RISE:g} {bench.EDGE:g} {bench.EDGE:g} {bench.HIGH:g} {bench.PERIOD:g})",
+             "r1 clk a 1k", "c1 a 0 1p", *bench.pacer_lines(intervals, stop), ".control", "set wr_singlescale",
+             "set wr_vecnames", f"tran {bench.PRINT_STEP:g} {stop:g} 0 {bench.OUTER_STEP:g}",
+             f"wrdata steps.txt {bench.PACE_PROBE}", ".endc", ".end"]
+    bench.simulate("\n".join(lines) + "\n", tmp_path)
+    bench.check_steps(tmp_path / "steps.txt", intervals)
+    time = bench.read_columns(tmp_path / "steps.txt", [bench.PACE_PROBE])["time"]
+    inside = np.zeros(time.size - 1, dtype=bool)
+    for start, end in intervals:
+        inside |= (time[1:] > start) & (time[:-1] < end)
+    assert np.diff(time)[inside].mean() > 0.6 * bench.MAX_STEP
+    assert np.diff(time)[~inside].max() > 4 * bench.MAX_STEP
+
+
+def test_charge_waveform_ends_flat():
+    """The B-source pwl carries its last segment on, so the waveform closes with a point of no current."""
+    windows = ((1e-9, 2e-9), (3e-9, 4e-9))
+    times, charges = bench.charge_points(np.random.default_rng(1), 1e-23, windows, bench.LATCH_STEP)
+    assert times[-1] == pytest.approx(4e-9 + bench.LATCH_STEP)
+    assert charges[-1] == charges[-2] != 0.0
+    assert charges[np.flatnonzero(times <= 1e-9)].tolist() == [0.0, 0.0]
+    assert np.ptp(charges[np.flatnonzero((times >= 2e-9) & (times <= 3e-9))]) == 0.0
 
 
 # HAND CHECKS

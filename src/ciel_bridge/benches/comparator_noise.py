@@ -32,19 +32,39 @@ HIGH = 3.0e-9
 DEADLINE = 2.0e-9
 READ = 7.25e-9               # last print point of the cycle, the SR latch holding the decision
 PRINT_STEP = 0.25e-9
-MAX_STEP = 50e-12            # 0.1 ns let ngspice stall (time step too small) in a noisy regeneration at ff_hot
 # Trapezoidal steps ring in the capacitor that carries a noise charge, and at 0.1 ns steps that doubled
 # the latch share at ff_hot. Gear's method damps the ringing.
 METHOD = "gear"
+
+# TIME STEP
+MAX_STEP = 50e-12            # 0.1 ns let ngspice stall (time step too small) in a noisy regeneration at ff_hot
+OUTER_STEP = 500e-12
+# ngspice takes one maximum step per run, and a breakpoint cuts the following step tenfold, so dense
+# breakpoints would cost more points than they save. Inside the paced intervals the step is held under
+# MAX_STEP by the truncation error of dummy capacitors that carry a sine burst in three phases on a large
+# offset, which keeps the error nearly even over the cycle, so that few steps are rejected. A long step
+# can jump over the start of a burst, so each burst starts on a breakpoint, and PACE_SETTLE ahead of its
+# interval, because the steps just after a breakpoint are not yet held. Every run checks the steps it took.
+PACE_PERIOD = 200e-12        # steps of about 35 to 48 ps at the default reltol and trtol
+PACE_OFFSET = 10.0
+PACE_PHASES = 3
+PACE_RAMP = 50e-12
+PACE_SETTLE = 200e-12
+PACE_PROBE = "v(pace0)"
+STEP_GRACE = 0.1e-12         # a step that ends on an interval's first edge lies outside it
 
 # NOISE SOURCES
 LATCH_STEP = 10e-12
 CHARGE_SCALE = 1e-15         # F, so the charge waveform is charge/CHARGE_SCALE volts
 
 # TRANSITION SEARCH (LSB)
-SEARCH_SPAN = 4.0
+SEARCH_SPAN = 0.5            # every corner's transition on the drawn cell lies within 0.06 LSB of zero
 SEARCH_POINTS = 16
-SEARCH_PASSES = 3
+SEARCH_PASSES = 2
+# Near the transition the third decision of the drawn cell turns with the time steps of the run, and at
+# ff_hot the turn left the bracket of the pass before. Each bracket is widened by one grid step on either
+# side before the next pass.
+SEARCH_MARGIN = 1
 # The drawn cell's threshold moves by more than 0.1 LSB after the first decision from the operating point,
 # so the search reads the last of three cycles, as the counted cycles follow a warm-up.
 SEARCH_CYCLES = 3
@@ -52,9 +72,11 @@ WINDOW_OFFSET = 0.1
 
 # DECISIONS
 GRID = (0.01, 0.025, 0.05, 0.1)   # LSB either side of the noiseless transition
-COPIES = 8
+COPIES = 8                        # 1024 decisions for the whole comparator
+LATCH_COPIES = 2                  # 256 decisions for the latch share
 COUNTED_CYCLES = 16
 MIN_DECISIONS = 1000
+MIN_LATCH_DECISIONS = 256
 MIN_MIXED_OFFSETS = 2
 MAX_SIGMA_ERROR = 0.2             # standard error of the fitted sigma, relative
 
@@ -499,6 +521,10 @@ def charge_points(rng, density, windows, step):
         charges += [total, *(total + increments)]
         total += increments[-1]
         last = times[-1]
+
+    # A B-source pwl goes on along its last segment, so a flat point ends the current after the last window.
+    times.append(last + step)
+    charges.append(total)
     return np.array(times), np.array(charges)
 
 
@@ -531,9 +557,57 @@ def rise(cycle):
     return RISE + cycle * PERIOD
 
 
-def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
+def paced_intervals(cycles, lead=0.0, span=DEADLINE):
+    """From `lead` before every CLKC edge until `span` after it."""
+    return tuple((max(0.0, rise(cycle) - lead), rise(cycle) + span) for cycle in range(cycles))
+
+
+def pacer_lines(intervals, stop):
+    """Dummy capacitors whose truncation error holds the step under MAX_STEP inside the intervals."""
+    corners, marks = [], []
+    for start, end in intervals:
+        onset = start - PACE_SETTLE
+        if end <= start or (corners and onset - PACE_RAMP <= corners[-1][0]):
+            raise BenchError(f"paced interval {start:g} to {end:g} s overlaps or runs backwards")
+        if corners or onset > PACE_RAMP:
+            corners += [] if corners else [(0.0, 0.0)]
+            corners += [(onset - PACE_RAMP, 0.0), (onset, 1.0)]
+            marks.append(onset)
+        else:
+            corners.append((0.0, 1.0))
+        corners += [(end, 1.0), (end + PACE_RAMP, 0.0)]
+    corners.append((max(stop, corners[-1][0]) + PERIOD, 0.0))
+    envelope = "pwl(time," + ",".join(f"{time:.7e},{level:g}" for time, level in corners) + ")"
+
+    lines = [f"vpace pacemark 0 pwl(0 0 {' '.join(f'{time:.7e} 0' for time in marks)})"] if marks else []
+    for phase in range(PACE_PHASES):
+        angle = 2 * math.pi * phase / PACE_PHASES
+        lines += [f"bpace{phase} pace{phase} 0 v={PACE_OFFSET:g}+{envelope}*sin({2 * math.pi / PACE_PERIOD:.7e}*time"
+                  f"+{angle:.6f})", f"cpace{phase} pace{phase} 0 1p"]
+    return lines
+
+
+def check_steps(path, intervals):
+    """Fails where a step that overlaps a paced interval is longer than MAX_STEP."""
+    time = read_columns(path, [PACE_PROBE])["time"]
+    steps = np.diff(time)
+    if time.size < 2 or np.any(steps <= 0):
+        raise BenchError(f"{path}: the time points do not rise")
+    for start, end in intervals:
+        if time[0] > start or time[-1] < end:
+            raise BenchError(f"{path}: the time points from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns do not "
+                             f"cover the interval from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+        overlapping = (time[1:] > start + STEP_GRACE) & (time[:-1] < end - STEP_GRACE)
+        longest = steps[overlapping].max()
+        if longest > MAX_STEP * (1 + 1e-9):
+            raise BenchError(f"{path}: a step of {longest * 1e12:.1f} ps between {start * 1e9:.3f} and "
+                             f"{end * 1e9:.3f} ns, more than {MAX_STEP * 1e12:.0f} ps")
+
+
+def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=(), paced=None):
     """One comparator per offset on a shared CLKC at the bit cycle; sources[k] lists instance k's noise.
-    Node names in sources take {x} for the instance (x3.xa)."""
+    Node names in sources take {x} for the instance (x3.xa). Without paced intervals every step is at
+    most MAX_STEP; with them only the steps inside them are, and the raw time points go to steps.txt."""
     lines = [
         f"* comparator decisions at {corner.name}",
         *include_lines(corner),
@@ -561,10 +635,16 @@ def latch_deck(corner, offsets_lsb, cycles, ibias, sources=(), probes=()):
 
     outputs = decision_vectors(len(offsets_lsb))
     stop = rise(cycles - 1) + READ + PRINT_STEP
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(outputs + list(probes))}",
-              f"tran {PRINT_STEP:g} {stop:.6g} 0 {MAX_STEP:g}"]
+    saved = outputs + list(probes)
+    if paced:
+        lines += pacer_lines(paced, stop)
+        saved.append(PACE_PROBE)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
+              f"tran {PRINT_STEP:g} {stop:.6g} 0 {OUTER_STEP if paced else MAX_STEP:g}"]
     if probes:
         lines.append(f"wrdata probes.txt {' '.join(probes)}")
+    if paced:
+        lines.append(f"wrdata steps.txt {PACE_PROBE}")
     lines += [f"linearize {' '.join(outputs)}", f"wrdata decisions.txt {' '.join(outputs)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -608,19 +688,21 @@ def find_transition(corner, ibias, folder):
     in the last of SEARCH_CYCLES cycles. The previous decision moves the threshold a little, so the
     decisions may turn more than once near the transition; the next grid spans every turn."""
     low, high = -SEARCH_SPAN, SEARCH_SPAN
+    paced = paced_intervals(SEARCH_CYCLES)
     for search in range(SEARCH_PASSES):
         offsets = np.linspace(low, high, SEARCH_POINTS)
         run = Path(folder) / f"search{search}"
-        simulate(latch_deck(corner, offsets, SEARCH_CYCLES, ibias), run)
+        simulate(latch_deck(corner, offsets, SEARCH_CYCLES, ibias, paced=paced), run)
+        check_steps(run / "steps.txt", paced)
         decisions = read_decisions(run / "decisions.txt", len(offsets), [SEARCH_CYCLES - 1], corner.vdd,
                                    strict=False)[0][0]
-        low, high = bracket(offsets, decisions)
+        low, high = bracket(offsets, decisions, SEARCH_MARGIN if search < SEARCH_PASSES - 1 else 0)
     return (low + high) / 2
 
 
-def bracket(offsets, decisions):
+def bracket(offsets, decisions, margin=0):
     """The offsets on either side of every turn of COMPP, from the last low one before the first high
-    to the first high one after the last low."""
+    to the first high one after the last low, widened by `margin` grid steps within the grid."""
     decisions = np.asarray(decisions, dtype=bool)
     if decisions[0] or not decisions[-1]:
         pattern = "".join("1" if decision else "0" for decision in decisions)
@@ -628,7 +710,7 @@ def bracket(offsets, decisions):
                          f"{offsets[-1]:.3f} LSB: {pattern}")
     first_high = int(np.argmax(decisions))
     last_low = len(decisions) - 1 - int(np.argmax(~decisions[::-1]))
-    return offsets[first_high - 1], offsets[last_low + 1]
+    return offsets[max(0, first_high - 1 - margin)], offsets[min(len(offsets) - 1, last_low + 1 + margin)]
 
 
 @dataclass(frozen=True)
@@ -684,9 +766,9 @@ def latch_sources(found, point):
             Source(f"{{x}}.{b.drain}".lower(), f"{{x}}.{b.source}".lower(), point.sid_b, LATCH_STEP, windows)]
 
 
-def decision_offsets(centre):
+def decision_offsets(centre, copies=COPIES):
     grid = sorted([-step for step in GRID] + list(GRID))
-    return [centre + step for step in grid for _ in range(COPIES)]
+    return [centre + step for step in grid for _ in range(copies)]
 
 
 @dataclass(frozen=True)
@@ -697,14 +779,17 @@ class Decisions:
     late: int                # outputs not settled at the deadline, warm-up included
 
 
-def noisy_decisions(corner, ibias, sources, centre, folder):
-    """Every counted cycle's decisions with the given noise on every instance."""
-    offsets = decision_offsets(centre)
+def noisy_decisions(corner, ibias, sources, centre, folder, copies=COPIES, lead=0.0, span=DEADLINE):
+    """Every counted cycle's decisions with the given noise on every instance, the steps paced from `lead`
+    before each CLKC edge until `span` after it."""
+    offsets = decision_offsets(centre, copies)
     rng = np.random.default_rng(corner.seed)
     waveforms = [[(source, charge_points(rng, source.density, source.windows, source.step)) for source in sources]
                  for _ in offsets]
     cycles = COUNTED_CYCLES + 1
-    simulate(latch_deck(corner, offsets, cycles, ibias, waveforms), folder)
+    paced = paced_intervals(cycles, lead, span)
+    simulate(latch_deck(corner, offsets, cycles, ibias, waveforms, paced=paced), folder)
+    check_steps(Path(folder) / "steps.txt", paced)
     decisions, late = read_decisions(Path(folder) / "decisions.txt", len(offsets), range(cycles), corner.vdd)
     return Decisions(np.tile(offsets, cycles - 1), decisions[1:].ravel(), decisions[:-1].ravel(), late)
 
@@ -721,7 +806,7 @@ class Transition:
     decisions: int
 
 
-def fit_transition(offsets, decisions, previous=None):
+def fit_transition(offsets, decisions, previous=None, minimum=MIN_DECISIONS):
     """Maximum-likelihood P(high) = Phi((x - offset - memory s)/sigma), s = +1 after a high decision and -1
     after a low one; without `previous` the memory term is left out."""
     offsets = np.asarray(offsets, dtype=float)
@@ -731,8 +816,8 @@ def fit_transition(offsets, decisions, previous=None):
     signs = None if previous is None else np.where(np.asarray(previous, dtype=bool), 1.0, -1.0)
     if signs is not None and signs.shape != offsets.shape:
         raise FitError(f"{signs.shape} previous decisions for {offsets.shape} decisions")
-    if offsets.size < MIN_DECISIONS:
-        raise FitError(f"{offsets.size} decisions, fewer than {MIN_DECISIONS}")
+    if offsets.size < minimum:
+        raise FitError(f"{offsets.size} decisions, fewer than {minimum}")
     levels = np.unique(offsets)
     mixed = [level for level in levels if 0 < decisions[offsets == level].mean() < 1]
     if len(mixed) < MIN_MIXED_OFFSETS:
