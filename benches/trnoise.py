@@ -10,8 +10,8 @@ from ciel_bridge.benches import comparator_noise as bench  # noqa: E402
 
 NOISE_OUTPUT = "v(xdut.pp,xdut.pn)"
 PREAMP_STEP = 20e-12
-# Longer steps outside the paced intervals leave the preamplifier's noise up to 7% low in mean square, so
-# the steps are held fine for 1.5 of its time constants at ss_hot before each CLKC edge.
+# Steps of 500 ps leave the preamplifier's noise about 7% low in mean square (one pole of 0.67 ns at
+# ss_hot), so the steps are held fine from 1.5 of its time constants before each CLKC edge.
 PREAMP_LEAD = 1e-9
 
 

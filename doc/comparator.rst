@@ -169,7 +169,7 @@ and COMPN.
    * - noise (benches/noise.py)
      - comparator_noise
      - 0.3 LSB
-     - .noise of the preamplifier with the latch in reset and the latch's share from 1024 decisions,
+     - .noise of the preamplifier with the latch in reset and the latch's share from 256 decisions,
        added as a root sum of squares
    * - noise_hand (benches/noise.py --preamp)
      - own_noise_hand
@@ -213,14 +213,20 @@ own_noise_hand holds the ratio of the two mean squares between 0.7 and 1.3. It r
 (noise_hand, the same script with --preamp), so the fault noise_single_ended, which integrates v(PP)
 alone, costs seconds.
 
-The latch share comes from 64 comparators at eight input offsets, 0.01 to 0.1 LSB either side of the
-noiseless transition, on one CLKC at the 7.5 ns bit cycle for 17 cycles. The first cycle is a warm-up, so
-1024 decisions count. Each decision is read from COMPP and COMPN at the end of its cycle, where the SR
-latch holds it. Each StrongARM input device carries a drain-source noise current whose one-sided density
-is the device's sid where its current peaks after the CLKC edge, in a noiseless run at the transition.
-The noise is on from the CLKC edge until a comparator 0.1 LSB from the transition has swung QA - QB by
-VDD/2. The offset and sigma of the transition are fitted by maximum likelihood (probit), and sigma is
-latch_lsb.
+The latch share comes from 16 comparators, two at each of eight input offsets 0.01 to 0.1 LSB either side
+of the noiseless transition, on one CLKC at the 7.5 ns bit cycle for 17 cycles. The first cycle is a
+warm-up, so 256 decisions count, and the fit refuses fewer. Each decision is read from COMPP and COMPN at
+the end of its cycle, where the SR latch holds it. Each StrongARM input device carries a drain-source noise
+current whose one-sided density is the device's sid where its current peaks after the CLKC edge, in a
+noiseless run at the transition. The noise is on from the CLKC edge until a comparator 0.1 LSB from the
+transition has swung QA - QB by VDD/2. The offset and sigma of the transition are fitted by maximum
+likelihood (probit), and sigma is latch_lsb.
+
+The noiseless transition is found in two passes of 16 comparators, each read in the third cycle. The
+first pass spans 0.5 LSB either side of zero, and every corner's transition on the drawn cell lies within
+0.06 LSB of zero. Near the transition the third decision turns with the time steps of the run, and at
+ff_hot the turn once left the bracket of the pass before, so each bracket is widened by one grid step on
+either side before the second pass. The transition is then known to about 0.007 LSB.
 
 The latch runs join the fingers of every device of the extraction into one device each, which makes
 them seven times faster (175 s against 1276 s for the whole bench at ss_hot). The .noise run joins only
@@ -239,6 +245,19 @@ exact whatever the time step. The latch decks use Gear's method, because trapezo
 capacitor. With trapezoidal steps of up to 0.1 ns the ringing doubled the latch share at ff_hot, while up
 to 50 ps or 25 ps, trapezoidal or Gear, the results agreed within their standard errors.
 
+Steps of 50 ps are needed only where noise is injected. In a scratch run with 100 ps throughout, the latch
+share at ss_hot rose from 0.0345 to 0.0406 LSB (Run time of the noise benches). ngspice takes one maximum
+step per run, and each breakpoint cuts the next step to a tenth, so the decision runs allow 500 ps and hold
+the step under 50 ps inside the noise windows in another way. Three dummy capacitors carry a sine of 200 ps
+period in three phases on an offset of 10 V, switched on in each window. Their truncation error keeps the
+step between about 35 and 48 ps there, and the offset keeps that error nearly even, so that few steps are
+rejected. Each burst starts 200 ps ahead of its window on a breakpoint, because a long step can jump over
+its start and the steps just after a breakpoint are not yet held. The raw time points of every search and
+decision run are read back, and a step over 50 ps that overlaps a window fails the run. The windows are the
+latch noise windows (CLKC edge to latch_window_ns) in the noise bench and the CLKC edge to the 2.0 ns
+deadline in the search. The noise point run keeps 50 ps throughout, so that latch_window_ns is read as
+before.
+
 At the bit cycle the previous decision moves the threshold by 0.02 to 0.04 LSB. The SR latch, which
 holds the previous decision on the gates that QA and QB drive, is the likely cause; it was not isolated.
 latch_lsb keeps this memory in. A second fit with the previous decision as a term splits it out
@@ -250,7 +269,11 @@ drain-source noise on the preamplifier's input pair as well and fits the whole t
 two sources carries vo^2/(2 integral of |Z|^2 df), with vo^2 the .noise output total and Z the .ac
 transimpedance from its drain current to v(PP) - v(PN), so the two alone give the .noise total. The
 voltage gain can't stand in for Z, because capacitive feedthrough from the inputs flattens it above the
-pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z.
+pole: at ss_hot it gave a noise bandwidth of 3.5 GHz against 0.62 GHz for Z. Its decision run keeps the
+step under 50 ps from 1 ns before each CLKC edge to the end of the latch noise window. In a single-pole
+model of the preamplifier (0.67 ns at ss_hot) with the same charge sources and Gear steps, steps of
+500 ps leave the output noise 7% low in mean square, and 1 ns of fine steps (1.5 time constants) reduces
+that to under 0.5% at the edge.
 
 Results
 -------
@@ -336,6 +359,157 @@ The target's time constant of 0.4 ns is missed, as the sizing says, and own_prea
 the figures above. The first transition search read one decision from the operating point, and on the
 drawn cell the threshold of the following cycles lay more than 0.1 LSB away from it at tt; the search now
 reads the third cycle.
+
+Run time of the noise benches
+-----------------------------
+
+The three noise benches took about 31 core-minutes of CI on this machine, and now take 8.4. We made
+three changes, each compared at ss_hot, the corner nearest the limit of all three rows:
+
+- The latch share of the noise bench comes from 256 decisions in place of 1024.
+- Every search and decision run takes steps of up to 500 ps, and under 50 ps only inside the paced
+  windows (Noise bench).
+- The transition search runs two passes from 0.5 LSB either side of zero in place of three from 4 LSB.
+
+trnoise keeps its 1024 decisions, and noise_hand runs the same preamplifier deck as before.
+
+With 256 decisions the latch share at ss_hot has a standard error of 0.0042 LSB, twice that of 1024
+decisions. It enters input_lsb as a root sum of squares, so its error in input_lsb is smaller by
+latch_lsb/input_lsb (0.31), which gives 0.0013 LSB against a margin of 0.19 LSB. The fit keeps its guards:
+at least 256 decisions, two offsets with both decisions and a standard error of sigma under 20% of it.
+The largest relative error at any corner was 13% (ss_cold).
+
+The old and new forms at ss_hot are compared below. The old figures are from ``signoff sim
+signoff/sar10.toml noise --corner ss_hot`` (and noise_hand, trnoise) on the files of commit 62e0ffe, the
+new ones from the same commands at commit a8bad1c, all on 2026-12-20. The allowed difference is a tenth
+of the row's margin or 2% of the figure, whichever is larger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - old
+     - new
+     - difference
+     - allowed
+   * - comparator_noise
+     - noise.input_lsb
+     - 0.11079
+     - 0.11083
+     - +0.00004
+     - 0.019
+   * - (latch share)
+     - noise.latch_lsb
+     - 0.0345 (0.0021)
+     - 0.0347 (0.0042)
+     - +0.0001
+     - (no row)
+   * - own_noise_hand
+     - noise_hand.hand_ratio
+     - 1.1687
+     - 1.1687
+     - 0
+     - 0.023
+   * - own_trnoise
+     - trnoise.sigma_lsb
+     - 0.1038 (0.0084)
+     - 0.1039 (0.0084)
+     - +0.0001
+     - 0.020
+
+Standard errors are in parentheses. Scratch runs of the bench's functions at ss_hot, with the old
+transition, noise point and noise draws, separate the steps from the count. With all 1024 decisions and
+the paced steps the latch share was 0.0342 LSB (0.0021), against 0.0345 with 50 ps throughout, and with
+100 ps throughout it was 0.0406. The new steps in trnoise, with the old transition, gave 0.1031 LSB.
+
+The new noise bench at every corner, from the timed runs of commit a8bad1c below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - latch_lsb
+     - standard error
+     - input_lsb
+     - latch_late
+   * - tt
+     - 0.0293
+     - 0.0036
+     - 0.0846
+     - 0
+   * - ss_hot
+     - 0.0347
+     - 0.0042
+     - 0.1108
+     - 0
+   * - ss_cold
+     - 0.0210
+     - 0.0026
+     - 0.0701
+     - 41
+   * - ff_hot
+     - 0.0355
+     - 0.0042
+     - 0.1063
+     - 0
+   * - ff_cold
+     - 0.0277
+     - 0.0034
+     - 0.0685
+     - 0
+
+The prices were timed on 2026-12-20 by running each bench's command once per corner with the sign-off's
+environment, on this machine's 8 cores under a load average of 3 to 7 from other simulations, with at most
+two of these runs at once. Every run starts one ngspice process at a time, and the two trnoise runs ran
+side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - form
+     - runs
+     - s per run
+     - core-minutes
+   * - noise
+     - old
+     - 5 corners
+     - 290 to 330
+     - 25.7
+   * - noise
+     - new
+     - 5 corners
+     - 54 to 63
+     - 4.9
+   * - noise_hand
+     - old
+     - 5 corners
+     - 3 to 5
+     - 0.34
+   * - noise_hand
+     - new
+     - 5 corners
+     - 4 to 5
+     - 0.36
+   * - trnoise
+     - old
+     - 1 (ss_hot)
+     - 282
+     - 4.7
+   * - trnoise
+     - new
+     - 1 (ss_hot)
+     - 187
+     - 3.1
+
+On a search deck at ss_hot the paced steps took 944 Newton iterations against 1592 at 50 ps throughout,
+and 5.6 s of analysis against 7.1 s. In trnoise the fine steps also cover 1 ns before each CLKC edge, so
+its decision run gained less, and trnoise now takes the largest share of the three.
+
+The whole sign-off and ``.ci/run`` on 2 cores were not run with these benches. The fault noise_single_ended
+was checked by running the patched noise_hand command at ss_hot, which gave hand_ratio 0.376 against the
+row's 0.7.
 
 
 gm/ID study
