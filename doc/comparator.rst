@@ -237,13 +237,15 @@ drawn cell at ss_hot (``signoff sim signoff/sar10.toml noise --corner ss_hot``, 
 the bench without the join) the latch share was 0.0379 LSB (standard error 0.0027) joined and 0.0338 LSB
 (0.0025) apart, and input_lsb 0.1119 against 0.1106 LSB.
 
-The noise currents are Gaussian values drawn with the sign-off seed and held for 10 ps. ngspice's
-trrandom sources would repeat as well, but they set a breakpoint at every step of the whole run, and 32
-comparators took 0.27 s a decision for 0.6 ns of evaluation alone. Each current reaches the circuit as
-the current of a 1 fF capacitor driven by its charge waveform and copied by an F source, so the charge is
-exact whatever the time step. The latch decks use Gear's method, because trapezoidal steps ring in that
-capacitor. With trapezoidal steps of up to 0.1 ns the ringing doubled the latch share at ff_hot, while up
-to 50 ps or 25 ps, trapezoidal or Gear, the results agreed within their standard errors.
+The noise currents are Gaussian values drawn with the sign-off seed and held for 10 ps. ngspice's trrandom
+sources would repeat as well, but they set a breakpoint at every step of the whole run, and 32 comparators
+took 0.27 s a decision for 0.6 ns of evaluation alone. Each current reaches the circuit as the current of a
+1 fF capacitor driven by its charge waveform and copied by an F source, so the charge is exact whatever the
+time step. Each waveform ends on a flat point, because a B-source pwl carries its last segment on. Before
+that was added, every noise current stayed at its last value after the last window. The latch decks use
+Gear's method, because trapezoidal steps ring in that capacitor. With trapezoidal steps of up to 0.1 ns the
+ringing doubled the latch share at ff_hot, while up to 50 ps or 25 ps, trapezoidal or Gear, the results
+agreed within their standard errors.
 
 Steps of 50 ps are needed only where noise is injected. In a scratch run with 100 ps throughout, the latch
 share at ss_hot rose from 0.0345 to 0.0406 LSB (Run time of the noise benches). ngspice takes one maximum
@@ -363,13 +365,14 @@ reads the third cycle.
 Run time of the noise benches
 -----------------------------
 
-The three noise benches took about 31 core-minutes of CI on this machine, and now take 8.4. We made
-three changes, each compared at ss_hot, the corner nearest the limit of all three rows:
+The three noise benches took about 31 core-minutes of CI on this machine, and now take 8.4. We made the
+changes below and compared them at ss_hot, the corner nearest the limit of all three rows:
 
 - The latch share of the noise bench comes from 256 decisions in place of 1024.
 - Every search and decision run takes steps of up to 500 ps, and under 50 ps only inside the paced
   windows (Noise bench).
 - The transition search runs two passes from 0.5 LSB either side of zero in place of three from 4 LSB.
+- Each noise current ends with its last window (Noise bench).
 
 trnoise keeps its 1024 decisions, and noise_hand runs the same preamplifier deck as before.
 
