@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The findings below come from two design reviews of the SAR10 plan. The first, made before design work,
+The findings below come from the design reviews of the SAR10 plan. The first, made before design work,
 hunted three kinds of fault (ordinary operation, limits and mode changes, budgets). The second read the
-plan against the specification and simulated nothing. This table keeps each finding with its failing
-case, its severity, the fix, and the test or run that covers it. Where that part is not built yet the table says so and names the pending row that keeps it open.
+plan against the specification and simulated nothing. Two later reviews took the revised sampling
+sequence and the core assembly, each from the requirements and the plan alone. This table keeps each
+finding with its failing case, its severity, the fix, and the test or run that covers it. Where that part
+is not built yet the table says so and names the pending row that keeps it open.
 
 Severity A blocks a binding row or the sign-off, B degrades a margin or blocks an own row, C is
 cosmetic.
@@ -130,8 +132,9 @@ First review
        wall time on 8 cores.
      - B
      - Lumped-C extraction for the core, 110 core-minutes, CI timed on 2 cores at each issue.
-     - The array is extracted with lumped capacitance. The 2-core CI time of each issue is recorded in
-       its closing note.
+     - The array is extracted with lumped capacitance. .ci/run prints the wall time of each stage, the
+       2-core CI time of each issue is recorded in its closing note, and doc/ci_time.rst keeps the budget
+       and the table of bench costs.
    * - R12
      - The MIM and Metal5 rules give an 11.8 um pitch, so the 15,000 um2 DAC area stretch target would
        need units that fail dnl.
@@ -180,8 +183,9 @@ Second review
      - B
      - noise.input_lsb is the root sum of squares of the .noise result and the latch's share from the
        repeatable transient-noise bench at the same corner.
-     - noise.input_lsb is the root sum of squares of preamp_lsb and latch_lsb, the latch share from 1024
-       decisions at the 7.5 ns bit cycle, at five corners on the extraction (doc/comparator.rst).
+     - noise.input_lsb is the root sum of squares of preamp_lsb and latch_lsb, the latch share from 256
+       decisions at the 7.5 ns bit cycle, at five corners on the extraction. The whole comparator's
+       transient-noise sigma (own_trnoise) keeps 1024 decisions (doc/comparator.rst).
    * - S4
      - The plan did not state the loop's sense. A set bit raises the P top plate, so a trial bit is kept
        when COMPP is low and the output code is NOT D.
@@ -234,3 +238,50 @@ Review of the revised sampling sequence
      - Cb ratio at most 0.84 at ff_cold.
      - The design file refuses a Cb whose ratio passes 0.84 at ff_cold (tests/test_frontend_size.py), and
        the stress bench judges Vgd at ff_hot and ff_cold with the other corners.
+
+Review of the core assembly
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 28 28
+
+   * - no.
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - C1
+     - The weight benches would read the comparator's input charge as DAC weight, about 0.18 LSB at every
+       segment boundary but midscale.
+     - A
+     - The weight benches (alpha, dnl, mcop) run with IBIAS at zero.
+     - Not built: the core and its benches are pending (unbuilt:cell:sar10_core, sar10:spec:alpha,
+       sar10:spec:dnl, sar10:spec:alpha_mcop).
+   * - C2
+     - The CI budget mixed wall and core minutes, so it ended at 61.5 minutes with no margin.
+     - A
+     - Budget in wall minutes on 2 cores: 20 for make, pytest and drc/lvs/pex, 35 (70 core-minutes) for
+       every bench and fault, 5 of margin.
+     - .ci/run prints the wall time of install, make, pytest and sign-off at its end, and doc/ci_time.rst
+       gives the budget with the stage times of a clean-clone run on 2 cores.
+   * - C3
+     - The core's benches need more than the 35 core-minutes given, and the cell benches took 121.
+     - A
+     - alpha and dnl as command benches that join fingers, the sine run in ``make datasheet``, every bench
+       priced, and the cell benches cut to about 22 core-minutes.
+     - The cell benches were made cheaper without moving their figures (each old and new form compared at
+       its worst corner in doc/comparator.rst and doc/frontend.rst), and doc/ci_time.rst keeps the table of
+       bench costs. The core's benches are not built.
+   * - C4
+     - 4 ns weight steps carry a driver's tail from bit 5 into the LSB group and read alpha low, up to
+       2/1024 at ss_cold.
+     - B
+     - A 4 ns pause after the last MSB step, the idle drift subtracted, and the short form compared with
+       20 ns steps at ss_cold.
+     - Not built: the alpha bench is pending (sar10:spec:alpha_model).
+   * - C5
+     - The plan described the array twice (turned and mirrored).
+     - C
+     - One description, in Array layout.
+     - None needed. The mirrored array is drawn with the core (unbuilt:cell:sar10_core).

@@ -15,7 +15,7 @@ The front end is two cells. `bootstrap` is one side's sampler: a transmission ga
     make
     make test
 
-`make` creates a virtual environment in `.venv`, installs the package, characterises the kit into `build/kit` (about 35 s the first time, cached after), sizes design/sar10.toml from specs/sar10.toml (about 3.5 minutes on 2 cores, most of it the front end's transients) and draws every layout and netlist into `build/`. `make size` also iterates drawing, extraction and annotation until Ca settles, and its result is what is committed. `make test` runs the unit tests on two pytest workers (`WORKERS=4` sets another count) and then the sign-off, whole. It leaves out the test that sizes the whole design again, because `make` has just sized it and CI compares that file with the committed one. `make unit` runs every test. CI runs `make test` through .ci/run, which prints the wall time of each stage (install, make, pytest and sign-off) at its end. `make probes` repeats the short ngspice runs behind the second review's cases (doc/design_review.rst).
+`make` creates a virtual environment in `.venv`, installs the package, characterises the kit into `build/kit` (about 35 s the first time, cached after), sizes design/sar10.toml from specs/sar10.toml (about 3.5 minutes on 2 cores, most of it the front end's transients) and draws every layout and netlist into `build/`. `make size` also iterates drawing, extraction and annotation until Ca settles, and its result is what is committed. `make test` runs the unit tests on two pytest workers (`WORKERS=4` sets another count) and then the sign-off, whole. It leaves out the test that sizes the whole design again, because `make` has just sized it and CI compares that file with the committed one. `make unit` runs every test. CI runs `make test` through .ci/run, which prints the wall time of each stage (install, make, pytest and sign-off) at its end. doc/ci_time.rst gives the CI budget on 2 cores and the cost of every bench. `make probes` repeats the short ngspice runs behind the second review's cases (doc/design_review.rst).
 
 ## Sign-off
 
