@@ -456,59 +456,17 @@ sample  old (mV)      new (mV)
 Bench cost
 ----------
 
-Every run below was timed on this 8-core machine while other work kept its load average between 5 and 8.
-signoff was held to two cores with taskset and ran two runs at once, and each run is one ngspice process.
-A core-minute is the seconds of every run, summed, over 60.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - form
-     - runs
-     - s per run
-     - core-minutes
-   * - decision
-     - old
-     - 5 corners
-     - 170 to 175
-     - 14.4
-   * - decision
-     - new
-     - 5 corners
-     - 3.1 to 5.0
-     - 0.36
-   * - preamp
-     - old
-     - 5 corners
-     - 201 to 390
-     - 27.7
-   * - preamp
-     - new
-     - 5 corners
-     - 5.6 to 8.2
-     - 0.59
-   * - offset
-     - old
-     - 40 samples at tt
-     - 15.8 to 43.2
-     - 16.7
-   * - offset
-     - new
-     - 40 samples at tt
-     - 2.3 to 4.0
-     - 2.3
-
-The three benches take 3.3 core-minutes in the new form, against 58.8 in the old form under the same
-load. In a scratch run of one offset sample, 1.3 s of its 2.5 s went to reading the 380 devices with
-their mismatch draws and 0.2 s to the first operating point, so the two sweeps are no longer what the
-bench costs.
+The prices of the decision, preamp and offset benches, old and new forms, are in the table of bench costs
+(CI time, Bench costs). In a scratch run of one offset sample, 1.3 s of its 2.5 s went to reading the 380
+devices with their mismatch draws and 0.2 s to the first operating point, so the two sweeps are no longer
+what the bench costs.
 
 Results
 -------
 
-The figures below are from the sign-off in ``bash .ci/run`` on a clean clone of commit a5dbfb4, on the
-extracted cell; ``signoff sim signoff/sar10.toml noise`` on the same commit gave the same noise figures.
+The figures below are from the sign-off inside ``.ci/run`` on a clean clone of commit bf20153, on the
+extracted cell, on 2026-12-20. The power column is from ``make power`` on commit a5dbfb4, whose comparator
+is the same.
 
 .. list-table::
    :header-rows: 1
@@ -525,10 +483,10 @@ extracted cell; ``signoff sim signoff/sar10.toml noise`` on the same commit gave
    * - tt
      - 10.26
      - 0.079
-     - 0.027
-     - 0.084
+     - 0.029
+     - 0.085
      - 1.16
-     - 0.914
+     - 0.913
      - 0.134
      - 229
    * - ss_hot
@@ -537,23 +495,23 @@ extracted cell; ``signoff sim signoff/sar10.toml noise`` on the same commit gave
      - 0.035
      - 0.111
      - 1.17
-     - 1.075
+     - 1.074
      - 0.095
      - 208
    * - ss_cold
      - 10.84
      - 0.067
-     - 0.024
-     - 0.071
+     - 0.021
+     - 0.070
      - 1.16
-     - 1.815
+     - 1.814
      - 0.203
      - 170
    * - ff_hot
      - 9.24
      - 0.100
-     - 0.039
-     - 0.108
+     - 0.036
+     - 0.106
      - 1.16
      - 0.595
      - 0.079
@@ -561,17 +519,18 @@ extracted cell; ``signoff sim signoff/sar10.toml noise`` on the same commit gave
    * - ff_cold
      - 12.25
      - 0.063
-     - 0.026
+     - 0.028
      - 0.068
      - 1.15
-     - 0.847
+     - 0.846
      - 0.112
      - 259
 
 comparator_noise is met at every corner with 0.111 LSB at most, against 0.3 LSB. The latch share is
-0.024 to 0.039 LSB, with a standard error of 0.0015 to 0.0023 LSB, and the previous decision moves the
-threshold by 0.007 to 0.014 LSB of it. At ss_cold 174 of the 1088 decisions near the transition had not
-settled 2.0 ns after the edge (latch_late); decisions of 0.5 LSB and more settle within the time above.
+0.021 to 0.036 LSB from 256 decisions, with a standard error of 0.0026 to 0.0042 LSB, and the previous
+decision moves the threshold by 0.008 to 0.018 LSB of it. At ss_cold 41 of the 272 decisions near the
+transition, the warm-up included, had not settled 2.0 ns after the edge (latch_late); decisions of
+0.5 LSB and more settle within the time above.
 The power is the average supply current at the bit cycle with 10 uA into IBIAS, times VDD, from
 ``make power`` on the extraction (benches/probes/comparator_power.sp, not part of the sign-off).
 
@@ -689,57 +648,14 @@ The new noise bench at every corner, from the timed runs of commit a8bad1c below
      - 0.0685
      - 0
 
-The prices were timed on 2026-12-20 by running each bench's command once per corner with the sign-off's
-environment, on this machine's 8 cores under a load average of 3 to 7 from other simulations, with at most
-two of these runs at once. Every run starts one ngspice process at a time, and the two trnoise runs ran
-side by side.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - form
-     - runs
-     - s per run
-     - core-minutes
-   * - noise
-     - old
-     - 5 corners
-     - 290 to 330
-     - 25.7
-   * - noise
-     - new
-     - 5 corners
-     - 54 to 63
-     - 4.9
-   * - noise_hand
-     - old
-     - 5 corners
-     - 3 to 5
-     - 0.34
-   * - noise_hand
-     - new
-     - 5 corners
-     - 4 to 5
-     - 0.36
-   * - trnoise
-     - old
-     - 1 (ss_hot)
-     - 282
-     - 4.7
-   * - trnoise
-     - new
-     - 1 (ss_hot)
-     - 187
-     - 3.1
+The prices of the three benches are in the table of bench costs (CI time, Bench costs).
 
 On a search deck at ss_hot the paced steps took 944 Newton iterations against 1592 at 50 ps throughout,
 and 5.6 s of analysis against 7.1 s. In trnoise the fine steps also cover 1 ns before each CLKC edge, so
 its decision run gained less, and trnoise now takes the largest share of the three.
 
-The whole sign-off and ``.ci/run`` on 2 cores were not run with these benches. The fault noise_single_ended
-was checked by running the patched noise_hand command at ss_hot, which gave hand_ratio 0.376 against the
-row's 0.7.
+The fault noise_single_ended, run as a patched noise_hand command at ss_hot, gave hand_ratio 0.376
+against the row's 0.7, and the sign-off's fault check of the CI runs in CI time caught it.
 
 
 gm/ID study

@@ -284,7 +284,7 @@ on the extracted cells.
 Results
 -------
 
-The figures below are from the sign-off inside ``.ci/run`` on a clean clone of commit e0cde9a, on the
+The figures below are from the sign-off inside ``.ci/run`` on a clean clone of commit bf20153, on the
 extracted cells, on 2026-12-20. The stress bench names extracted devices by the schematic device that
 their nets identify.
 
@@ -303,47 +303,47 @@ their nets identify.
      - 0.021 (0.18 V to 0.8 V)
      - 0.007
      - 0.53
-     - 0.006 (768 to 640)
-     - 1.339 (XD1, |Vds|)
-     - 0.247
-     - 1.077
+     - 0.007 (256 to 128)
+     - 1.350 (XD1, |Vds|)
+     - 0.248
+     - 1.076
    * - ss_hot
      - 0.022 (0.18 V to 0.8 V)
      - 0.003
      - 0.75
-     - 0.015 (512 to 256)
-     - 1.339 (XD1, |Vds|)
-     - 0.221
+     - 0.017 (512 to 256)
+     - 1.341 (XD1, |Vds|)
+     - 0.219
      - 1.121
    * - ss_cold
      - 0.067 (0.18 V to 1.0 V)
      - 0.008
      - 0.74
      - 0.007 (768 to 640)
-     - 1.413 (XD1, |Vds|)
-     - 0.277
+     - 1.423 (XD1, |Vds|)
+     - 0.275
      - 1.179
    * - ff_hot
      - 0.020 (0.18 V to 0.8 V)
      - 0.027
      - 0.61
-     - 0.007 (64 to 32)
-     - 1.408 (bit-9 N-side driver PMOS, |Vgd|)
+     - 0.005 (512 to 256)
+     - 1.414 (bit-9 N-side driver PMOS, |Vgd|)
      - 0.228
      - 1.095
    * - ff_cold
      - 0.026 (0.18 V to 0.8 V)
      - 0.014
      - 0.60
-     - 0.011 (512 to 256)
-     - 1.397 (XB8, |Vgb| without channel, BOOSTB above VDD)
-     - 0.256
+     - 0.014 (512 to 256)
+     - 1.399 (XB8, |Vgb| without channel, BOOSTB above VDD)
+     - 0.271
      - 1.070
 
 own_tracking (0.25 LSB), own_skew (0.1 LSB, judged at ss_cold), own_reset_error (5 mV),
 own_driver_settling (0.5 LSB), own_stress_junction (0.3 V) and own_switch_stress (1.32 V, judged at
 ff_cold) are met. own_stress_voltage (1.32 V) is not, and stays on the pending list. Hold leakage at
-ff_hot moved the held sample by 0.0063 LSB over 75 ns (own_hold_leakage, 0.1 LSB).
+ff_hot moved the held sample by 0.0068 LSB over 75 ns (own_hold_leakage, 0.1 LSB).
 
 The held sample carries 0.23 LSB to 0.43 LSB of charge injection and gate feedthrough, which no row
 judges, and the leakage bench showed that a 0.4 V input step in hold couples about 1 LSB onto the held
@@ -449,57 +449,11 @@ corner, because alter sets the same waveforms that alterparam and a reset did.
 
 The fault boost_without_precharge put 1.431 V across the switch at ff_cold in the new form (1.432 V in
 the old form), and tg_without_latch gave a skew figure of 0.382 LSB at ss_cold. Both rows fail as they
-must. These were run with ``signoff sim`` on patched copies of the project, not with ``signoff run
---only faults``.
+must. These were run with ``signoff sim`` on patched copies of the project, and the sign-off's fault
+check of the CI runs in CI time caught both.
 
-The price of each bench, from the same runs. The seconds are each bench's own run_s, except the old
-leakage, which is the time of its ngspice run alone, timed again at a load near 4.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - runs
-     - old, s a run
-     - new, s a run
-     - ngspice at once, old and new
-     - old, core-minutes
-     - new, core-minutes
-   * - stress
-     - 5
-     - 65 to 79
-     - 14 to 26
-     - 2 and 2
-     - 11.8
-     - 3.4
-   * - tracking
-     - 5
-     - 54 at ss_cold, 13 to 16 elsewhere
-     - 51 at ss_cold, 11 to 15 elsewhere
-     - 2 and 2
-     - 3.7
-     - 3.5
-   * - driver_settling
-     - 5
-     - 25 to 36
-     - 12 to 16
-     - 2 and 2
-     - 5.0
-     - 2.4
-   * - leakage
-     - 1 (ff_hot)
-     - 170
-     - 3.7
-     - 1 and 2
-     - 2.8
-     - 0.1
-   * - total
-     -
-     -
-     -
-     -
-     - 23.3
-     - 9.4
+The prices of the four benches, old and new forms, are in the table of bench costs (CI time, Bench
+costs).
 
 The stress and tracking benches hold most of what remains. The stress transients now spend most of their
 steps on the edges. Every tracking case takes its own operating point (about 0.6 s) and

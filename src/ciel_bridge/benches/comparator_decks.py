@@ -2,10 +2,9 @@ import math
 import sys
 from pathlib import Path
 
-from .. import spice
 from ..runlog import RunLogError, number, parse
 from .frontend import count_devices, join_fingers
-from .stress import FATAL, BenchError, read_subckts
+from .stress import BenchError, read_subckts, simulate
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 CELL = "comparator"
@@ -52,14 +51,7 @@ def run_bench(name, corner, source=None):
     netlist, before, after = joined_netlist(corner.netlist, folder)
     if not Path(corner.header).is_file():
         raise BenchError(f"{corner.header} does not exist")
-    deck = bench_deck(source.read_text(), corner.header, netlist)
-    try:
-        output = spice.run(deck, folder)
-    except spice.SpiceError as error:
-        raise BenchError(str(error)) from None
-    fatal = FATAL.search(output)
-    if fatal:
-        raise BenchError(f"ngspice in {folder}: {fatal[0]}\n{spice.tail(output)}")
+    output = simulate(bench_deck(source.read_text(), corner.header, netlist), folder)
     return parse(output), before, after
 
 
