@@ -179,16 +179,16 @@ bench's worst corner. The two had to agree within a tenth of the row's margin or
 whichever is larger, and every one did:
 
 - decision and preamp run their decks as commands on the extraction with its identical fingers joined by
-  m, which is exact, and stop after their last reading (doc/comparator.rst, Decision bench and
+  m, which is exact, and stop after their last reading (Comparator, Decision bench and
   Preamplifier settling bench);
 - offset sweeps in 2 mV steps and then in 0.05 mV steps around the crossing, its fingers apart because
-  the mismatch draws follow them (doc/comparator.rst, Offset bench);
+  the mismatch draws follow them (Comparator, Offset bench);
 - noise takes its latch share from 256 decisions in place of 1024, and noise and trnoise hold the step
-  under 50 ps only inside the noise windows and search the transition in two passes (doc/comparator.rst,
+  under 50 ps only inside the noise windows and search the transition in two passes (Comparator,
   Run time of the noise benches);
 - stress leaves its step to truncation error control, tracking and driver_settling set their cases with
   alter and driver_settling runs 8 ns bit cycles, and leakage is a command on the joined bootstrap
-  (doc/frontend.rst, Bench costs).
+  (Front end, Bench costs).
 
 A new bench is priced the same way before it lands, and its row is added here.
 

@@ -6,7 +6,7 @@ The front end connects the input and the references to the array. On each side a
 driver for every bit of both sides and the two node-B resets. Both cells are filled from
 design/sar10.toml into the templates design/cells/bootstrap.spice and design/cells/drivers.spice, drawn
 by layout/bootstrap.py and layout/drivers.py with the kit's PCells, and signed off on their own
-extraction. The conversion sequence they serve is in doc/sar10_core.rst.
+extraction. The conversion sequence they serve is in the note SAR10 core.
 
 Ports
 -----
