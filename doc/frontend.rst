@@ -259,7 +259,8 @@ nanosecond:
 
 Three attempts are recorded for the row's out_of_reach, each in a file of signoff/out_of_reach with the
 change, the run and the figure. All three were run on commit 62e0ffe on 2026-12-20 with ``signoff sim``
-on the extracted cells.
+on the extracted cells. The stress bench then stepped at most 20 ps, and its figures lie up to 10 mV from
+those of the present bench.
 
 .. list-table::
    :header-rows: 1
@@ -267,11 +268,11 @@ on the extracted cells.
    * - attempt
      - corner
      - device_v, V
-     - against the present design
+     - commit 62e0ffe as it stands
    * - SAMPLE and BOOST edges of 0.2 ns in place of 0.1 ns
      - ff_hot
-     - 1.408 (0.1 ns: 1.439)
-     - the present bench
+     - 1.439 with 0.1 ns edges
+     - 1.408 with 0.2 ns edges
    * - logic devices of 0.4 um length
      - ff_hot
      - 1.499
