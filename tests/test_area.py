@@ -2,7 +2,7 @@ import gdstk
 import pytest
 
 from ciel_bridge.bridge import array_area_um2
-from ciel_bridge.cdac_layout import ArrayLayout, draw
+from ciel_bridge.layout.cdac import ArrayLayout, draw
 
 
 def test_area_model_equals_the_drawn_bounding_box(tmp_path, design):

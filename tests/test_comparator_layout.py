@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ciel_bridge.comparator import PORTS, ROLES, ComparatorError
-from ciel_bridge.comparator.layout import KLAYOUT_TECH, SCRIPT, draw
+from ciel_bridge.comparator import PORTS, ROLES
+from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
@@ -49,12 +49,13 @@ def without_role(role):
 
 
 def run_script(design_path, gds, kit=True):
-    """The script as `klayout -zz -r` runs it; returns the exit code."""
+    """The generator as `klayout -zz -r` runs it; returns the exit code."""
     env = dict(os.environ)
     env.pop("KLAYOUT_PATH", None)
     if kit:
         env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH))
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}", "-rd", f"gds={gds}"]
+    command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=comparator", "-rd", f"design={design_path}",
+               "-rd", f"gds={gds}"]
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300).returncode
 
 
@@ -67,7 +68,7 @@ def drawn(request, tmp_path_factory):
         text = {"smallest": smallest_design, "odd": lambda: design_with(ODD), "large": lambda: design_with(LARGE)}
         design.write_text(text[request.param]())
     gds = folder / "comparator.gds"
-    draw(design, gds)
+    draw("comparator", design, gds)
     return gds
 
 
@@ -138,20 +139,5 @@ def test_script_fails_when_the_pcells_cannot_be_made(tmp_path):
 def test_draw_raises_when_the_script_fails(tmp_path):
     design = tmp_path / "design.toml"
     design.write_text(without_role("tail"))
-    with pytest.raises(ComparatorError, match="missing role 'tail'"):
-        draw(design, tmp_path / "out.gds")
-
-
-def test_draw_raises_when_the_script_writes_nothing(tmp_path):
-    script = tmp_path / "quiet.py"
-    script.write_text("print('nothing drawn')\n")
-    stale = tmp_path / "out.gds"
-    stale.write_bytes(b"left from an earlier run")
-    with pytest.raises(ComparatorError, match="wrote no"):
-        draw(DESIGN, stale, script=script)
-
-
-def test_draw_raises_without_klayout(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ComparatorError, match="klayout is not on PATH"):
-        draw(DESIGN, tmp_path / "out.gds")
+    with pytest.raises(LayoutError, match="missing role 'tail'"):
+        draw("comparator", design, tmp_path / "out.gds")

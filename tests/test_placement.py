@@ -1,6 +1,6 @@
 import pytest
 
-from ciel_bridge.cdac_layout import ArrayLayout
+from ciel_bridge.layout.cdac import ArrayLayout
 from ciel_bridge.placement import place, units_per_bit
 
 

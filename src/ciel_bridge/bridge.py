@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 
 from . import kit
-from .cdac_layout import gaps, mim_space
+from .layout.rules import (M5_WIDE_SPACE, MIM_M5_ENCLOSURE, TM1_MIM_SPACE, TM1_SPACE, TM1_WIDTH, TV1_M5_ENCLOSURE,
+                           TV1_TM1_ENCLOSURE, um)
 
 
 def alpha_from_weights(msb_weights, lsb_weights):
@@ -182,6 +183,27 @@ def next_ca_ff(reduced, lsb_bits=5):
 
 # AREA
 
+def mim_space():
+    """MIM to MIM in the array (um): each plate's Metal5 enclosure and the wide Metal5 space between."""
+    return 2 * um(MIM_M5_ENCLOSURE) + um(M5_WIDE_SPACE)
+
+
+def gaps(design):
+    """Extra space, beyond the MIM spacing, of the array's gaps that need it (um)."""
+    inset = design.placement.pad_inset_um
+    space = mim_space()
+
+    # TopMetal1 shield line between two pads, each pad `inset` inside its MIM
+    shield = max(2 * um(TM1_MIM_SPACE) + um(TM1_WIDTH), 3 * um(TM1_SPACE) - 2 * inset)
+
+    # Ca's node-A strip between the dummy column and Ca, over TopVia1 on Ca's Metal5 extension
+    pad_clearance = max(um(TM1_MIM_SPACE), um(TM1_SPACE) - inset)
+    plate_clearance = um(MIM_M5_ENCLOSURE) + um(M5_WIDE_SPACE) - um(TV1_TM1_ENCLOSURE) + um(TV1_M5_ENCLOSURE)
+    offset = max(pad_clearance, plate_clearance)
+    landing = offset + um(TM1_WIDTH) + pad_clearance
+    return {"shield": kit.snap(shield - space), "landing": kit.snap(landing - space), "landing_offset": kit.snap(offset)}
+
+
 def array_area_um2(design):
     """Area of the drawn array from its pitch, without drawing it."""
     unit = design.unit
@@ -189,7 +211,7 @@ def array_area_um2(design):
     extra = gaps(design)
     space = mim_space()
     ca_long = max(design.ca["p"].l_um, design.ca["n"].l_um)
-    enclosure = 2 * kit.MIM_M5_ENCLOSURE
+    enclosure = 2 * um(MIM_M5_ENCLOSURE)
     columns = p.columns + 2
     rows = p.rows + 2
     width = columns * unit.l_um + 2 * max(0.0, ca_long - unit.l_um) + (columns - 1) * space

@@ -6,8 +6,9 @@ from pathlib import Path
 from . import __version__, annotate, bridge, comparator, frontend, kit
 from .bridge import NetworkError, array_area_um2
 from .characterise import KitError
-from .cdac_layout import draw
 from .design import DesignError, load
+from .layout import LayoutError, draw as draw_cell
+from .layout.cdac import bus_centres, draw
 from .netlist import cdac_netlist
 from .size import dac
 from .size.spec import SpecError
@@ -33,23 +34,16 @@ def command_draw(args):
         raise DesignError(f"{args.design}: no [comparator] section; run ciel-bridge size")
     comparator_spice = out / "netlist" / "comparator.spice"
     comparator_spice.write_text(comparator.netlist(design.comparator))
-    from .comparator.layout import draw as draw_comparator
-    try:
-        print(draw_comparator(args.design, out / "gds" / "comparator.gds"))
-    except comparator.ComparatorError as problem:
-        raise DesignError(f"{args.design}: {problem}") from problem
-
     for cell, part, write in (("bootstrap", design.bootstrap, frontend.bootstrap_netlist),
                               ("drivers", design.drivers, frontend.drivers_netlist)):
         if part is None:
             raise DesignError(f"{args.design}: no [{cell}] section; run ciel-bridge size")
         (out / "netlist" / f"{cell}.spice").write_text(write(part))
-    from .frontend.layout import bus_centres, draw as draw_frontend
-    for cell in ("bootstrap", "drivers"):
+    for cell in ("comparator", "bootstrap", "drivers"):
         extra = bus_centres(layout) if cell == "drivers" else None
         try:
-            print(draw_frontend(cell, args.design, out / "gds" / f"{cell}.gds", extra=extra))
-        except frontend.FrontendError as problem:
+            print(draw_cell(cell, args.design, out / "gds" / f"{cell}.gds", extra=extra))
+        except LayoutError as problem:
             raise DesignError(f"{args.design}: {problem}") from problem
 
     left, bottom, right, top = layout.bbox()

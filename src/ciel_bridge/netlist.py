@@ -1,4 +1,8 @@
-from .cdac_layout import port_order
+def port_order(design):
+    ports = ["TOPP", "TOPN", "BRP", "BRN"]
+    for side in "PN":
+        ports += [f"D{side}{bit}" for bit in range(design.bits - 1, -1, -1)]
+    return ports + ["TERMP", "TERMN", "VSS"]
 
 
 def _um(value):

@@ -2,38 +2,13 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from . import kit
-from .placement import place
-
-
-def port_order(design):
-    ports = ["TOPP", "TOPN", "BRP", "BRN"]
-    for side in "PN":
-        ports += [f"D{side}{bit}" for bit in range(design.bits - 1, -1, -1)]
-    return ports + ["TERMP", "TERMN", "VSS"]
-
+from .. import kit
+from ..bridge import gaps, mim_space
+from ..placement import place
+from .rules import (LAYERS, MIM_M5_ENCLOSURE, PIN_DATATYPE, PSD_TIE, TEXT_DATATYPE, TM1_SPACE, TM1_WIDTH,
+                    TV1_M5_ENCLOSURE, TV1_SIZE, TV1_SPACE, VIA, VIA_SPACE, VMIM, VMIM_PITCH, um)
 
 PORT_OF_NET = {"A_P": "TOPP", "A_N": "TOPN", "B_P": "BRP", "B_N": "BRN"}
-
-
-def gaps(design):
-    """Extra space, beyond the MIM spacing, of the gaps that need it (um)."""
-    inset = design.placement.pad_inset_um
-    space = mim_space()
-
-    # TopMetal1 shield line between two pads, each pad `inset` inside its MIM
-    shield = max(2 * kit.TM1_MIM_SPACE + kit.TM1_WIDTH, 3 * kit.TM1_SPACE - 2 * inset)
-
-    # Ca's node-A strip between the dummy column and Ca, over TopVia1 on Ca's Metal5 extension
-    pad_clearance = max(kit.TM1_MIM_SPACE, kit.TM1_SPACE - inset)
-    plate_clearance = kit.MIM_M5_ENCLOSURE + kit.M5_WIDE_SPACE - kit.TV1_TM1_ENCLOSURE + kit.TV1_M5_ENCLOSURE
-    offset = max(pad_clearance, plate_clearance)
-    landing = offset + kit.TM1_WIDTH + pad_clearance
-    return {"shield": kit.snap(shield - space), "landing": kit.snap(landing - space), "landing_offset": kit.snap(offset)}
-
-
-def mim_space():
-    return 2 * kit.MIM_M5_ENCLOSURE + kit.M5_WIDE_SPACE
 
 
 @dataclass
@@ -82,15 +57,15 @@ class Drawing:
         self.cell = self.library.new_cell(name)
 
     def rect(self, layer, x0, y0, x1, y1, datatype=None):
-        number, default = kit.LAYERS[layer]
+        number, default = LAYERS[layer]
         self.cell.add(gdstk.rectangle((kit.snap(min(x0, x1)), kit.snap(min(y0, y1))),
                                       (kit.snap(max(x0, x1)), kit.snap(max(y0, y1))),
                                       layer=number, datatype=default if datatype is None else datatype))
 
     def pin(self, layer, x0, y0, x1, y1, text):
-        number, _ = kit.LAYERS[layer]
-        self.rect(layer, x0, y0, x1, y1, datatype=kit.PIN_DATATYPE)
-        self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=kit.TEXT_DATATYPE))
+        number, _ = LAYERS[layer]
+        self.rect(layer, x0, y0, x1, y1, datatype=PIN_DATATYPE)
+        self.cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=TEXT_DATATYPE))
 
 
 def via_row(drawing, layer, x_centre, y_centre, count, size, space, vertical=False):
@@ -105,17 +80,17 @@ def via_row(drawing, layer, x_centre, y_centre, count, size, space, vertical=Fal
 
 def vmim_array(drawing, x0, y0, x1, y1):
     margin = 0.1
-    columns = int((x1 - x0 - 2 * margin - kit.VMIM_SIZE) / kit.VMIM_PITCH) + 1
-    rows = int((y1 - y0 - 2 * margin - kit.VMIM_SIZE) / kit.VMIM_PITCH) + 1
-    span_x = (columns - 1) * kit.VMIM_PITCH + kit.VMIM_SIZE
-    span_y = (rows - 1) * kit.VMIM_PITCH + kit.VMIM_SIZE
+    columns = int((x1 - x0 - 2 * margin - um(VMIM)) / um(VMIM_PITCH)) + 1
+    rows = int((y1 - y0 - 2 * margin - um(VMIM)) / um(VMIM_PITCH)) + 1
+    span_x = (columns - 1) * um(VMIM_PITCH) + um(VMIM)
+    span_y = (rows - 1) * um(VMIM_PITCH) + um(VMIM)
     left = kit.snap((x0 + x1 - span_x) / 2)
     bottom = kit.snap((y0 + y1 - span_y) / 2)
     for i in range(columns):
         for j in range(rows):
-            x = left + i * kit.VMIM_PITCH
-            y = bottom + j * kit.VMIM_PITCH
-            drawing.rect("Vmim", x, y, x + kit.VMIM_SIZE, y + kit.VMIM_SIZE)
+            x = left + i * um(VMIM_PITCH)
+            y = bottom + j * um(VMIM_PITCH)
+            drawing.rect("Vmim", x, y, x + um(VMIM), y + um(VMIM))
 
 
 class ArrayLayout:
@@ -145,7 +120,7 @@ class ArrayLayout:
 
     def plate(self, row, column):
         x0, y0, x1, y1 = self.mim(row, column)
-        e = kit.MIM_M5_ENCLOSURE
+        e = um(MIM_M5_ENCLOSURE)
         return x0 - e, y0 - e, x1 + e, y1 + e
 
     def bbox(self):
@@ -198,14 +173,14 @@ class ArrayLayout:
                 self.drawing.rect("TopMetal1", a[2] - 0.5, middle - width / 2, b[0] + 0.5, middle + width / 2)
                 if self.sites[first].kind == "dummy":
                     gap_centre = (self.mim(*first)[2] + self.mim(*second)[0]) / 2
-                    via_row(self.drawing, "TopVia1", gap_centre, middle, 2, kit.TV1_SIZE, kit.TV1_SPACE, vertical=True)
+                    via_row(self.drawing, "TopVia1", gap_centre, middle, 2, um(TV1_SIZE), um(TV1_SPACE), vertical=True)
             else:
                 low, high = max(a[0], b[0]), min(a[2], b[2])
                 middle = (low + high) / 2
                 self.drawing.rect("TopMetal1", middle - width / 2, a[3] - 0.5, middle + width / 2, b[1] + 0.5)
                 if self.sites[first].kind == "dummy":
                     gap_centre = (self.mim(*first)[3] + self.mim(*second)[1]) / 2
-                    via_row(self.drawing, "TopVia1", middle, gap_centre, 2, kit.TV1_SIZE, kit.TV1_SPACE)
+                    via_row(self.drawing, "TopVia1", middle, gap_centre, 2, um(TV1_SIZE), um(TV1_SPACE))
 
     def draw_dummy_plates(self):
         """Merge the Metal5 plates of the dummy ring into one VSS ring."""
@@ -231,7 +206,7 @@ class ArrayLayout:
 
     def draw_shields(self):
         half_columns, half_rows = self.columns // 2, self.rows // 2
-        w = kit.TM1_WIDTH
+        w = um(TM1_WIDTH)
         # vertical line in the middle column gap, from the bottom dummy row to the top one
         x_middle = (self.mim(0, half_columns - 1)[2] + self.mim(0, half_columns)[0]) / 2
         bottom = (self.pad(-1, 0)[1] + self.pad(-1, 0)[3]) / 2
@@ -239,8 +214,8 @@ class ArrayLayout:
         self.drawing.rect("TopMetal1", x_middle - w / 2, bottom, x_middle + w / 2, top)
         # horizontal line in the middle row gap, clear of the two Ca bridges
         y_middle = (self.mim(half_rows - 1, 0)[3] + self.mim(half_rows, 0)[1]) / 2
-        left = self.ca_term_bridge("p")[1] + kit.TM1_SPACE
-        right = self.ca_term_bridge("n")[0] - kit.TM1_SPACE
+        left = self.ca_term_bridge("p")[1] + um(TM1_SPACE)
+        right = self.ca_term_bridge("n")[0] - um(TM1_SPACE)
         self.drawing.rect("TopMetal1", left, y_middle - w / 2, right, y_middle + w / 2)
 
     def draw_ca_landings(self):
@@ -253,21 +228,21 @@ class ArrayLayout:
             step = 1 if site.side == "p" else -1
             if site.side == "p":
                 dummy_right = self.mim(row, column - 1)[2]
-                strip = (dummy_right + offset, dummy_right + offset + kit.TM1_WIDTH)
+                strip = (dummy_right + offset, dummy_right + offset + um(TM1_WIDTH))
             else:
                 dummy_left = self.mim(row, column + 1)[0]
-                strip = (dummy_left - offset - kit.TM1_WIDTH, dummy_left - offset)
+                strip = (dummy_left - offset - um(TM1_WIDTH), dummy_left - offset)
             above = self.pad(row + step, column)
             plate = self.plate(row, column)
             via_x = (strip[0] + strip[1]) / 2
             vias_bottom = y0 + 1.0
             vias_top = y1 - 1.0
             if site.side == "p":
-                self.drawing.rect("Metal5", via_x - kit.TV1_SIZE / 2 - kit.TV1_M5_ENCLOSURE, plate[1], plate[2], plate[3])
+                self.drawing.rect("Metal5", via_x - um(TV1_SIZE) / 2 - um(TV1_M5_ENCLOSURE), plate[1], plate[2], plate[3])
             else:
-                self.drawing.rect("Metal5", plate[0], plate[1], via_x + kit.TV1_SIZE / 2 + kit.TV1_M5_ENCLOSURE, plate[3])
-            count = int((vias_top - vias_bottom + kit.TV1_SPACE) / (kit.TV1_SIZE + kit.TV1_SPACE))
-            via_row(self.drawing, "TopVia1", via_x, (vias_bottom + vias_top) / 2, count, kit.TV1_SIZE, kit.TV1_SPACE, vertical=True)
+                self.drawing.rect("Metal5", plate[0], plate[1], via_x + um(TV1_SIZE) / 2 + um(TV1_M5_ENCLOSURE), plate[3])
+            count = int((vias_top - vias_bottom + um(TV1_SPACE)) / (um(TV1_SIZE) + um(TV1_SPACE)))
+            via_row(self.drawing, "TopVia1", via_x, (vias_bottom + vias_top) / 2, count, um(TV1_SIZE), um(TV1_SPACE), vertical=True)
             width = self.design.placement.bridge_width_um
             join_y = (above[1] + above[3]) / 2
             if site.side == "p":
@@ -327,8 +302,8 @@ class ArrayLayout:
                     end = bus - bus_half if side == "p" else bus + bus_half
                     self.drawing.rect("Metal4", end, y - half_w, far, y + half_w)
                     for x in xs:
-                        via_row(self.drawing, "Via4", x, y, 2, kit.VIA_SIZE, kit.VIA_SPACE)
-                    via_row(self.drawing, "Via3", bus, y, 1, kit.VIA_SIZE, kit.VIA_SPACE)
+                        via_row(self.drawing, "Via4", x, y, 2, um(VIA), um(VIA_SPACE))
+                    via_row(self.drawing, "Via3", bus, y, 1, um(VIA), um(VIA_SPACE))
                     low, high = bus_span.get(net, (y, y))
                     bus_span[net] = (min(low, y), max(high, y))
             for net, (low, high) in bus_span.items():
@@ -345,7 +320,7 @@ class ArrayLayout:
                 cx, cy = kit.snap((x0 + x1) / 2), kit.snap((y0 + y1) / 2)
                 h = 0.5
                 d.rect("Activ", cx - h, cy - h, cx + h, cy + h)
-                g = h + kit.PSD_ACTIV_ENCLOSURE + 0.02
+                g = h + um(PSD_TIE) + 0.02
                 d.rect("pSD", cx - g, cy - g, cx + g, cy + g)
                 for i in (-1, 1):
                     for j in (-1, 1):
@@ -383,3 +358,12 @@ class ArrayLayout:
 def draw(design):
     layout = ArrayLayout(design)
     return layout, layout.draw()
+
+
+def bus_centres(array):
+    """Generator variables of the drivers: the centre x of each side's bottom-plate buses in an ArrayLayout (um)."""
+    centres = {}
+    for side in ("p", "n"):
+        xs = array.bus_x(side).values()
+        centres[f"{side}_centre"] = f"{(min(xs) + max(xs)) / 2:.3f}"
+    return centres

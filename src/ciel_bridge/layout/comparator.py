@@ -1,5 +1,4 @@
 import math
-import sys
 import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -7,45 +6,16 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-from ciel_bridge.comparator import PORTS, parse  # noqa: E402
+from ..comparator import PORTS, parse
+from . import LayoutError
+from .geometry import gap, snap, split, via_box, widened
+from .klayout import Drawing as KitDrawing, gate, tie
+from .mos import (ACTIVE_TAIL, FINGER_BASE, GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STUB, TIE, TIE_CENTRE,
+                  Fingers, drawn_size, pad_width)
+from .router import CrowdedError, Tracks
+from .rules import NWELL_NTAP, NWELL_PMOS, PSD_TIE, SPACE, VIA, VIA_REACH, VIA_SPACE
 
-
-class LayoutError(RuntimeError):
-    """A comparator that can't be drawn."""
-
-
-class CrowdedError(LayoutError):
-    """No room for a wire; placing it earlier, or spreading the rows, may help."""
-
-    def __init__(self, message, task=None):
-        super().__init__(message)
-        self.task = task
-
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
-
-# SG13_dev MOS PCELL (nm)
-FINGER_BASE = 380            # finger pitch less the gate length
-COLUMN_LEFT = 70
-COLUMN = 160
-POLY_LEFT = 340
-ACTIVE_TAIL = 300            # active past the last finger pitch
-
-# RULES AND CHOICES (nm)
-GRID = 5
-CONT = 160
-CONT_PITCH = 340
-CONT_ENCLOSURE = 70          # Cnt.c, Cnt.d
-VIA = 190
-VIA_SPACE = 220
-VIA_REACH = 145              # via centre to the end of its wire, endcap included
+# ROUTING CHOICES (nm)
 WIRE = 260                   # Metal2 straps and pads
 TRACK = 200                  # Metal2 channel tracks
 MIN_TRACK = 720              # shortest track (M2.d)
@@ -56,36 +26,24 @@ PAIR_MARGIN = 250            # input pair verticals from the ends of their unit
 SPREADS = ((0, True), (500, True), (1000, True), (2000, True), (4000, True), (2000, False), (4000, False))
 RETRIES = 12                 # wires that found no room, moved ahead of the others
 LINK_SLACK = 1500            # how far a link between channels may stray from where both tracks reach
-STUB = 210                   # Metal1 from a bar to a track
-M1_AREA = 90000              # nm2, M1.d
 PAD = 560                    # Metal2 landing pad, long enough for M2.d
 MIN_WIRE = 600               # shortest strap (M2.d)
 MIN_VERTICAL = 660           # shortest Metal3 (M3.d)
-BAR_MIN = 640                # shortest poly bar, which always holds a contact of the 340 nm grid
 UNIT_GAP = 500
 TRACK_PITCH = 500            # wires of one x may end on neighbouring tracks
 TRACK_MARGIN = 370           # channel bar to the nearest track centre
 BLOCK_GAP = 500              # Metal1 bars of two blocks
-RAIL_GAP = 220               # active to rail
 SHARED_TIE = 1000            # active to active across a rail over a tie
 SHARED_PLAIN = 840
 TIE_RAIL = 680               # a rail of one row over a tie, from the active
 PLAIN_RAIL = 620
-TIE_CENTRE = 500
-TIE = 300
 TIE_GAP = 300                # rail ties stop short of the spine ties
-GATE_BAR = (180, 440)        # above the tallest active of the row
-POLY_BAR = (160, 460)
-GATE_CONT = (230, 390)
 SHARED_GATE = 620
-PSD_TIE = 30
-PSD_PMOS = (180, 300)        # across and along the fingers
-NWELL_PMOS = 310
-NWELL_NTAP = 240
 SPINE = 400
 SPINE_MARGIN = 400
 SPINE_APART = 800            # the ptap under the VSS spine clears the NWell (NW.f)
-SPACE = {"Metal1": (180, 220, 300), "Metal2": (210, 240, 390), "Metal3": (210, 240, 390)}
+SPACES = {**{name: SPACE[name] for name in ("Metal1", "Metal2", "Metal3")},
+          **{name: (VIA_SPACE, VIA_SPACE, VIA, False) for name in ("Via1", "Via2")}}
 
 CROSS = 270                  # mirror twins that cross over change tracks at -CROSS and CROSS
 LOAD_GAP = 1000              # gate bars of the pair and the loads, apart to keep INP and INN off PP and PN
@@ -97,24 +55,12 @@ CLOCKS = ("CLKB", "CLKC")    # kept farthest from the twins, which they would ki
 NESTING = ("COMPP", "COMPN", "SP", "SN", "PP", "PN", "XA", "XB", "QA", "QB")   # the last nests innermost
 
 
-def snap(value):
-    return int(math.floor(value / GRID + 1e-9)) * GRID
-
-
-def split(total, parts):
-    return [total // parts + (1 if index < total % parts else 0) for index in range(parts)]
-
-
 def group(net, part=None):
     return (net, part)
 
 
 def mirrored(group_key):
     return group(MIRROR.get(group_key[0], group_key[0]), group_key[1])
-
-
-def gap(a, b):
-    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
 
 
 # DEVICES
@@ -136,21 +82,13 @@ class Size:
 def sizes(comparator):
     found = {}
     for role, mos in comparator.devices.items():
-        finger = round(mos.w_um * 1000 / mos.fingers)
-        length = round(mos.l_um * 1000)
-        if finger % 10 or length % GRID:
-            raise LayoutError(f"{role}: a finger of {finger} nm or a length of {length} nm is off the grid")
+        finger, length = drawn_size(role, mos)
         found[role] = Size(mos.fingers, finger, length)
     return found
 
 
 @dataclass
-class Unit:
-    name: str
-    kind: str
-    fingers: int
-    finger: int
-    length: int
+class Unit(Fingers):
     gate: str
     rail: str
     strap: str
@@ -163,47 +101,16 @@ class Unit:
     def of(cls, name, kind, size, fingers, gate, rail, strap, mirror=False):
         return cls(name, kind, fingers, size.finger, size.length, gate, rail, strap, mirror)
 
-    @property
-    def pitch(self):
-        return FINGER_BASE + self.length
-
-    @property
-    def width(self):
-        return self.fingers * self.pitch + ACTIVE_TAIL
-
-    @property
-    def middle(self):
-        return self.finger // 2 // GRID * GRID
-
-    def columns(self):
-        return [(COLUMN_LEFT + index * self.pitch, COLUMN_LEFT + COLUMN + index * self.pitch)
-                for index in range(self.fingers + 1)]
-
-    def gates(self):
-        return [(POLY_LEFT + index * self.pitch, POLY_LEFT + index * self.pitch + self.length)
-                for index in range(self.fingers)]
-
     def strap_span(self):
         centres = [(x0 + x1) // 2 for x0, x1 in self.columns()[1::2]]
         low, high = widened(min(centres) - VIA_REACH, max(centres) + VIA_REACH, MIN_WIRE)
         shift = max(0, high - self.width) if high - low <= self.width else 0
         return low - shift, high - shift
 
-    def bar_span(self):
-        gates = self.gates()
-        return widened(gates[0][0], gates[-1][1], BAR_MIN)
-
     def global_x(self, x0, x1):
         if self.mirror:
             return self.x + self.width - x1, self.x + self.width - x0
         return self.x + x0, self.x + x1
-
-
-def widened(low, high, least):
-    if high - low >= least:
-        return low, high
-    low -= snap((least - (high - low)) / 2)
-    return low, max(high, low + least)
 
 
 @dataclass
@@ -358,7 +265,7 @@ class Channel:
             return
         if (side < 0) == row.up:
             for unit in row.units:
-                x0, x1 = unit.global_x(*unit.bar_span())
+                x0, x1 = unit.global_x(*unit.bar())
                 self.pins.append(Pin(group(unit.gate), "bar", x0 + STUB // 2, x1 - STUB // 2, side,
                                      row, unit, "gate"))
                 x0, x1 = unit.global_x(*unit.strap_span())
@@ -384,23 +291,12 @@ class Channel:
         self.spans = spans
         order = sorted(spans, key=lambda key: (score[key] / counts[key], min(key[0], MIRROR.get(key[0], key[0])),
                                                key[0], str(key[1])))
-        tracks = []
-
-        def fits(index, span):
-            return all(gap((span[0], 0, span[1], 0), (other[0], 0, other[1], 0)) >= SPACE["Metal2"][1]
-                       for other in tracks[index])
+        tracks = Tracks(SPACE["Metal2"][1])
 
         def place(keys):
-            index = 0
-            while True:
-                if index == len(tracks):
-                    tracks.append([])
-                if all(fits(index, spans[key]) for key in keys):
-                    for key in keys:
-                        tracks[index].append(spans[key])
-                        self.tracks[key] = index
-                    return
-                index += 1
+            index = tracks.place([spans[key] for key in keys])
+            for key in keys:
+                self.tracks[key] = index
 
         pairs = []
         for key in order:
@@ -409,7 +305,7 @@ class Channel:
             twin = mirrored(key)
             if twin != key and twin in spans and twin not in self.tracks:
                 a, b = spans[key], spans[twin]
-                if gap((a[0], 0, a[1], 0), (b[0], 0, b[1], 0)) >= SPACE["Metal2"][1]:
+                if max(b[0] - a[1], a[0] - b[1]) >= tracks.space:
                     place([key, twin])
                 else:
                     place([key])
@@ -567,7 +463,7 @@ def load_rows(size, target):
         rows.append(row)
 
     def bars(position):
-        return [row.units[position].global_x(*row.units[position].bar_span()) for row in rows]
+        return [row.units[position].global_x(*row.units[position].bar()) for row in rows]
 
     # PP and PN landing pads at x_b and -x_b share the bar's y
     x_b = max([low + VIA_REACH for low, _ in bars(2)] + [(PAD + SPACE["Metal2"][0]) // 2,
@@ -822,88 +718,12 @@ def choose(size):
 
 # DRAWING
 
-class Index:
-    """Metal boxes by net, so that a new box never lands too near another net."""
-    BUCKET = 4000
-
-    def __init__(self, normal, wide, above, merging=True):
-        self.normal, self.wide, self.above, self.merging = normal, wide, above, merging
-        self.buckets = defaultdict(list)
-
-    def keys(self, box, margin=0):
-        for i in range((box[0] - margin) // self.BUCKET, (box[2] + margin) // self.BUCKET + 1):
-            for j in range((box[1] - margin) // self.BUCKET, (box[3] + margin) // self.BUCKET + 1):
-                yield i, j
-
-    def space(self, a, b):
-        wide = min(a[2] - a[0], a[3] - a[1]) > self.above or min(b[2] - b[0], b[3] - b[1]) > self.above
-        return self.wide if wide else self.normal
-
-    def clash(self, box, net):
-        for key in self.keys(box, self.wide):
-            for other, other_net in self.buckets.get(key, ()):
-                apart = gap(box, other)
-                if apart < self.space(box, other) and (other_net != net or apart > 0 or
-                                                       not self.merging and box != other):
-                    return other, other_net
-        return None
-
-    def add(self, box, net):
-        for key in self.keys(box):
-            self.buckets[key].append((box, net))
-
-
-class Drawing:
+class Drawing(KitDrawing):
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("comparator")
-        self.index = {name: Index(*space) for name, space in SPACE.items()}
-        self.index.update({name: Index(VIA_SPACE, VIA_SPACE, VIA, False) for name in ("Via1", "Via2")})
-        self.cells = {}
+        super().__init__("comparator", SPACES)
         self.pmos_active = []
         self.ntaps = []
         self.nmos_active = []
-
-    def layer(self, name, datatype=None):
-        number, default = LAYERS[name]
-        return self.layout.layer(number, default if datatype is None else datatype)
-
-    def box(self, name, box, net=None, check=True):
-        x0, y0, x1, y1 = box
-        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        if any(value % GRID for value in box):
-            raise LayoutError(f"{name} box {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name)).insert(pya.Box(*box))
-        if name in self.index and net is not None:
-            if check and (hit := self.index[name].clash(box, net)):
-                raise LayoutError(f"{name} of {net} at {box} comes too near {hit[1]} at {hit[0]}")
-            self.index[name].add(box, net)
-        return box
-
-    def via(self, name, x, y):
-        self.box(name, via_box(x, y), "via")
-
-    def pin(self, name, box, text):
-        if any(value % GRID for value in box):
-            raise LayoutError(f"pin {text} at {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name, PIN_DATATYPE)).insert(pya.Box(*box))
-        centre = pya.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        self.top.shapes(self.layer(name, TEXT_DATATYPE)).insert(pya.Text(text, pya.Trans(centre)))
-
-    def pcell(self, unit):
-        key = (unit.kind, unit.fingers, unit.finger, unit.length)
-        if key not in self.cells:
-            parameters = {"w": f"{unit.fingers * unit.finger / 1000:g}u", "l": f"{unit.length / 1000:g}u",
-                          "ng": unit.fingers}
-            cell = self.layout.create_cell(unit.kind, "SG13_dev", parameters)
-            if cell is None:
-                raise LayoutError(f"KLayout can't create the SG13_dev {unit.kind} PCell {parameters}; "
-                                  "KLAYOUT_PATH must hold the kit's klayout folder")
-            check_pcell(self.layout, cell, unit)
-            self.cells[key] = cell
-        return self.cells[key]
 
     def landing(self, x, y, net):
         """Metal3 down to Metal1: Via1, a Metal2 pad and Via2 stacked."""
@@ -911,52 +731,16 @@ class Drawing:
         self.box("Metal2", (x - PAD // 2, y - WIRE // 2, x + PAD // 2, y + WIRE // 2), net)
         self.via("Via2", x, y)
 
-    def free(self, name, net, box, vias):
-        if self.index[name].clash(box, net):
-            return False
-        return not any(self.index[via].clash(via_box(x, y), "via") for via, x, y in vias)
 
-    def search(self, name, net, low, high, preferred, shape, vias=lambda x: (), fits=None):
-        """First centre from preferred outwards, within low..high, where shape(x) and its vias fit."""
-        preferred = min(max(snap(preferred), low), high)
-        sign = -1 if preferred > 0 else 1
-        for step in range(0, 2 * (high - low) // GRID + 2):
-            offset = (step + 1) // 2 * 2 * GRID * (1 if step % 2 else -1) * sign
-            x = preferred + offset
-            if low <= x <= high and (fits(x) if fits else self.free(name, net, shape(x), vias(x))):
-                return x
-        hit = self.index[name].clash(shape(preferred), net) or ("vias", "")
-        raise CrowdedError(f"no room on {name} for {net} between {low} and {high} nm; {hit[1]} is at {hit[0]}")
-
-
-def check_pcell(layout, cell, unit):
-    def boxes(name):
-        region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-        return sorted({(box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in region.each())})
-
-    columns = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("Metal1")})
-    gates = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("GatPoly")})
-    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox()
-    expected = (0, 0, unit.width, unit.finger)
-    if (columns != unit.columns() or gates != unit.gates()
-            or (active.left, active.bottom, active.right, active.top) != expected):
-        raise LayoutError(f"the {unit.kind} PCell of {unit.fingers} x {unit.finger} nm / {unit.length} nm is not "
-                          "drawn as this script expects")
-
-
-def transform(row, unit):
+def rotation(row, unit):
+    """The PCell's orientation in a row: gates up or down, and mirrored for the right-hand twin."""
     if row.up:
-        if unit.mirror:
-            return pya.Trans(pya.Trans.M90, unit.x + unit.width, row.base)
-        return pya.Trans(pya.Trans.R0, unit.x, row.base)
-    if unit.mirror:
-        return pya.Trans(pya.Trans.R180, unit.x + unit.width, row.base)
-    return pya.Trans(pya.Trans.M0, unit.x, row.base)
+        return "M90" if unit.mirror else "R0"
+    return "R180" if unit.mirror else "M0"
 
 
 def draw_unit(drawing, row, unit):
-    cell = drawing.pcell(unit)
-    drawing.top.insert(pya.CellInstArray(cell.cell_index(), transform(row, unit)))
+    drawing.place(unit, unit.x + unit.width if unit.mirror else unit.x, row.base, rotation(row, unit))
     active = row.box(unit, 0, 0, unit.width, unit.finger)
     (drawing.pmos_active if unit.kind == "pmos" else drawing.nmos_active).append(active)
     tallest = row.tallest
@@ -966,12 +750,11 @@ def draw_unit(drawing, row, unit):
         net = unit.rail if index % 2 == 0 else unit.strap
         drawing.index["Metal1"].add(row.box(unit, x0, 0, x1, unit.finger), net)
         if index % 2 == 0:
-            drawing.box("Metal1", row.box(unit, x0, -RAIL_GAP - 50, x1, 0), net)
+            drawing.box("Metal1", row.box(unit, x0, -RAIL_GAP - SOURCE_REACH, x1, 0), net)
 
     # strap; a short drain column gets a wider pad under its via to reach the least Metal1 area
     middle = unit.middle
-    column = COLUMN * unit.finger
-    pad = max(STUB, COLUMN + math.ceil(max(0, M1_AREA - column) / (2 * VIA_REACH) / 10) * 10)
+    pad = pad_width(unit.finger, VIA_REACH)
     for x0, x1 in unit.columns()[1::2]:
         centre = (x0 + x1) // 2
         drawing.box("Metal1", row.box(unit, centre - pad // 2, middle - VIA_REACH, centre + pad // 2,
@@ -985,20 +768,7 @@ def draw_unit(drawing, row, unit):
     drawing.box("Metal2", (x0, y0, x1, y1), unit.strap)
 
     # gate
-    for x0, x1 in unit.gates():
-        if unit.finger < tallest:
-            drawing.box("GatPoly", row.box(unit, x0, unit.finger, x1, tallest + POLY_BAR[0] + 40))
-    g0, g1 = unit.bar_span()
-    drawing.box("GatPoly", row.box(unit, g0, tallest + POLY_BAR[0], g1, tallest + POLY_BAR[1]))
-    bar = row.box(unit, g0, tallest + GATE_BAR[0], g1, tallest + GATE_BAR[1])
-    cy0, cy1 = row.y(tallest + GATE_CONT[0], tallest + GATE_CONT[1])
-    first = math.ceil((bar[0] + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
-    last = math.floor((bar[2] - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
-    if first > last:
-        raise LayoutError(f"{unit.name}: no gate contact fits")
-    for index in range(first, last + 1):
-        centre = index * CONT_PITCH
-        drawing.box("Cont", (centre - CONT // 2, cy0, centre + CONT // 2, cy1))
+    bar = gate(drawing, unit, lambda *box: row.box(unit, *box), tallest)
     if unit.bar_extent:
         bar = (min(bar[0], unit.bar_extent[0]), bar[1], max(bar[2], unit.bar_extent[1]), bar[3])
     drawing.box("Metal1", bar, unit.gate)
@@ -1087,7 +857,7 @@ def draw_preamp(drawing, plan):
         join_straps(drawing, row, diode_p, cross_p, x_a)
         join_straps(drawing, row, diode_n, cross_n, -x_a)
         for unit, x in ((diode_p, x_a), (cross_p, -x_b), (cross_n, x_b), (diode_n, -x_a)):
-            low, high = unit.global_x(*unit.bar_span())
+            low, high = unit.global_x(*unit.bar())
             unit.bar_extent = (min(low, x - VIA_REACH), max(high, x + VIA_REACH))
             landings[unit.gate, x].add((bar_y, True))
         for unit in row.units:
@@ -1165,10 +935,6 @@ class Task:
     @property
     def twin(self):
         return self.layer, self.origin, mirrored(self.key), -self.high, -self.low
-
-
-def via_box(x, y):
-    return (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
 def vias_apart(first, second):
@@ -1287,24 +1053,9 @@ def route(drawing, plan, first=()):
 
 
 def draw_tie(drawing, kind, x0, x1, y0, y1, select=None):
-    box = drawing.box("Activ", (x0, y0, x1, y1))
-    if kind == "ptap":
-        sx0, sx1 = (-select, select) if select else (x0 - PSD_TIE, x1 + PSD_TIE)
-        drawing.box("pSD", (sx0, y0 - PSD_TIE, sx1, y1 + PSD_TIE))
-    else:
+    box = tie(drawing, kind, (x0, y0, x1, y1), (-select, select) if select else None)
+    if kind != "ptap":
         drawing.ntaps.append(box)
-    horizontal = x1 - x0 >= y1 - y0
-    low, high = (x0, x1) if horizontal else (y0, y1)
-    first = math.ceil((low + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
-    last = math.floor((high - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
-    middle = (y0 + y1) // 2 if horizontal else (x0 + x1) // 2
-    middle = middle // GRID * GRID
-    for index in range(first, last + 1):
-        c = index * CONT_PITCH
-        if horizontal:
-            drawing.box("Cont", (c - CONT // 2, middle - CONT // 2, c + CONT // 2, middle + CONT // 2))
-        else:
-            drawing.box("Cont", (middle - CONT // 2, c - CONT // 2, middle + CONT // 2, c + CONT // 2))
 
 
 def draw(size):
@@ -1317,9 +1068,9 @@ def draw(size):
                 return draw_plan(plan(size, target, spread), first)
             except CrowdedError as error:
                 crowded = error
-                if error.task is None or error.task in first:
+                if error.key is None or error.key in first:
                     break
-                first.append(error.task)
+                first.append(error.key)
     raise crowded
 
 
@@ -1421,15 +1172,12 @@ def draw_plan(chosen, first=()):
         y = channel.track_y((net, None))
         x = low + VIA_REACH if net != "COMPN" else high - VIA_REACH
         drawing.pin("Metal2", (x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2), net)
-    labelled = {shape.text.string for layer in drawing.layout.layer_indexes()
-                for shape in drawing.top.shapes(layer).each(pya.Shapes.STexts)}
-    if labelled != set(PORTS):
-        raise LayoutError(f"ports labelled {sorted(labelled)}, expected {list(PORTS)}")
+    drawing.check_ports(PORTS)
     return drawing, chosen
 
 
-def main():
-    design_path, gds_path = globals().get("design"), globals().get("gds")
+def main(variables):
+    design_path, gds_path = variables.get("design"), variables.get("gds")
     if not design_path or not gds_path:
         raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
     path = Path(design_path)
@@ -1438,17 +1186,6 @@ def main():
     table = tomllib.loads(path.read_text())
     comparator = parse(table.get("comparator"), f"{design_path} [comparator]")
     drawing, chosen = draw(sizes(comparator))
-    if len(drawing.layout.top_cells()) != 1:
-        raise LayoutError("the layout has more than one top cell")
-    out = Path(gds_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # without KLayout's context cell, which would stand beside comparator as a second top cell
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing.layout.write(str(out), options)
-    box = drawing.top.dbbox()
-    print(f"comparator: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"{len(chosen.rows)} rows, wrote {out}")
-
-
-main()
+    width, height = drawing.write(gds_path)
+    print(f"comparator: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, {len(chosen.rows)} rows, "
+          f"wrote {gds_path}")

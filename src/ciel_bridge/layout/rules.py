@@ -85,6 +85,7 @@ VIA = RULES["V1.a"]
 VIA_SPACE = RULES["V1.b"]
 ARRAY_VIA_SPACE = RULES["V1.b1"]
 VIA_END = RULES["V1.c1"]
+VIA_REACH = VIA // 2 + VIA_END        # via centre to the end of its wire
 M1_AREA = RULES["M1.d"]
 NWELL_PMOS = RULES["NW.c"]
 NWELL_NMOS = RULES["NW.d"]
