@@ -11,7 +11,8 @@ import pytest
 from conftest import ROOT, edited, run_ngspice
 from ciel_bridge import frontend, kit
 from ciel_bridge.benches import frontend as bench
-from ciel_bridge.benches.stress import BenchError, Corner, read_netlists
+from ciel_bridge.benches import netlists
+from ciel_bridge.benches.stress import BenchError, Corner
 from ciel_bridge.netlist import cdac_netlist
 
 TRACKING_COMMAND = ROOT / "benches" / "tracking.py"
@@ -194,65 +195,6 @@ def test_the_settled_reference_comes_before_the_next_edge():
 
 # JOINED FINGERS
 
-FINGERS = """* fingers of a made-up cell
-.subckt pair A B OUT VSS
-X1 OUT A MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
-X2 MID A OUT VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X3 OUT A MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X4 MID A OUT VSS sg13_lv_nmos ad=0.19p pd=1.38u
-+ as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X5 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X6 MID B VSS VSS sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
-X7 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.14u pre_layout=0
-X8 VSS B MID VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=2
-C1 OUT VSS 1.5f
-.ends pair
-"""
-
-
-def mos_lines(text):
-    return [line for line in text.splitlines() if "sg13_lv" in line]
-
-
-def test_fingers_on_the_same_nets_either_way_round_are_joined():
-    joined = bench.join_fingers(FINGERS, "pair")
-    assert mos_lines(joined) == [
-        # X2 is X1 turned round, with ad/as and pd/ps following drain and source
-        "X1 MID A OUT VSS sg13_lv_nmos as=0.19p ps=1.38u ad=0.34p pd=2.68u w=1u l=0.13u pre_layout=0 m=2",
-        "X3 MID A OUT VSS sg13_lv_nmos as=0.19p ps=1.38u ad=0.19p pd=1.38u w=1u l=0.13u pre_layout=0 m=2",
-        # X5 and X8 share nets and parameters, and X8 already counts twice
-        "X5 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=3",
-        "X6 MID B VSS VSS sg13_lv_pmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0 m=1",
-        "X7 MID B VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.14u pre_layout=0 m=1",
-    ]
-    assert "C1 OUT VSS 1.5f" in joined.splitlines()
-    assert bench.count_devices(FINGERS, "pair") == 8 and bench.count_devices(joined, "pair") == 5
-
-
-def test_fingers_join_whatever_their_order():
-    lines = FINGERS.replace("\n+ ", " ").splitlines()
-    body = [line for line in lines if line.startswith("X")]
-    reordered = "\n".join(lines[:2] + body[::-1] + lines[-2:]) + "\n"
-    joined = mos_lines(bench.join_fingers(reordered, "pair"))
-    assert [line.split()[0] for line in joined] == ["X8", "X7", "X6", "X4", "X2"]
-    assert [line.rsplit("m=", 1)[1] for line in joined] == ["3", "1", "1", "2", "2"]
-    assert joined[0].split()[1:5] == ["MID", "B", "VSS", "VSS"]
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("X5 MID B VSS VSS sg13_lv_nmos", "X5 MID B VSS sg13_lv_nmos", "can't read"),
-    ("X5 MID B VSS VSS sg13_lv_nmos", "M5 MID B VSS VSS sg13_lv_nmos", "can't read"),
-    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B VSS VSS sg13_lv_nmos ad=", "garbled parameters"),
-    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B VSS VSS sg13_lv_nmos ad=0.19p ad=0.2p", "garbled"),
-    ("X5 MID B VSS VSS sg13_lv_nmos ad=0.19p", "X5 MID B w=1u VSS VSS sg13_lv_nmos ad=0.19p", "before the model"),
-    ("pre_layout=0 m=2", "pre_layout=0 m=1.5", "whole count"),
-    (".ends pair\n", "", "has no .ends"),
-])
-def test_a_garbled_finger_fails(old, new, message):
-    with pytest.raises(BenchError, match=message):
-        bench.join_fingers(edited(FINGERS, old, new), "pair")
-
-
 def test_ngspice_honours_m_on_the_kit_devices(tmp_path):
     device = "sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0"
     lines = ["* m against four fingers", ".lib cornerMOSlv.lib mos_tt", "vg g 0 0.8", "vone one 0 0.6",
@@ -314,8 +256,8 @@ def test_joined_and_fingered_samplers_agree_in_ngspice(tmp_path, design):
     """One tracking edge of the sampler alone into 1 pF, fingered and joined; joining is exact, so only the
     time steps differ."""
     fingers = fingered(frontend.bootstrap_netlist(design.bootstrap))
-    joined = bench.join_fingers(fingers, "bootstrap")
-    assert bench.count_devices(joined, "bootstrap") < bench.count_devices(fingers, "bootstrap")
+    joined = netlists.join_fingers(fingers, "bootstrap")
+    assert netlists.count_devices(joined, "bootstrap") < netlists.count_devices(fingers, "bootstrap")
     results = []
     for name, text in (("fingered", fingers), ("joined", joined)):
         lines = [f"* sampler {name}", SS_COLD, text, "xs vdd 0 vin va sample boost bootstrap", "ca va 0 1p",
@@ -529,7 +471,8 @@ def test_tracking_error_follows_the_switch_time_constant(tmp_path, design):
              "meas tran held_p find side_p at=$&instant",
              "meas tran held_n find side_n at=$&instant",
              "meas tran gate find v(xsp.g) at=$&gate_time"]
-    deck = bench.tracking_deck(corner, paths, read_netlists(paths), [("0.18", "0.8", "-0.2n")], extra, ["v(xsp.g)"])
+    deck = bench.tracking_deck(corner, paths, netlists.read_netlists(paths), [("0.18", "0.8", "-0.2n")], extra,
+                               ["v(xsp.g)"])
     _, output = run_ngspice(deck, tmp_path / "bench")
     values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", output, re.M)}
     figure = float(re.search(r"^case from 0.18 to 0.8 skew -0.2n: error (\S+) LSB", output, re.M).group(1))

@@ -8,26 +8,16 @@ import pytest
 
 from conftest import ROOT, edited
 from ciel_bridge.benches import stress as bench
-from ciel_bridge.benches.stress import BenchError, Device, Instance
+from ciel_bridge.benches import netlists
+from ciel_bridge.benches.netlists import NMOS, PMOS, BenchError, Device, Instance
 
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "sar10.toml").read_text())["spec"]}
 VOLTAGE_MAX = ROWS["own_stress_voltage"]["max"]
 JUNCTION_MAX = ROWS["own_stress_junction"]["max"]
 
-TWO_DEVICES = """* two devices of a made-up cell
-.subckt pair A B VDD VSS params: unused=1
-XN1 A B MID VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ input device
-XP1 MID B VDD
-+ VDD sg13_lv_pmos w=2u
-+ l=0.13u ng=2
-C1 MID VSS 1f
-.ends pair
-"""
-
-
 # SYNTHETIC WAVEFORMS
 
-def device(name, model=bench.NMOS):
+def device(name, model=NMOS):
     return Device(name, model, f"{name}.d", f"{name}.g", f"{name}.s", f"{name}.b")
 
 
@@ -83,16 +73,16 @@ def test_gate_to_bulk_counts_only_where_no_channel_forms():
 
 def test_a_pmos_gate_to_well_counts_only_without_channel():
     waves = levels("x1", 0.3, 0.05, 0.3, 1.5)
-    worst = judge([device("x1", bench.PMOS)], waves).worst_across
+    worst = judge([device("x1", PMOS)], waves).worst_across
     assert (worst.pair, worst.value) == ("|Vgb| without channel", pytest.approx(1.45))
     waves = levels("x1", 0.3, -0.05, 0.3, 1.5)
-    worst = judge([device("x1", bench.PMOS)], waves).worst_across
+    worst = judge([device("x1", PMOS)], waves).worst_across
     assert worst.pair != "|Vgb| without channel"
 
 
 def test_a_pmos_n_well_below_the_substrate_is_forward_biased():
     waves = levels("x1", -0.5, -0.5, -0.5, -0.31)
-    worst = judge([device("x1", bench.PMOS)], waves).worst_forward
+    worst = judge([device("x1", PMOS)], waves).worst_forward
     assert (worst.pair, worst.value) == ("n-well to substrate", pytest.approx(0.31))
 
 
@@ -108,60 +98,12 @@ def test_no_device_fails():
         judge([], {})
 
 
-# NETLIST
+# SAVED NODES
 
-def test_devices_carry_hierarchical_nodes_and_continuation_lines():
-    subckts = bench.read_subckts(TWO_DEVICES, "pair")
-    devices = bench.top_devices(subckts, [Instance("xa", "pair", {"A": "out", "B": "in", "VDD": "vdd", "VSS": "0"})])
-    assert devices == [Device("xa.xn1", bench.NMOS, "out", "in", "xa.mid", "0"),
-                       Device("xa.xp1", bench.PMOS, "xa.mid", "in", "vdd", "vdd")]
+def test_saved_nodes_leave_out_ground_in_the_order_first_met():
+    devices = [Device("xa.xn1", NMOS, "out", "in", "xa.mid", "0"),
+               Device("xa.xp1", PMOS, "xa.mid", "in", "vdd", "vdd")]
     assert bench.saved_nodes(devices) == ["out", "in", "xa.mid", "vdd"]
-
-
-def test_nested_subcircuits_are_flattened():
-    text = TWO_DEVICES + ".subckt outer P Q VDD VSS\nXI1 P INNER VDD VSS pair\nXI2 INNER Q VDD VSS pair\n.ends outer\n"
-    devices = bench.top_devices(bench.read_subckts(text, "outer"),
-                                [Instance("xo", "outer", {"P": "p", "Q": "q", "VDD": "vdd", "VSS": "vss"})])
-    assert [(item.name, item.drain, item.gate) for item in devices] == [
-        ("xo.xi1.xn1", "p", "xo.inner"), ("xo.xi1.xp1", "xo.xi1.mid", "xo.inner"),
-        ("xo.xi2.xn1", "xo.inner", "q"), ("xo.xi2.xp1", "xo.xi2.mid", "q")]
-
-
-def test_an_instance_is_wired_by_port_name():
-    subckts = bench.read_subckts(TWO_DEVICES, "pair")
-    line = Instance("xa", "pair", {"VSS": "0", "B": "in", "A": "out", "VDD": "vdd"}).line(subckts)
-    assert line == "xa out in vdd 0 pair"
-    with pytest.raises(BenchError, match="has the ports"):
-        Instance("xa", "pair", {"A": "out", "B": "in", "VDD": "vdd"}).line(subckts)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("XN1 A B MID VSS sg13_lv_nmos", "XN1 A B MID sg13_lv_nmos", "3 terminals where a MOS has 4"),
-    ("XN1 A B MID VSS sg13_lv_nmos", "XN1 A B MID VSS VSS sg13_lv_nmos", "5 terminals"),
-    ("XN1 A B MID VSS sg13_lv_nmos", "XN1 A B MID VSS sg13_lv_nmos extra", "out of place"),
-    ("XN1 A B MID VSS sg13_lv_nmos w=1u", "XN1 A B MID VSS sg13_lv_nmos w=", "no readable w and l"),
-    ("+ l=0.13u ng=2", "+ ng=2", "no readable w and l"),
-    ("XN1 A B MID VSS sg13_lv_nmos", "MN1 A B MID VSS sg13_lv_nmos", "no subcircuit call"),
-    (".ends pair\n", "", "has no .ends"),
-])
-def test_a_garbled_device_line_fails(old, new, message):
-    text = edited(TWO_DEVICES, old, new)
-    with pytest.raises(BenchError, match=message):
-        bench.top_devices(bench.read_subckts(text, "pair"),
-                          [Instance("xa", "pair", {"A": "a", "B": "b", "VDD": "vdd", "VSS": "0"})])
-
-
-def test_a_missing_netlist_fails(tmp_path):
-    (tmp_path / "pair.spice").write_text(TWO_DEVICES)
-    with pytest.raises(BenchError, match="drivers.spice does not exist"):
-        bench.read_netlists([tmp_path / "pair.spice", tmp_path / "drivers.spice"])
-
-
-def test_a_cell_named_twice_fails(tmp_path):
-    for name in ("one", "two"):
-        (tmp_path / f"{name}.spice").write_text(TWO_DEVICES)
-    with pytest.raises(BenchError, match="is in both"):
-        bench.read_netlists([tmp_path / "one.spice", tmp_path / "two.spice"])
 
 
 # RAW FILE
@@ -285,9 +227,9 @@ XP PD PG PS PW sg13_lv_pmos w=1u l=0.13u ng=1
 def run_case(tmp_path, netlist, cell, nets, sources, stop=2e-9):
     path = tmp_path / "cells.spice"
     path.write_text(netlist)
-    subckts = bench.read_netlists([path])
+    subckts = netlists.read_netlists([path])
     instance = Instance("xh", cell, nets)
-    devices = bench.top_devices(subckts, [instance])
+    devices = netlists.top_devices(subckts, [instance])
     saves, writes = bench.save_lines(bench.saved_nodes(devices))
     deck = "\n".join([f"* {cell}", ".lib cornerMOSlv.lib mos_tt", f'.include "{path}"', *sources,
                       instance.line(subckts), ".control", *saves, f"tran 10p {stop:g}", *writes, ".endc", ".end"])
@@ -366,16 +308,16 @@ def test_the_command_exits_non_zero_on_missing_or_garbled_input(tmp_path, damage
 
 
 def test_boosted_switches_are_found_by_their_nets():
-    devices = [Device("xsp.x3", bench.NMOS, "xsp.cbn", "xsp.g", "VINP", "0"),     # bottom plate to the input
-               Device("xsp.x7", bench.NMOS, "TOPP", "xsp.g", "VINP", "0"),        # the switch
-               Device("xsp.x9", bench.PMOS, "xsp.cbp", "xsp.g", "VDD", "xsp.cbp"),
-               Device("xsn.x7", bench.NMOS, "VINN", "xsn.g", "TOPN", "0")]
+    devices = [Device("xsp.x3", NMOS, "xsp.cbn", "xsp.g", "VINP", "0"),     # bottom plate to the input
+               Device("xsp.x7", NMOS, "TOPP", "xsp.g", "VINP", "0"),        # the switch
+               Device("xsp.x9", PMOS, "xsp.cbp", "xsp.g", "VDD", "xsp.cbp"),
+               Device("xsn.x7", NMOS, "VINN", "xsn.g", "TOPN", "0")]
     assert bench.boosted_switches(devices) == [1, 3]
 
 
 def test_no_boosted_switch_fails():
     with pytest.raises(bench.BenchError, match="no boosted switch"):
-        bench.boosted_switches([Device("xsp.x3", bench.NMOS, "xsp.cbn", "xsp.g", "VINP", "0")])
+        bench.boosted_switches([Device("xsp.x3", NMOS, "xsp.cbn", "xsp.g", "VINP", "0")])
 
 
 def test_the_chain_splits_with_one_period_shared():
@@ -395,10 +337,10 @@ def test_two_chains_keep_the_larger_voltage_in_either_order(first, second, expec
 
 
 def test_the_deck_leaves_the_step_to_truncation_error_control():
-    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bootstrap", "drivers", "cdac")]
-    subckts = bench.read_netlists(netlists)
-    placed = bench.instances()
-    nodes = bench.saved_nodes(bench.top_devices(subckts, placed))
-    text, stop = bench.deck(CORNER, subckts, netlists, placed, nodes, bench.schedule()[:2])
+    paths = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bootstrap", "drivers", "cdac")]
+    subckts = netlists.read_netlists(paths)
+    placed = netlists.instances()
+    nodes = bench.saved_nodes(netlists.top_devices(subckts, placed))
+    text, stop = bench.deck(CORNER, subckts, paths, placed, nodes, bench.schedule()[:2])
     assert ".option rshunt=1e+12 trtol=0.3" in text.splitlines()
     assert f"tran 1e-11 {stop:.6e} 0 1e-09" in text.splitlines()

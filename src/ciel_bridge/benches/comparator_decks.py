@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from ..runlog import RunLogError, number, parse
-from .frontend import count_devices, join_fingers
-from .stress import BenchError, read_subckts, simulate
+from .netlists import BenchError, count_devices, join_fingers, read_subckts
+from .stress import simulate
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 CELL = "comparator"

@@ -1,11 +1,11 @@
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
 from ..runlog import NUMBER
-from .stress import FATAL, NMOS, PMOS, BenchError, instances, logical_lines, read_netlists
+from .netlists import BenchError, count_devices, instances, join_fingers, read_netlists
+from .stress import FATAL
 
 CELLS = ("bootstrap", "drivers", "cdac")
 SCHEMATIC = "build/netlist/{cell}.spice"
@@ -18,115 +18,6 @@ MAX_STEP = "100p"
 # of drift where 20 ps read 0.007 LSB.
 TOLERANCE = ".option trtol=0.1"
 LEAKAGE_STEP = "1n"
-SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-# FINGERS
-
-@dataclass(frozen=True)
-class Finger:
-    name: str
-    nets: tuple         # drain, gate, source, bulk as written
-    model: str
-    parameters: tuple   # (key, value) as written
-
-    def normalised(self):
-        """(drain, gate, source, bulk) and parameters with drain and source in name order; ad/as and pd/ps
-        follow them."""
-        drain, gate, source, bulk = self.nets
-        if drain.lower() <= source.lower():
-            return self.nets, self.parameters
-        parameters = tuple((SWAPPED.get(key.lower(), key), value) for key, value in self.parameters)
-        return (source, gate, drain, bulk), parameters
-
-    def key(self):
-        nets, parameters = self.normalised()
-        found = {}
-        for key, value in parameters:
-            if key.lower() == "m":
-                continue
-            found[key.lower()] = value.lower()
-        self.multiplier()
-        return self.model.lower(), tuple(net.lower() for net in nets), tuple(sorted(found.items()))
-
-    def multiplier(self):
-        for key, value in self.parameters:
-            if key.lower() == "m":
-                try:
-                    count = float(value)
-                except ValueError:
-                    raise BenchError(f"{self.name}: m={value} is not a number") from None
-                if count < 1 or count != int(count):
-                    raise BenchError(f"{self.name}: m={value} is not a whole count")
-                return int(count)
-        return 1
-
-
-def read_finger(line, where):
-    """A MOS line as a Finger, or None for any other line; a garbled MOS line fails."""
-    words = line.split()
-    if not any(word.lower() in (NMOS, PMOS) for word in words):
-        return None
-    positional = [word for word in words if "=" not in word]
-    pairs = [word.split("=", 1) for word in words if "=" in word]
-    if words[0][0].lower() != "x" or len(positional) != 6 or positional[5].lower() not in (NMOS, PMOS):
-        raise BenchError(f"{where}: can't read the MOS line {line[:100]!r}")
-    if words[:6] != positional:
-        raise BenchError(f"{where}: a parameter comes before the model in {line[:100]!r}")
-    keys = [key.lower() for key, _ in pairs]
-    if not all(key and value for key, value in pairs) or len(set(keys)) != len(keys):
-        raise BenchError(f"{where}: garbled parameters in {line[:100]!r}")
-    return Finger(positional[0], tuple(positional[1:5]), positional[5], tuple((key, value) for key, value in pairs))
-
-
-def joined_line(fingers):
-    first = fingers[0]
-    nets, parameters = first.normalised()
-    words = [first.name, *nets, first.model]
-    words += [f"{key}={value}" for key, value in parameters if key.lower() != "m"]
-    words.append(f"m={sum(finger.multiplier() for finger in fingers)}")
-    return " ".join(words)
-
-
-def join_fingers(text, where):
-    """The netlist with parallel fingers joined: MOS devices of one model on the same four nets, drain and
-    source either way round, with the same parameters, become one device with m = their count. Comments go."""
-    out, groups, order = [], {}, []
-    inside = False
-
-    def flush():
-        for key in order:
-            fingers = groups[key]
-            out[fingers[0][0]] = joined_line([finger for _, finger in fingers])
-        groups.clear()
-        order.clear()
-
-    for line in logical_lines(text, where):
-        head = line.split()[0].lower()
-        if head == ".subckt":
-            inside = True
-        elif head == ".ends":
-            flush()
-            inside = False
-        finger = read_finger(line, where) if inside and head not in (".subckt", ".ends") else None
-        if finger is None:
-            out.append(line)
-            continue
-        key = finger.key()
-        if key not in groups:
-            groups[key] = []
-            order.append(key)
-            out.append(None)
-            groups[key].append((len(out) - 1, finger))
-        else:
-            groups[key].append((None, finger))
-    if inside:
-        raise BenchError(f"{where}: a .subckt has no .ends")
-    return "\n".join(line for line in out if line is not None) + "\n"
-
-
-def count_devices(text, where):
-    return sum(1 for line in logical_lines(text, where) if read_finger(line, where) is not None)
 
 
 # NETLISTS

@@ -8,15 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from .netlists import BITS, NMOS, PMOS, BenchError, instances, join_fingers, read_netlists, top_devices
 
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-GROUND = ("0", "gnd")
 # Gate-to-bulk counts only while both gate-to-end voltages stay under this, which stands in for the
 # threshold of every device at every corner.
 CHANNEL_V = 0.3
 MIDSCALE = 512
-BITS = 10
 LSB_BITS = 5
 MOS_CELLS = ("bootstrap", "drivers")
 
@@ -43,10 +40,6 @@ MAX_STEP = 1e-9
 
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such vector|can't find|unknown subckt|"
                    r"Unknown model", re.I)
-
-
-class BenchError(RuntimeError):
-    """A stress run that could not give its figures."""
 
 
 # CORNER
@@ -86,181 +79,7 @@ def corner_from_environment(environment=None):
                   number("SIGNOFF_VCM"), Path(get("SIGNOFF_DIR")), header, netlist)
 
 
-# NETLIST
-
-@dataclass(frozen=True)
-class Subckt:
-    name: str
-    ports: tuple
-    lines: tuple
-    where: str
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str       # hierarchical, as ngspice names it (xsp.xms)
-    model: str
-    drain: str      # hierarchical node names, "0" for ground
-    gate: str
-    source: str
-    bulk: str
-
-    @property
-    def nodes(self):
-        return (self.drain, self.gate, self.source, self.bulk)
-
-
-def logical_lines(text, where):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = "" if raw.lstrip().startswith("*") else re.split(r"\s\$", raw, maxsplit=1)[0].strip()
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"{where}: a continuation line opens the netlist: {raw[:80]!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subckts(text, where):
-    """{name: Subckt} of every .subckt in the text."""
-    found, current = {}, None
-    for line in logical_lines(text, where):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise BenchError(f"{where}: .subckt {words[1] if len(words) > 1 else ''} opens inside "
-                                 f".subckt {current[0]}")
-            if len(words) < 2:
-                raise BenchError(f"{where}: a .subckt line without a name")
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word)
-            current = (words[1], ports, [])
-        elif head == ".ends":
-            if current is None:
-                raise BenchError(f"{where}: .ends outside a .subckt")
-            name, ports, body = current
-            if name.lower() in found:
-                raise BenchError(f"{where}: .subckt {name} is defined twice")
-            found[name.lower()] = Subckt(name, tuple(ports), tuple(body), where)
-            current = None
-        elif current is not None:
-            current[2].append(line)
-        elif mentions_mos(words):
-            raise BenchError(f"{where}: a MOS device outside any .subckt: {line[:80]!r}")
-    if current is not None:
-        raise BenchError(f"{where}: .subckt {current[0]} has no .ends")
-    return found
-
-
-def mentions_mos(words):
-    return any(word.lower() in (NMOS, PMOS) for word in words)
-
-
-def read_netlists(paths):
-    """Every .subckt of the given netlist files, each of which must exist."""
-    found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise BenchError(f"{path} does not exist")
-        for name, subckt in read_subckts(path.read_text(), str(path)).items():
-            if name in found:
-                raise BenchError(f".subckt {subckt.name} is in both {found[name].where} and {path}")
-            found[name] = subckt
-    return found
-
-
-def node_name(net, prefix, connections):
-    net = net.lower()
-    if net in GROUND:
-        return "0"
-    if net in connections:
-        return connections[net]
-    return f"{prefix}.{net}" if prefix else net
-
-
-def flatten(subckts, cell, prefix, connections):
-    """The MOS devices of `cell` placed as `prefix`, its ports on the given nodes, descending into every
-    instance of a subcircuit that the netlists define."""
-    subckt = subckts.get(cell.lower())
-    if subckt is None:
-        raise BenchError(f"no .subckt {cell} in the netlists")
-    devices = []
-    for line in subckt.lines:
-        words = line.split()
-        element = words[0]
-        if element[0].lower() != "x":
-            if mentions_mos(words):
-                raise BenchError(f"{subckt.where}: {element} names a MOS model but is no subcircuit call: "
-                                 f"{line[:80]!r}")
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        parameters = [word for word in words[1:] if "=" in word]
-        if not positional:
-            raise BenchError(f"{subckt.where}: can't read the line {line[:80]!r}")
-        model = positional[-1].lower()
-        nets = positional[:-1]
-        name = f"{prefix}.{element}".lower() if prefix else element.lower()
-        if model in (NMOS, PMOS):
-            if len(nets) != 4:
-                raise BenchError(f"{subckt.where}: {element} has {len(nets)} terminals where a MOS has 4: "
-                                 f"{line[:80]!r}")
-            pairs = [word.split("=", 1) for word in parameters]
-            keys = {key.lower() for key, _ in pairs}
-            if not all(key and value for key, value in pairs) or not {"w", "l"} <= keys:
-                raise BenchError(f"{subckt.where}: {element} has no readable w and l: {line[:80]!r}")
-            drain, gate, source, bulk = (node_name(net, prefix, connections) for net in nets)
-            devices.append(Device(name, model, drain, gate, source, bulk))
-        elif mentions_mos(words):
-            raise BenchError(f"{subckt.where}: {element} names a MOS model out of place: {line[:80]!r}")
-        elif model in subckts:
-            inner = subckts[model]
-            if len(nets) != len(inner.ports):
-                raise BenchError(f"{subckt.where}: {element} has {len(nets)} nets for the {len(inner.ports)} "
-                                 f"ports of {inner.name}")
-            wiring = {port.lower(): node_name(net, prefix, connections) for port, net in zip(inner.ports, nets)}
-            devices += flatten(subckts, model, name, wiring)
-    return devices
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    nets: dict      # port name (any case) -> top-level net
-
-    def line(self, subckts):
-        subckt = subckts.get(self.cell.lower())
-        if subckt is None:
-            raise BenchError(f"no .subckt {self.cell} in the netlists")
-        given = {port.lower(): net for port, net in self.nets.items()}
-        ports = [port.lower() for port in subckt.ports]
-        if sorted(ports) != sorted(given):
-            raise BenchError(f".subckt {subckt.name} in {subckt.where} has the ports {' '.join(subckt.ports)}, "
-                             f"not {' '.join(self.nets)}")
-        return " ".join([self.name, *(given[port] for port in ports), subckt.name])
-
-
-def top_devices(subckts, instances):
-    """Every MOS device below the deck's instances."""
-    devices = []
-    for instance in instances:
-        subckt = subckts.get(instance.cell.lower())
-        if subckt is None:
-            raise BenchError(f"no .subckt {instance.cell} in the netlists")
-        wiring = {port.lower(): node_name(net, "", {}) for port, net in instance.nets.items()}
-        devices += flatten(subckts, instance.cell, instance.name.lower(), wiring)
-    return devices
-
+# SAVED NODES
 
 def saved_nodes(devices):
     """Every MOS terminal's node, ground left out, in the order first met."""
@@ -515,24 +334,6 @@ def stimulus(corner, periods, precharge=PRECHARGE):
     return waves, stop
 
 
-def instances():
-    bits = range(BITS - 1, -1, -1)
-    sides = {"VDD": "vdd", "VSS": "vss", "SAMPLE": "sample", "BOOST": "boost"}
-    drivers = {"VDD": "vdd", "VSS": "vss", "VREFP": "vrefp", "VREFN": "vrefn", "SAMPLE": "sample",
-               "BRP": "brp", "BRN": "brn"}
-    drivers.update({f"D{index}": f"d{index}" for index in bits})
-    drivers.update({f"DP{index}": f"dp{index}" for index in bits})
-    drivers.update({f"DN{index}": f"dn{index}" for index in bits})
-    cdac = {"TOPP": "topp", "TOPN": "topn", "BRP": "brp", "BRN": "brn", "TERMP": "vcm", "TERMN": "vcm",
-            "VSS": "vss"}
-    cdac.update({f"DP{index}": f"dp{index}" for index in bits})
-    cdac.update({f"DN{index}": f"dn{index}" for index in bits})
-    return [Instance("xsp", "bootstrap", dict(sides, VIN="vinp", VA="topp")),
-            Instance("xsn", "bootstrap", dict(sides, VIN="vinn", VA="topn")),
-            Instance("xdrv", "drivers", drivers),
-            Instance("xdac", "cdac", cdac)]
-
-
 def deck(corner, subckts, netlists, placed, nodes, periods, precharge=PRECHARGE):
     waves, stop = stimulus(corner, periods, precharge)
     saves, writes = save_lines(nodes)
@@ -598,7 +399,6 @@ def run(corner, schematics, periods=None, precharge=PRECHARGE, count=CHAINS):
     """The stress transients of one corner: the bootstrap from the corner's netlist, the drivers and the
     array from their schematics, with the periods in `count` chains run at once."""
     # the extraction's parallel fingers are joined exactly (m), which halves the devices to simulate
-    from .frontend import join_fingers
     joined = Path(corner.folder) / "bootstrap.joined.spice"
     joined.parent.mkdir(parents=True, exist_ok=True)
     try:
