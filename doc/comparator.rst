@@ -5,8 +5,8 @@ The comparator is a static preamplifier followed by a StrongARM latch with a PMO
 SR latch. The preamplifier stays on, so .noise sees its input-referred noise, and the latch sees an input
 that the preamplifier has already amplified by 8 or more. Every device is sg13_lv, drawn with the kit's
 SG13_dev PCells. The schematic is the template design/cells/comparator.spice, which ``ciel-bridge draw``
-fills from design/sar10.toml into build/netlist/comparator.spice, and the layout is drawn by the KLayout
-script layout/comparator.py from the same file.
+fills from design/sar10.toml into build/netlist/comparator.spice, and the layout is drawn in KLayout by
+the generator src/ciel_bridge/layout/comparator.py from the same file.
 
 Ports
 -----
@@ -137,8 +137,9 @@ tables carry no term for, adds 2% between 1 kHz and 1 MHz at ss_hot.
 Layout
 ------
 
-layout/comparator.py draws the cell in KLayout with the kit's SG13_dev PCells (``klayout -zz -r``), from
-the same design file, and ``ciel-bridge draw`` runs it. The tail and bias diode fold into rows at the
+The generator draws the cell in KLayout with the kit's SG13_dev PCells (``klayout -zz -r``), from the same
+design file, and ``ciel-bridge draw`` runs it. Its layers, rules, devices and searches are the shared ones
+of the note Layout generators. The tail and bias diode fold into rows at the
 bottom, with the bias diode in the middle. The input pair is a cross-coupled quad, common-centroid in
 both directions. The diode and cross-coupled loads sit on the pair's PP and PN columns, and the
 StrongARM, its clock inverter and the NOR latch stack above them as a narrow block of their own. Each

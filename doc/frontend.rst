@@ -5,8 +5,8 @@ The front end connects the input and the references to the array. On each side a
 ``bootstrap``) connects the input to node A during the track phase, and the cell ``drivers`` holds a
 driver for every bit of both sides and the two node-B resets. Both cells are filled from
 design/sar10.toml into the templates design/cells/bootstrap.spice and design/cells/drivers.spice, drawn
-by layout/bootstrap.py and layout/drivers.py with the kit's PCells, and signed off on their own
-extraction. The conversion sequence they serve is in the note SAR10 core.
+with the kit's PCells by the generators of the same names in src/ciel_bridge/layout, and signed off on
+their own extraction. The conversion sequence they serve is in the note SAR10 core.
 
 Ports
 -----

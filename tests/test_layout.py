@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw
+from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw, read_design
 from ciel_bridge.layout.geometry import (centred, contacts, gap, offsets, outward, pitch_contacts, reach, snap,
                                          split, widened)
 from ciel_bridge.layout.mos import Fingers, drawn_size, pad_width
@@ -283,6 +283,19 @@ def test_runner_fails_without_a_cell(tmp_path):
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "-rd cell=NAME" in result.stdout + result.stderr
+
+
+def test_read_design_needs_both_paths_a_file_and_toml(tmp_path):
+    out = str(tmp_path / "out.gds")
+    assert read_design({"design": str(DESIGN), "gds": out})[2]["comparator"]
+    with pytest.raises(LayoutError, match="run with -rd design"):
+        read_design({"design": str(DESIGN)})
+    with pytest.raises(LayoutError, match="no such design file"):
+        read_design({"design": str(tmp_path / "missing.toml"), "gds": out})
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[comparator\n")
+    with pytest.raises(LayoutError, match="not a TOML file"):
+        read_design({"design": str(garbled), "gds": out})
 
 
 # IMPORTS

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 RUNNER = Path(__file__).resolve().parent / "run.py"
@@ -11,6 +12,21 @@ TIMEOUT_S = 600
 
 class LayoutError(RuntimeError):
     """A cell that can't be drawn."""
+
+
+def read_design(variables):
+    """The design file and output of a generator run from its `-rd` variables: (design path, gds path, table)."""
+    design_path, gds_path = variables.get("design"), variables.get("gds")
+    if not design_path or not gds_path:
+        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
+    path = Path(design_path)
+    if not path.is_file():
+        raise LayoutError(f"{design_path}: no such design file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise LayoutError(f"{design_path}: not a TOML file ({problem})") from None
+    return design_path, gds_path, table
 
 
 def draw(cell, design_path, gds_path, extra=None, runner=RUNNER):

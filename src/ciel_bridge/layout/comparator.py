@@ -1,13 +1,11 @@
 import math
-import tomllib
 from collections import defaultdict
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import pya
 
 from ..comparator import PORTS, parse
-from . import LayoutError
+from . import LayoutError, read_design
 from .geometry import gap, snap, split, via_box, widened
 from .klayout import Drawing as KitDrawing, gate, tie
 from .mos import (ACTIVE_TAIL, FINGER_BASE, GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STUB, TIE, TIE_CENTRE,
@@ -1177,13 +1175,7 @@ def draw_plan(chosen, first=()):
 
 
 def main(variables):
-    design_path, gds_path = variables.get("design"), variables.get("gds")
-    if not design_path or not gds_path:
-        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
-    path = Path(design_path)
-    if not path.is_file():
-        raise LayoutError(f"{design_path}: no such design file")
-    table = tomllib.loads(path.read_text())
+    design_path, gds_path, table = read_design(variables)
     comparator = parse(table.get("comparator"), f"{design_path} [comparator]")
     drawing, chosen = draw(sizes(comparator))
     width, height = drawing.write(gds_path)
