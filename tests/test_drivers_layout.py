@@ -6,12 +6,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ciel_bridge.frontend import BITS, DRIVERS_PORTS, DRIVERS_ROLES, FrontendError
-from ciel_bridge.frontend.layout import KLAYOUT_TECH, LAYOUTS, bus_centres, draw
+from ciel_bridge.frontend import BITS, DRIVERS_PORTS, DRIVERS_ROLES
+from ciel_bridge.frontend.layout import bus_centres
+from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
-SCRIPT = LAYOUTS / "drivers.py"
 CENTRES = {"p_centre": "4.625", "n_centre": "197.735"}
 METALS = (8, 10, 30)
 METAL3, TEXT_TYPE, PIN_TYPE = 30, 25, 2
@@ -46,9 +46,10 @@ def without_role(role):
 
 
 def run_script(design_path, gds, centres=CENTRES):
-    """The script as `klayout -zz -r` runs it; returns the exit code."""
+    """The generator as `klayout -zz -r` runs it; returns the exit code."""
     env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH)))
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}", "-rd", f"gds={gds}"]
+    command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=drivers", "-rd", f"design={design_path}",
+               "-rd", f"gds={gds}"]
     for name, value in centres.items():
         command += ["-rd", f"{name}={value}"]
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300).returncode
@@ -150,5 +151,5 @@ def test_script_fails_without_a_bus_centre(tmp_path):
 def test_draw_raises_when_the_script_fails(tmp_path):
     design = tmp_path / "design.toml"
     design.write_text(without_role("up9"))
-    with pytest.raises(FrontendError, match="missing role 'up9'"):
+    with pytest.raises(LayoutError, match="missing role 'up9'"):
         draw("drivers", design, tmp_path / "out.gds", extra=CENTRES)

@@ -1,5 +1,3 @@
-import math
-import sys
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -7,64 +5,31 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-from ciel_bridge.frontend import BITS, DRIVERS_PORTS, parse_drivers  # noqa: E402
+from ..frontend import BITS, DRIVERS_PORTS, parse_drivers
+from . import LayoutError
+from .geometry import centred, offsets, reach, snap, via_box, widened
+from .klayout import Drawing, gate, tie
+from .mos import GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STRAP, STUB, TIE, Fingers, drawn_size, pad_width
+from .router import Tracks
+from .rules import ARRAY_VIA_SPACE, M1_AREA, NWELL_PMOS, RULES, SPACE, VIA, VIA_END, VIA_SPACE
 
-
-class LayoutError(RuntimeError):
-    """Drivers that can't be drawn."""
-
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
-
-# SG13_dev MOS PCELL (nm)
-FINGER_BASE = 380            # finger pitch less the gate length
-COLUMN_LEFT = 70
-COLUMN = 160
-POLY_LEFT = 340
-ACTIVE_TAIL = 300            # active past the last finger pitch
-
-# RULES (nm)
-GRID = 5
-CONT = 160
-CONT_PITCH = 340
-CONT_ENCLOSURE = 70          # Cnt.c, Cnt.d
-VIA = 190
-VIA_SPACE = 220
-ARRAY_VIA_SPACE = 290        # V1.b1, Vn.b1
-VIA_END = 50                 # metal past a via on two opposite sides
-SPACE = {"Metal1": 220, "Metal2": 240, "Metal3": 240, "Via1": VIA_SPACE, "Via2": VIA_SPACE}
-M1_AREA = 90000              # nm2, M1.d
-MIN_WIRE = 720               # shortest 200 nm Metal2 or Metal3 (Mn.d)
-NWELL_PMOS = 310
+# Searches keep the wide-line space on every metal, so no neighbour's width has to be looked at.
+SEARCH_SPACE = {"Metal1": SPACE["Metal1"][1], "Metal2": SPACE["Metal2"][1], "Metal3": SPACE["Metal3"][1],
+                "Via1": VIA_SPACE, "Via2": VIA_SPACE}
+MIN_WIRE = RULES["Mn.d"] // RULES["Mn.a"]     # shortest Metal2 or Metal3 of the least width
 
 # DEVICE ROWS (nm)
-RAIL_GAP = 220               # active to rail
-SOURCE_REACH = 50            # source column into its rail
-GATE_BAR = (180, 440)        # Metal1 gate bar above the tallest active of the row
-POLY_BAR = (160, 460)
-GATE_CONT = (230, 390)
-BAR_MIN = 640
-STRAP = 260
 WIDE_STRAP = 700             # drains of the output devices, two cuts high
-PSD_PMOS = (180, 300)        # across and along the fingers
-PAD = 210                    # Metal1 under a drain Via1
 
 # CHANNELS (nm)
 TRACK = 200
 TRACK_PITCH = 500
 TRACK_MARGIN = 370           # gate bar to the nearest track centre
+TRACK_SPACE = 2 * max(reach(2), MIN_WIRE // 2) + SEARCH_SPACE["Metal2"]
 OUT_TRACK = 700              # output tracks, two cuts high
 OUT_PITCH = 940
 OUT_MARGIN = 590
 TOP_MARGIN = 900             # last output track to the top edge
-STUB = 210                   # Metal1 from a gate bar to its track
 VERTICAL = 220
 WIDE_VERTICAL = 620          # two cuts wide
 PIN_WIDTH = 600              # as the array's Metal3 buses
@@ -75,8 +40,6 @@ PORT_HEIGHT = 600
 SUPPLY_RAIL = 1000
 REF_RAIL = 2000              # VREFP and VREFN carry the DAC's charge
 RAIL_SPACE = 400
-TIE = 300
-PSD_TIE = 30
 TIE_INSET = 400
 STRAP_WIDTH = 620            # supplies between rails
 STRAP_SPACE = 300
@@ -89,28 +52,10 @@ EDGE = 400
 TIERS = 2
 
 
-def snap(value):
-    return int(math.floor(value / GRID + 1e-9)) * GRID
-
-
-def offsets(count):
-    return [snap((index - (count - 1) / 2) * (VIA + VIA_SPACE)) for index in range(count)]
-
-
-def reach(count):
-    """Centre of a row of cuts to the end of its metal."""
-    return offsets(count)[-1] + VIA // 2 + VIA_END
-
-
 # DEVICES
 
 @dataclass
-class Device:
-    name: str
-    kind: str
-    fingers: int
-    finger: int
-    length: int
+class Device(Fingers):
     gate: str
     drain: str
     source: str
@@ -118,14 +63,6 @@ class Device:
     x: int = 0
     row: "Row" = None
     strap_span: list = None
-
-    @property
-    def pitch(self):
-        return FINGER_BASE + self.length
-
-    @property
-    def width(self):
-        return self.fingers * self.pitch + ACTIVE_TAIL
 
     @property
     def right(self):
@@ -140,23 +77,11 @@ class Device:
     def strap_height(self):
         return WIDE_STRAP if self.cuts == 2 else STRAP
 
-    def columns(self):
-        return [(COLUMN_LEFT + index * self.pitch, COLUMN_LEFT + COLUMN + index * self.pitch)
-                for index in range(self.fingers + 1)]
-
-    def gates(self):
-        return [(POLY_LEFT + index * self.pitch, POLY_LEFT + index * self.pitch + self.length)
-                for index in range(self.fingers)]
-
     def drains(self):
         return [self.x + (x0 + x1) // 2 for x0, x1 in self.columns()[1::2]]
 
     def bar_span(self):
-        gates = self.gates()
-        low, high = gates[0][0], gates[-1][1]
-        if high - low < BAR_MIN:
-            low -= snap((BAR_MIN - (high - low)) / 2)
-            high = low + BAR_MIN
+        low, high = self.bar()
         return self.x + low, self.x + high
 
 
@@ -165,10 +90,7 @@ def devices_of(drivers):
 
     def add(name, role, kind, gate, drain, source, wide=False):
         mos = drivers.devices[role]
-        finger = round(mos.w_um * 1000 / mos.fingers)
-        length = round(mos.l_um * 1000)
-        if finger % 10 or length % GRID:
-            raise LayoutError(f"{role}: a finger of {finger} nm or a length of {length} nm is off the grid")
+        finger, length = drawn_size(role, mos)
         found[name] = Device(name, kind, mos.fingers, finger, length, gate, drain, source, wide)
 
     add("XSP", "inverter_up", "pmos", "SAMPLE", "SAMPLEB", "VDD")
@@ -211,7 +133,7 @@ class Row:
         return self.y(self.tallest + GATE_BAR[0], self.tallest + GATE_BAR[1])
 
     def strap_y(self, device):
-        return self.y(device.finger // 2 // GRID * GRID, device.finger // 2 // GRID * GRID)[0]
+        return self.y(device.middle, device.middle)[0]
 
     def outer(self):
         """Height from the rail-side active edge to the far edge of the gate bar."""
@@ -262,166 +184,11 @@ class Channel:
         nets = sorted({pin.net for pin in self.pins})
         score = {net: sum(pin.side for pin in self.pins if pin.net == net)
                  / len([pin for pin in self.pins if pin.net == net]) for net in nets}
-        margin = 2 * max(reach(2), MIN_WIRE // 2) + SPACE["Metal2"]
         rank = rank or (lambda net: (score[net], self.hull(net)[0], net))
-        rows = []
+        tracks = Tracks(TRACK_SPACE)
         for net in sorted(nets, key=rank):
-            low, high = self.hull(net)
-            for index, taken in enumerate(rows):
-                if all(high + margin <= other_low or other_high + margin <= low for other_low, other_high in taken):
-                    taken.append((low, high))
-                    self.tracks[net] = index
-                    break
-            else:
-                rows.append([(low, high)])
-                self.tracks[net] = len(rows) - 1
-        self.count = len(rows)
-
-
-# DRAWING
-
-class Index:
-    """Shapes of one layer with their nets, for the search of free places."""
-
-    def __init__(self, space):
-        self.space = space
-        self.shapes = []
-
-    def add(self, box, net):
-        self.shapes.append((box, net))
-
-    def forbidden(self, parts_x, y0, y1, net):
-        """x intervals of a centre where a part spanning dx0..dx1 and y0..y1 would come too near."""
-        dx0, dx1 = parts_x
-        space = self.space
-        found = []
-        for (bx0, by0, bx1, by1), other_net in self.shapes:
-            gy = max(by0 - y1, y0 - by1)
-            if gy >= space:
-                continue
-            if net is None and (by0, by1) == (y0, y1) and bx1 - bx0 == dx1 - dx0:
-                # a cut may sit exactly on another of its own kind
-                found.append((bx0 - dx1 - space + 1, bx0 - dx0 - 1))
-                found.append((bx0 - dx0 + 1, bx1 - dx0 + space - 1))
-            elif net is not None and other_net == net and gy <= 0:
-                inner = 0 if gy == 0 else 1
-                found.append((bx1 - dx0 + inner, bx1 - dx0 + space - 1))
-                found.append((bx0 - dx1 - space + 1, bx0 - dx1 - inner))
-            else:
-                found.append((bx0 - dx1 - space + 1, bx1 - dx0 + space - 1))
-        return found
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("drivers")
-        self.index = {name: Index(space) for name, space in SPACE.items()}
-        self.cells = {}
-        self.cuts = {"Via1": set(), "Via2": set()}
-
-    def layer(self, name, datatype=None):
-        number, default = LAYERS[name]
-        return self.layout.layer(number, default if datatype is None else datatype)
-
-    def box(self, name, box, net=None):
-        x0, y0, x1, y1 = box
-        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        if any(value % GRID for value in box):
-            raise LayoutError(f"{name} box {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name)).insert(pya.Box(*box))
-        if name in self.index and net is not None:
-            self.index[name].add(box, net)
-        return box
-
-    def note(self, name, box, net):
-        """A shape that a PCell draws, known to the search only."""
-        self.index[name].add(box, net)
-
-    def cut(self, name, x, y):
-        if (x, y) in self.cuts[name]:
-            return
-        self.cuts[name].add((x, y))
-        box = (x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-        self.top.shapes(self.layer(name)).insert(pya.Box(*box))
-        self.index[name].add(box, None)
-
-    def cuts_at(self, name, x, y, columns, rows):
-        for dx in offsets(columns):
-            for dy in offsets(rows):
-                self.cut(name, x + dx, y + dy)
-
-    def pin(self, name, box, text):
-        if any(value % GRID for value in box):
-            raise LayoutError(f"pin {text} at {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name, PIN_DATATYPE)).insert(pya.Box(*box))
-        centre = pya.Point((box[0] + box[2]) // 2 // GRID * GRID, (box[1] + box[3]) // 2 // GRID * GRID)
-        self.top.shapes(self.layer(name, TEXT_DATATYPE)).insert(pya.Text(text, pya.Trans(centre)))
-
-    def pcell(self, device):
-        key = (device.kind, device.fingers, device.finger, device.length)
-        if key not in self.cells:
-            parameters = {"w": f"{device.fingers * device.finger / 1000:g}u", "l": f"{device.length / 1000:g}u",
-                          "ng": device.fingers}
-            cell = self.layout.create_cell(device.kind, "SG13_dev", parameters)
-            if cell is None:
-                raise LayoutError(f"KLayout can't create the SG13_dev {device.kind} PCell {parameters}; "
-                                  "KLAYOUT_PATH must hold the kit's klayout folder")
-            check_pcell(self.layout, cell, device)
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def search(self, parts, net, low, high, preferred):
-        """Centre x nearest preferred, within low..high, where every part is clear.
-
-        parts: (layer, dx0, y0, dx1, y1, net or None for a cut) relative to the centre."""
-        intervals = []
-        for layer, dx0, y0, dx1, y1, part_net in parts:
-            intervals += self.index[layer].forbidden((dx0, dx1), y0, y1, part_net)
-        intervals.sort()
-        merged = []
-        for a, b in intervals:
-            if a > b:
-                continue
-            if merged and a <= merged[-1][1] + 1:
-                merged[-1][1] = max(merged[-1][1], b)
-            else:
-                merged.append([a, b])
-        best = None
-        cursor = low
-        for a, b in merged + [[high + GRID, high + GRID]]:
-            if b < low:
-                continue
-            free_low, free_high = cursor, min(a - 1, high)
-            if free_low <= free_high:
-                first = -(-free_low // GRID) * GRID
-                last = free_high // GRID * GRID
-                if first <= last:
-                    x = min(max(snap(preferred), first), last)
-                    if best is None or abs(x - preferred) < abs(best - preferred):
-                        best = x
-            cursor = max(cursor, b + 1)
-            if cursor > high:
-                break
-        if best is None:
-            raise LayoutError(f"no room for {net} between {low / 1000:.3f} and {high / 1000:.3f} um")
-        return best
-
-
-def check_pcell(layout, cell, device):
-    def boxes(name):
-        region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-        return sorted({(box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in region.each())})
-
-    columns = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("Metal1")})
-    gates = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("GatPoly")})
-    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox()
-    if (columns != device.columns() or gates != device.gates()
-            or (active.left, active.bottom, active.right, active.top) != (0, 0, device.width, device.finger)):
-        raise LayoutError(f"the {device.kind} PCell of {device.fingers} x {device.finger} nm / {device.length} nm "
-                          "is not drawn as this script expects")
+            self.tracks[net] = tracks.place([self.hull(net)])
+        self.count = len(tracks)
 
 
 # FLOORPLAN
@@ -661,16 +428,9 @@ def stack(plan):
 
 # DRAWING THE PLAN
 
-def transform(row, device):
-    if row.up:
-        return pya.Trans(pya.Trans.R0, device.x, row.base)
-    return pya.Trans(pya.Trans.M0, device.x, row.base)
-
-
 def draw_device(drawing, device):
     row = device.row
-    drawing.top.insert(pya.CellInstArray(drawing.pcell(device).cell_index(), transform(row, device)))
-    tallest = row.tallest
+    drawing.place(device, device.x, row.base, "R0" if row.up else "M0")
 
     # source and drain columns
     for index, (x0, x1) in enumerate(device.columns()):
@@ -680,38 +440,18 @@ def draw_device(drawing, device):
             drawing.box("Metal1", row.box(device, x0, -RAIL_GAP - SOURCE_REACH, x1, 0), net)
 
     # drain cuts and strap; a short column gets a wider pad to reach the least Metal1 area
-    middle = device.finger // 2 // GRID * GRID
     rows = device.cuts
     half = reach(rows)
-    column = COLUMN * device.finger
-    pad = max(PAD, COLUMN + math.ceil(max(0, M1_AREA - column) / (2 * half) / 10) * 10)
+    pad = pad_width(device.finger, half)
     strap_y = row.strap_y(device)
     for centre in device.drains():
         drawing.box("Metal1", (centre - pad // 2, strap_y - half, centre + pad // 2, strap_y + half), device.drain)
         drawing.cuts_at("Via1", centre, strap_y, 1, rows)
     drains = device.drains()
-    low, high = drains[0] - reach(1), drains[-1] + reach(1)
-    if high - low < MIN_WIRE:
-        low -= snap((MIN_WIRE - (high - low)) / 2)
-        high = low + MIN_WIRE
-    device.strap_span = [low, high]
+    device.strap_span = list(widened(drains[0] - reach(1), drains[-1] + reach(1), MIN_WIRE))
 
     # gate
-    for x0, x1 in device.gates():
-        if device.finger < tallest:
-            drawing.box("GatPoly", row.box(device, x0, device.finger, x1, tallest + POLY_BAR[0] + 40))
-    g0, g1 = device.bar_span()
-    y0, y1 = row.y(tallest + POLY_BAR[0], tallest + POLY_BAR[1])
-    drawing.box("GatPoly", (g0, y0, g1, y1))
-    bar = (g0, row.bar_y()[0], g1, row.bar_y()[1])
-    cy0, cy1 = row.y(tallest + GATE_CONT[0], tallest + GATE_CONT[1])
-    first = math.ceil((g0 + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
-    last = math.floor((g1 - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
-    if first > last:
-        raise LayoutError(f"{device.name}: no gate contact fits")
-    for index in range(first, last + 1):
-        centre = index * CONT_PITCH
-        drawing.box("Cont", (centre - CONT // 2, cy0, centre + CONT // 2, cy1))
+    bar = gate(drawing, device, lambda *box: row.box(device, *box), row.tallest)
     drawing.box("Metal1", bar, device.gate)
 
 
@@ -723,25 +463,13 @@ def draw_straps(drawing, plan):
         drawing.box("Metal2", (low, y - half, high, y + half), device.drain)
 
 
-def draw_tie(drawing, kind, x0, x1, y):
-    y0, y1 = y - TIE // 2, y + TIE // 2
-    drawing.box("Activ", (x0, y0, x1, y1))
-    if kind == "ptap":
-        drawing.box("pSD", (x0 - PSD_TIE, y0 - PSD_TIE, x1 + PSD_TIE, y1 + PSD_TIE))
-    first = math.ceil((x0 + CONT // 2 + CONT_ENCLOSURE) / CONT_PITCH)
-    last = math.floor((x1 - CONT // 2 - CONT_ENCLOSURE) / CONT_PITCH)
-    y = y // GRID * GRID
-    for index in range(first, last + 1):
-        c = index * CONT_PITCH
-        drawing.box("Cont", (c - CONT // 2, y - CONT // 2, c + CONT // 2, y + CONT // 2))
-
-
 def draw_supplies(drawing, plan):
     left, right = plan.left, plan.right
     for net, kind, y0, y1 in plan.rails:
         drawing.box("Metal1", (left, y0, right, y1), net)
         if kind != "ref":
-            draw_tie(drawing, kind, left + TIE_INSET, right - TIE_INSET, snap((y0 + y1) / 2))
+            y = snap((y0 + y1) / 2)
+            tie(drawing, kind, (left + TIE_INSET, y - TIE // 2, right - TIE_INSET, y + TIE // 2))
             continue
 
         # Metal2 over the Metal1 rail, joined by an array of cuts
@@ -751,11 +479,9 @@ def draw_supplies(drawing, plan):
         columns = (right - left - 2 * VIA_END - VIA) // pitch + 1
         x_start = snap((left + right - (columns - 1) * pitch) / 2)
         y_start = snap((y0 + y1 - (rows - 1) * pitch) / 2)
-        layer = drawing.top.shapes(drawing.layer("Via1"))
         for i in range(columns):
             for j in range(rows):
-                x, y = x_start + i * pitch, y_start + j * pitch
-                layer.insert(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+                drawing.box("Via1", via_box(x_start + i * pitch, y_start + j * pitch))
 
     # select and wells
     for row in plan.rows.values():
@@ -794,7 +520,7 @@ def vertical_parts(net, width, y0, y1, cuts):
     for y, columns, rows in cuts:
         for dx in offsets(columns):
             for dy in offsets(rows):
-                parts.append(("Via2", dx - VIA // 2, y + dy - VIA // 2, dx + VIA // 2, y + dy + VIA // 2, None))
+                parts.append(("Via2", *via_box(dx, y + dy), None))
     return parts
 
 
@@ -802,14 +528,6 @@ def draw_vertical(drawing, x, net, width, y0, y1, cuts):
     drawing.box("Metal3", (x - width // 2, y0, x + width // 2, y1), net)
     for y, columns, rows in cuts:
         drawing.cuts_at("Via2", x, y, columns, rows)
-
-
-def widened(y0, y1, least):
-    if y1 - y0 >= least:
-        return y0, y1
-    middle = (y0 + y1) // 2
-    low = snap(middle - least / 2)
-    return low, low + least
 
 
 def route(drawing, plan):
@@ -861,10 +579,10 @@ def route(drawing, plan):
         else:
             cuts = [(track, 1, 1)]
             edges = [pin.edge, track + reach(1)]
-        y0, y1 = widened(min(edges), max(edges), MIN_WIRE)
+        y0, y1 = centred(min(edges), max(edges), MIN_WIRE)
         if pin.kind == "port":
             y0 = pin.edge
-        x = drawing.search(vertical_parts(pin.net, width, y0, y1, cuts), pin.net, pin.low, pin.high, pin.preferred)
+        x = drawing.nearest(vertical_parts(pin.net, width, y0, y1, cuts), pin.net, pin.low, pin.high, pin.preferred)
         pin.x = x
         draw_vertical(drawing, x, pin.net, width, y0, y1, cuts)
         half = reach(columns)
@@ -890,9 +608,8 @@ def route(drawing, plan):
             y0, y1 = start, track + reach(1)
         else:
             y0, y1 = track - reach(1), start
-        parts = [("Metal1", -STUB // 2, y0, STUB // 2, y1, pin.net),
-                 ("Via1", -VIA // 2, track - VIA // 2, VIA // 2, track + VIA // 2, None)]
-        x = drawing.search(parts, pin.net, pin.low, pin.high, pin.preferred)
+        parts = [("Metal1", -STUB // 2, y0, STUB // 2, y1, pin.net), ("Via1", *via_box(0, track), None)]
+        x = drawing.nearest(parts, pin.net, pin.low, pin.high, pin.preferred)
         drawing.box("Metal1", (x - STUB // 2, y0, x + STUB // 2, y1), pin.net)
         drawing.cut("Via1", x, track)
         add_landing(channel, pin.net, x, reach(1))
@@ -900,11 +617,7 @@ def route(drawing, plan):
     # tracks
     for name, channel in chans.items():
         for net, found in landings[name].items():
-            low = min(x - half for x, half in found)
-            high = max(x + half for x, half in found)
-            if high - low < MIN_WIRE:
-                low = snap((low + high - MIN_WIRE) / 2)
-                high = low + MIN_WIRE
+            low, high = centred(min(x - half for x, half in found), max(x + half for x, half in found), MIN_WIRE)
             y = channel.track_y(net)
             drawing.box("Metal2", (low, y - channel.track // 2, high, y + channel.track // 2), net)
 
@@ -921,9 +634,10 @@ def draw_ports(drawing, plan):
 def self_check(drawing):
     """Spacing and area of the metals and cuts as drawn, ahead of the kit's deck."""
     problems = []
-    layout, top = drawing.layout, drawing.top
-    for name, width, space in (("Metal1", 160, 180), ("Metal2", 200, 210), ("Metal3", 200, 210),
-                               ("Via1", 190, 220), ("Via2", 190, 220)):
+    top = drawing.top
+    for name, width, space in (("Metal1", RULES["M1.a"], RULES["M1.b"]), ("Metal2", RULES["Mn.a"], RULES["Mn.b"]),
+                               ("Metal3", RULES["Mn.a"], RULES["Mn.b"]), ("Via1", RULES["V1.a"], RULES["V1.b"]),
+                               ("Via2", RULES["Vn.a"], RULES["Vn.b"])):
         region = pya.Region(top.begin_shapes_rec(drawing.layer(name))).merged()
         if name.startswith("Via"):
             region = pya.Region(top.begin_shapes_rec(drawing.layer(name)))
@@ -943,7 +657,7 @@ def self_check(drawing):
 
 
 def draw(plan):
-    drawing = Drawing()
+    drawing = Drawing("drivers", {name: (space,) for name, space in SEARCH_SPACE.items()}, checked=False)
     for device in plan.devices.values():
         draw_device(drawing, device)
     draw_supplies(drawing, plan)
@@ -951,16 +665,13 @@ def draw(plan):
     route(drawing, plan)
     draw_straps(drawing, plan)
     draw_ports(drawing, plan)
-    labelled = {shape.text.string for layer in drawing.layout.layer_indexes()
-                for shape in drawing.top.shapes(layer).each(pya.Shapes.STexts)}
-    if labelled != set(DRIVERS_PORTS):
-        raise LayoutError(f"ports labelled {sorted(labelled)}, expected {list(DRIVERS_PORTS)}")
+    drawing.check_ports(DRIVERS_PORTS)
     self_check(drawing)
     return drawing
 
 
-def centre_nm(name):
-    value = globals().get(name)
+def centre_nm(variables, name):
+    value = variables.get(name)
     if value is None:
         raise LayoutError(f"run with -rd {name}=X, the array's bus centre of that side in um")
     try:
@@ -969,15 +680,15 @@ def centre_nm(name):
         raise LayoutError(f"{name}: '{value}' is not a number") from None
 
 
-def main():
+def main(variables):
     start = time.monotonic()
-    design_path, gds_path = globals().get("design"), globals().get("gds")
+    design_path, gds_path = variables.get("design"), variables.get("gds")
     if not design_path or not gds_path:
         raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
     path = Path(design_path)
     if not path.is_file():
         raise LayoutError(f"{design_path}: no such design file")
-    p_centre, n_centre = centre_nm("p_centre"), centre_nm("n_centre")
+    p_centre, n_centre = centre_nm(variables, "p_centre"), centre_nm(variables, "n_centre")
     if n_centre - p_centre < 22 * PIN_PITCH:
         raise LayoutError("the N-side bus centre must lie well right of the P-side one")
     table = tomllib.loads(path.read_text())
@@ -986,19 +697,11 @@ def main():
     channels(plan)
     stack(plan)
     drawing = draw(plan)
-    if len(drawing.layout.top_cells()) != 1:
-        raise LayoutError("the layout has more than one top cell")
-    out = Path(gds_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # without KLayout's context cell, which would stand beside drivers as a second top cell
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing.layout.write(str(out), options)
+    width, height = drawing.write(gds_path)
     box = drawing.top.dbbox()
-    print(f"drivers: {box.width():.2f} x {box.height():.2f} um in {plan.tiers} tier(s), x {box.left:.3f} to "
+    print(f"drivers: {width:.2f} x {height:.2f} um in {plan.tiers} tier(s), x {box.left:.3f} to "
           f"{box.right:.3f} um; pins DP9..DP0 BRP at x {plan.pins_p[0] / 1000:.3f} to "
           f"{plan.pins_p[-1] / 1000:.3f} um, "
           f"DN9..DN0 BRN at x {plan.pins_n[0] / 1000:.3f} to {plan.pins_n[-1] / 1000:.3f} um, pitch "
-          f"{PIN_PITCH / 1000:g} um, top edge y {plan.top / 1000:.3f} um; {time.monotonic() - start:.1f} s, wrote {out}")
-
-main()
+          f"{PIN_PITCH / 1000:g} um, top edge y {plan.top / 1000:.3f} um; {time.monotonic() - start:.1f} s, "
+          f"wrote {Path(gds_path)}")
