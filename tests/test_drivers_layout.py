@@ -1,22 +1,17 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
-import gdstk
 import pytest
+from drawn_cells import pmos_far_from_ties, ports_on_metal, run_generator, small_metal1, top_cell
 
 from ciel_bridge.frontend import BITS, DRIVERS_PORTS, DRIVERS_ROLES
-from ciel_bridge.frontend.layout import bus_centres
-from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw
+from ciel_bridge.layout import LayoutError, draw
+from ciel_bridge.layout.cdac import bus_centres
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
 CENTRES = {"p_centre": "4.625", "n_centre": "197.735"}
-METALS = (8, 10, 30)
 METAL3, TEXT_TYPE, PIN_TYPE = 30, 25, 2
-ACTIV, PSD, NWELL, METAL1 = (1, 0), (14, 0), (31, 0), (8, 0)
-METAL1_AREA_UM2 = 0.09        # M1.d
 PIN_PITCH_UM = 1.2
 OUTPUTS_P = [f"DP{bit}" for bit in BITS] + ["BRP"]
 OUTPUTS_N = [f"DN{bit}" for bit in BITS] + ["BRN"]
@@ -45,16 +40,6 @@ def without_role(role):
     return re.sub(rf"\[drivers\.devices\.{role}\]\n(\w+ = .*\n)+", "", DESIGN.read_text())
 
 
-def run_script(design_path, gds, centres=CENTRES):
-    """The generator as `klayout -zz -r` runs it; returns the exit code."""
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH)))
-    command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=drivers", "-rd", f"design={design_path}",
-               "-rd", f"gds={gds}"]
-    for name, value in centres.items():
-        command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300).returncode
-
-
 @pytest.fixture(scope="module", params=["committed", "smallest", "large"])
 def drawn(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp(request.param)
@@ -67,25 +52,12 @@ def drawn(request, tmp_path_factory):
     return gds, summary
 
 
-def top_cell(gds):
-    tops = gdstk.read_gds(str(gds)).top_level()
-    assert [cell.name for cell in tops] == ["drivers"]
-    return tops[0]
-
-
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
-    cell = top_cell(drawn[0])
-    labelled = set()
-    for label in cell.labels:
-        if label.layer in METALS and label.texttype == TEXT_TYPE:
-            metal = [polygon for polygon in cell.polygons if polygon.layer == label.layer and polygon.datatype == 0]
-            assert gdstk.inside([label.origin], metal)[0], f"{label.text} is not on metal"
-            labelled.add(label.text)
-    assert labelled == set(DRIVERS_PORTS)
+    assert ports_on_metal(drawn[0], "drivers") == set(DRIVERS_PORTS)
 
 
 def test_output_pins_sit_on_the_pitch_in_order_at_the_top_edge(drawn):
-    cell = top_cell(drawn[0])
+    cell = top_cell(drawn[0], "drivers")
     top = cell.bounding_box()[1][1]
     at = {label.text: label.origin for label in cell.labels
           if label.layer == METAL3 and label.texttype == TEXT_TYPE}
@@ -103,22 +75,11 @@ def test_output_pins_sit_on_the_pitch_in_order_at_the_top_edge(drawn):
 
 
 def test_every_metal1_island_meets_the_least_area(drawn):
-    cell = top_cell(drawn[0]).copy("flat").flatten()
-    metal1 = gdstk.boolean([polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == METAL1],
-                           [], "or")
-    small = [polygon.bounding_box() for polygon in metal1 if polygon.area() < METAL1_AREA_UM2 - 1e-6]
-    assert not small, f"Metal1 islands under {METAL1_AREA_UM2} um2 at {small[:3]}"
+    assert not small_metal1(drawn[0])
 
 
-def test_every_pmos_lies_in_a_well_with_a_tie(drawn):
-    cell = top_cell(drawn[0]).copy("flat").flatten()
-    active, select, wells = [gdstk.boolean([p for p in cell.polygons if (p.layer, p.datatype) == layer], [], "or")
-                             for layer in (ACTIV, PSD, NWELL)]
-    pmos = gdstk.boolean(gdstk.boolean(active, select, "and"), wells, "and")
-    assert pmos
-    for well in wells:
-        ties = gdstk.boolean(gdstk.boolean(active, [well], "and"), select, "not")
-        assert ties, f"no tie in the NWell at {well.bounding_box()}"
+def test_every_pmos_lies_within_reach_of_a_tie_in_its_well(drawn):
+    assert not pmos_far_from_ties(drawn[0])
 
 
 def test_bus_centres_are_the_middle_of_each_side_of_buses():
@@ -134,17 +95,12 @@ def test_script_fails_without_a_role(tmp_path):
     design = tmp_path / "design.toml"
     design.write_text(without_role("reset_p"))
     assert "[drivers.devices.reset_p]" not in design.read_text()
-    assert run_script(design, tmp_path / "out.gds") != 0
-    assert not (tmp_path / "out.gds").exists()
-
-
-def test_script_fails_without_the_design_file(tmp_path):
-    assert run_script(tmp_path / "missing.toml", tmp_path / "out.gds") != 0
+    assert run_generator("drivers", design, tmp_path / "out.gds", CENTRES) != 0
     assert not (tmp_path / "out.gds").exists()
 
 
 def test_script_fails_without_a_bus_centre(tmp_path):
-    assert run_script(DESIGN, tmp_path / "out.gds", {"p_centre": CENTRES["p_centre"]}) != 0
+    assert run_generator("drivers", DESIGN, tmp_path / "out.gds", {"p_centre": CENTRES["p_centre"]}) != 0
     assert not (tmp_path / "out.gds").exists()
 
 

@@ -277,6 +277,25 @@ def test_draw_raises_without_the_kits_klayout_folder(tmp_path, monkeypatch):
         draw("comparator", DESIGN, tmp_path / "out.gds")
 
 
+@pytest.mark.parametrize("cell", ["comparator", "bootstrap", "drivers"])
+def test_each_generator_fails_without_the_design_file(tmp_path, cell):
+    extra = {"p_centre": "4.625", "n_centre": "197.735"} if cell == "drivers" else None
+    with pytest.raises(LayoutError, match="missing.toml: no such design file"):
+        draw(cell, tmp_path / "missing.toml", tmp_path / "out.gds", extra=extra)
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_generator_fails_when_the_pcells_cannot_be_made(tmp_path):
+    env = dict(os.environ)
+    env.pop("KLAYOUT_PATH", None)
+    command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=comparator", "-rd", f"design={DESIGN}",
+               "-rd", f"gds={tmp_path / 'out.gds'}"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "KLAYOUT_PATH must hold the kit's klayout folder" in result.stdout + result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
 def test_runner_fails_without_a_cell(tmp_path):
     env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH)))
     command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", f"design={DESIGN}", "-rd", f"gds={tmp_path / 'out.gds'}"]

@@ -1,12 +1,11 @@
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import pya
 
 from ..frontend import BITS, DRIVERS_PORTS, parse_drivers
-from . import LayoutError
+from . import LayoutError, read_design
 from .geometry import centred, offsets, reach, snap, via_box, widened
 from .klayout import Drawing, gate, tie
 from .mos import GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STRAP, STUB, TIE, Fingers, drawn_size, pad_width
@@ -682,16 +681,10 @@ def centre_nm(variables, name):
 
 def main(variables):
     start = time.monotonic()
-    design_path, gds_path = variables.get("design"), variables.get("gds")
-    if not design_path or not gds_path:
-        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
-    path = Path(design_path)
-    if not path.is_file():
-        raise LayoutError(f"{design_path}: no such design file")
+    design_path, gds_path, table = read_design(variables)
     p_centre, n_centre = centre_nm(variables, "p_centre"), centre_nm(variables, "n_centre")
     if n_centre - p_centre < 22 * PIN_PITCH:
         raise LayoutError("the N-side bus centre must lie well right of the P-side one")
-    table = tomllib.loads(path.read_text())
     drivers = parse_drivers(table.get("drivers"), f"{design_path} [drivers]")
     plan = floorplan(devices_of(drivers), p_centre, n_centre)
     channels(plan)
