@@ -7,12 +7,11 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ciel_bridge.frontend import BOOTSTRAP_PORTS, BOOTSTRAP_ROLES, FrontendError
-from ciel_bridge.frontend.layout import KLAYOUT_TECH, LAYOUTS, draw
+from ciel_bridge.frontend import BOOTSTRAP_PORTS, BOOTSTRAP_ROLES
+from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
-SCRIPT = LAYOUTS / "bootstrap.py"
 METALS = (8, 10, 30, 50)
 METAL3 = 30
 TEXT_TYPE = 25
@@ -47,12 +46,13 @@ def without_role(role):
 
 
 def run_script(design_path, gds, kit=True):
-    """The script as `klayout -zz -r` runs it; returns the exit code."""
+    """The generator as `klayout -zz -r` runs it through the layout runner; returns the exit code."""
     env = dict(os.environ)
     env.pop("KLAYOUT_PATH", None)
     if kit:
         env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH))
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"design={design_path}", "-rd", f"gds={gds}"]
+    command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=bootstrap", "-rd", f"design={design_path}",
+               "-rd", f"gds={gds}"]
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300).returncode
 
 
@@ -166,7 +166,7 @@ def test_script_fails_when_the_pcells_cannot_be_made(tmp_path):
 def test_draw_raises_when_the_script_fails(tmp_path):
     design = tmp_path / "design.toml"
     design.write_text(without_role("switch"))
-    with pytest.raises(FrontendError, match="missing role 'switch'"):
+    with pytest.raises(LayoutError, match="missing role 'switch'"):
         draw("bootstrap", design, tmp_path / "out.gds")
 
 
@@ -175,5 +175,5 @@ def test_draw_raises_when_the_script_writes_nothing(tmp_path):
     script.write_text("print('nothing drawn')\n")
     stale = tmp_path / "out.gds"
     stale.write_bytes(b"left from an earlier run")
-    with pytest.raises(FrontendError, match="wrote no"):
-        draw("bootstrap", DESIGN, stale, script=script)
+    with pytest.raises(LayoutError, match="wrote no"):
+        draw("bootstrap", DESIGN, stale, runner=script)

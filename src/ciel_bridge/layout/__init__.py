@@ -13,6 +13,16 @@ class LayoutError(RuntimeError):
     """A cell that can't be drawn."""
 
 
+def design_and_gds(variables):
+    """The design file and the GDS path of a generator's variables, as given; the design file must exist."""
+    design_path, gds_path = variables.get("design"), variables.get("gds")
+    if not design_path or not gds_path:
+        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
+    if not Path(design_path).is_file():
+        raise LayoutError(f"{design_path}: no such design file")
+    return design_path, gds_path
+
+
 def draw(cell, design_path, gds_path, extra=None, runner=RUNNER):
     """Draw one MOS cell of a design file into gds_path with KLayout; returns the generator's last line.
 

@@ -1,5 +1,4 @@
 import math
-import sys
 import tomllib
 from collections import defaultdict
 from dataclasses import dataclass
@@ -7,55 +6,23 @@ from pathlib import Path
 
 import pya
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
-from ciel_bridge.frontend import BOOTSTRAP_PORTS, BOOTSTRAP_ROLES, CELLS, parse_bootstrap  # noqa: E402
+from ciel_bridge.frontend import BOOTSTRAP_PORTS, BOOTSTRAP_ROLES, CELLS, parse_bootstrap
 
+from . import LayoutError, design_and_gds, klayout
+from .geometry import clamp, contacts, gap, outward, reach, snap, via_box, widened
+from .mos import (GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STRAP, TIE, TIE_CENTRE, Fingers, drawn_size,
+                  pad_width)
+from .router import CrowdedError
+from .rules import (GRID, M5_WIDE_SPACE, MIM_M5_ENCLOSURE, NWELL_APART, NWELL_NMOS, NWELL_NTAP, NWELL_PMOS,
+                    RULES, SPACE, TM1_WIDTH, TV1_SIZE, TV1_TM1_ENCLOSURE, VIA, VIA_SPACE, VMIM, VMIM_PITCH)
 
-class LayoutError(RuntimeError):
-    """A sampler that can't be drawn."""
-
-
-class CrowdedError(LayoutError):
-    """No room for a wire; placing it earlier, or another arrangement, may help."""
-
-    def __init__(self, message, pin=None):
-        super().__init__(message)
-        self.pin = pin
-
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Vmim": (129, 0),
-}
-PIN_DATATYPE = 2
-TEXT_DATATYPE = 25
-
-# SG13_dev MOS PCELL (nm)
-FINGER_BASE = 380            # finger pitch less the gate length
-COLUMN_LEFT = 70
-COLUMN = 160
-POLY_LEFT = 340
-ACTIVE_TAIL = 300            # active past the last finger pitch
-
-# RULES AND CHOICES (nm)
-GRID = 5
-CONT = 160
-CONT_PITCH = 340
-CONT_ENCLOSURE = 70          # Cnt.c, Cnt.d
-VIA = 190
-VIA_SPACE = 220
-VIA_PITCH = 410
-VIA_REACH = 145              # via centre to the end of its wire, endcap included
-STRAP = 260
+# CHOICES (nm)
+VIA_PITCH = VIA + VIA_SPACE
+VIA_REACH = reach()          # via centre to the end of its wire, endcap included
 NARROW_STRAP = 200           # keeps a pad on the gate bar of a short finger clear of the strap
 NARROW_FINGER = 400
 WIDE_STRAP = 700             # VA straps, two vias on each column
 WIDE_FINGER = 1000
-STUB = 210
-M1_AREA = 90000              # nm2, M1.d
 PAD = 560                    # Metal2 landing pad, long enough for M2.d
 MIN_WIRE = 600
 MIN_TRUNK = 720              # M4.d
@@ -67,42 +34,29 @@ TRUNK_SLACK = 1000           # room for the drops beyond the least span of a tru
 CLUSTER_GAP = 5000           # pins further apart in y get trunks of their own
 RISER = 380                  # Metal5
 RISER_PITCH = 800
-BAR_MIN = 640
 UNIT_GAP = 500               # between the devices of the sampler rows, which the router hardly uses
 PIN_GAP = 800                # elsewhere, room for the drops of narrow devices
 PIN_CLEAR = 300              # a bar, strap or rail run out into a gap stops this short of the next device
-RAIL_GAP = 220               # active to rail
 PLAIN_RAIL = 400
 TIE_RAIL = 460
 INPUT_RAIL = 800             # VIN, doubled on Metal2
-TIE_CENTRE = 500
-TIE = 300
-GATE_BAR = (180, 440)        # beyond the active
-POLY_BAR = (160, 460)
-GATE_CONT = (230, 390)
-PSD_TIE = 30
-PSD_PMOS = (180, 300)        # across and along the fingers
-NWELL_PMOS = 310             # NW.c
-NWELL_NTAP = 240             # NW.e
-NWELL_NMOS = 310             # NW.d, which also clears the ptaps (NW.f)
-NWELL_APART = 1800           # NW.b1
 ROW_SPACE = 300
 SPINE = 1500
 SPINE_GAP = 600
 SUPPLY_PIECE = 5000          # a supply rail gets a drop for every piece this long
-SPACE = {"Metal2": (210, 240, 390), "Metal3": (210, 240, 390), "Metal4": (210, 240, 390), "Metal5": (210, 600, 390)}
+
+# Metal1 is left out, so that rails, bars and columns are drawn unchecked
+SPACES = {name: SPACE[name] for name in ("Metal2", "Metal3", "Metal4")}
+SPACES["Metal5"] = (RULES["Mn.b"], M5_WIDE_SPACE, RULES["Mn.e_w"])
+SPACES.update({name: (VIA_SPACE, VIA_SPACE, VIA, False) for name in ("Via1", "Via2", "Via3")})
 
 # MIM (nm)
-PLATE_MARGIN = 600           # MIM.c
+PLATE_MARGIN = MIM_M5_ENCLOSURE
 PAD_INSET = 800
-VMIM = 420
-VMIM_PITCH = 1260
 VMIM_MARGIN = 100
-TOP_VIA = 420
-TOP_STRIP = 1640             # TM1.a
-TOP_VIA_REACH = 630          # TopVia1 centre to the end of TopMetal1 (TV1.d)
+TOP_VIA_REACH = TV1_SIZE // 2 + TV1_TM1_ENCLOSURE
 ISLAND = 900
-ISLAND_SPACE = 600           # Metal5 beside a plate wider than 10 um (M5.f)
+ISLAND_SPACE = M5_WIDE_SPACE
 MIM_GAP = 1000               # island to the devices
 STACK_APART = 1400           # the two plates' pads, centre to centre
 STACK_VIA = 205              # via centres of a 2 x 2 stack from its middle
@@ -135,25 +89,6 @@ PRIORITY = ("G", "CBP")      # their trunks are placed first, nearest their pins
 RETRIES = 8
 
 
-def snap(value):
-    return int(math.floor(value / GRID + 1e-9)) * GRID
-
-
-def widened(low, high, least):
-    if high - low >= least:
-        return low, high
-    low -= snap((least - (high - low)) / 2)
-    return low, max(high, low + least)
-
-
-def gap(a, b):
-    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3])
-
-
-def via_box(x, y, size=VIA):
-    return (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
 # TEMPLATE
 
 @dataclass(frozen=True)
@@ -183,29 +118,12 @@ def read_template(path):
 # DEVICES
 
 @dataclass
-class Device:
-    name: str
-    kind: str
-    fingers: int
-    finger: int
-    length: int
+class Device(Fingers):
     gate: str
     rail: str
     strap: str
     bulk: str
     x: int = 0
-
-    @property
-    def pitch(self):
-        return FINGER_BASE + self.length
-
-    @property
-    def width(self):
-        return self.fingers * self.pitch + ACTIVE_TAIL
-
-    @property
-    def middle(self):
-        return self.finger // 2 // GRID * GRID
 
     @property
     def strap_width(self):
@@ -219,14 +137,6 @@ class Device:
             return (self.middle - VIA_PITCH // 2, self.middle + VIA_PITCH // 2)
         return (self.middle,)
 
-    def columns(self):
-        return [(COLUMN_LEFT + index * self.pitch, COLUMN_LEFT + COLUMN + index * self.pitch)
-                for index in range(self.fingers + 1)]
-
-    def gates(self):
-        return [(POLY_LEFT + index * self.pitch, POLY_LEFT + index * self.pitch + self.length)
-                for index in range(self.fingers)]
-
     def strap_span(self):
         centres = [(x0 + x1) // 2 for x0, x1 in self.columns()[1::2]]
         low, high = widened(min(centres) - VIA_REACH, max(centres) + VIA_REACH, MIN_WIRE)
@@ -234,8 +144,7 @@ class Device:
         return self.x + low - shift, self.x + high - shift
 
     def bar_span(self):
-        gates = self.gates()
-        low, high = widened(gates[0][0], gates[-1][1], BAR_MIN)
+        low, high = self.bar()
         return self.x + low, self.x + high
 
 
@@ -252,11 +161,7 @@ def make_devices(bootstrap, elements):
         if name not in role_of:
             raise LayoutError(f"{name} has no role")
         size = bootstrap.devices[role_of[name]]
-        finger = round(size.w_um * 1000 / size.fingers)
-        length = round(size.l_um * 1000)
-        if abs(finger - size.w_um * 1000 / size.fingers) > 0.01 or finger % 10 or length % GRID:
-            raise LayoutError(f"{name}: a finger of {size.w_um / size.fingers:g} um or a length of {size.l_um:g} um "
-                              "is off the grid")
+        finger, length = drawn_size(name, size)
         drain, gate, source, bulk = element.nets
         own = "VSS" if element.kind == "nmos" else bulk
         rail = RAILS.get(name, own)
@@ -428,127 +333,24 @@ def place_logic(rows, left):
 
 # DRAWING
 
-class Index:
-    """Boxes of one layer by net, so that a new box never lands too near another net."""
-    BUCKET = 4000
+class Drawing(klayout.Drawing):
+    """The sampler's drawing, which keeps the actives for the well checks."""
 
-    def __init__(self, normal, wide, above, merging=True):
-        self.normal, self.wide, self.above, self.merging = normal, wide, above, merging
-        self.buckets = defaultdict(list)
-
-    def keys(self, box, margin=0):
-        for i in range((box[0] - margin) // self.BUCKET, (box[2] + margin) // self.BUCKET + 1):
-            for j in range((box[1] - margin) // self.BUCKET, (box[3] + margin) // self.BUCKET + 1):
-                yield i, j
-
-    def space(self, a, b):
-        wide = min(a[2] - a[0], a[3] - a[1]) > self.above or min(b[2] - b[0], b[3] - b[1]) > self.above
-        return self.wide if wide else self.normal
-
-    def clash(self, box, net):
-        for key in self.keys(box, self.wide):
-            for other, other_net in self.buckets.get(key, ()):
-                apart = gap(box, other)
-                if apart < self.space(box, other) and (other_net != net or apart > 0 or
-                                                       not self.merging and box != other):
-                    return other, other_net
-        return None
-
-    def add(self, box, net):
-        for key in self.keys(box):
-            self.buckets[key].append((box, net))
-
-
-class Drawing:
     def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("bootstrap")
-        self.index = {name: Index(*space) for name, space in SPACE.items()}
-        self.index.update({name: Index(VIA_SPACE, VIA_SPACE, VIA, False) for name in ("Via1", "Via2", "Via3")})
-        self.cells = {}
+        super().__init__("bootstrap", SPACES)
         self.actives = {"nmos": [], "pmos": [], "ntap": [], "ptap": []}
-
-    def layer(self, name, datatype=None):
-        number, default = LAYERS[name]
-        return self.layout.layer(number, default if datatype is None else datatype)
-
-    def box(self, name, box, net=None):
-        x0, y0, x1, y1 = box
-        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        if any(value % GRID for value in box):
-            raise LayoutError(f"{name} box {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name)).insert(pya.Box(*box))
-        if name in self.index and net is not None:
-            if hit := self.index[name].clash(box, net):
-                raise LayoutError(f"{name} of {net} at {box} comes too near {hit[1]} at {hit[0]}")
-            self.index[name].add(box, net)
-        return box
-
-    def via(self, name, x, y, net="via"):
-        self.box(name, via_box(x, y), net)
-
-    def pin(self, name, box, text):
-        if any(value % GRID for value in box):
-            raise LayoutError(f"pin {text} at {box} is off the {GRID} nm grid")
-        self.top.shapes(self.layer(name, PIN_DATATYPE)).insert(pya.Box(*box))
-        centre = pya.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        self.top.shapes(self.layer(name, TEXT_DATATYPE)).insert(pya.Text(text, pya.Trans(centre)))
-
-    def free(self, name, net, box):
-        return self.index[name].clash(box, net) is None
-
-    def pcell(self, device):
-        key = (device.kind, device.fingers, device.finger, device.length)
-        if key not in self.cells:
-            parameters = {"w": f"{device.fingers * device.finger / 1000:g}u", "l": f"{device.length / 1000:g}u",
-                          "ng": device.fingers}
-            cell = self.layout.create_cell(device.kind, "SG13_dev", parameters)
-            if cell is None:
-                raise LayoutError(f"KLayout can't create the SG13_dev {device.kind} PCell {parameters}; "
-                                  "KLAYOUT_PATH must hold the kit's klayout folder")
-            check_pcell(self.layout, cell, device)
-            self.cells[key] = cell
-        return self.cells[key]
-
-
-def check_pcell(layout, cell, device):
-    def boxes(name):
-        region = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
-        return sorted({(box.left, box.bottom, box.right, box.top) for box in (shape.bbox() for shape in region.each())})
-
-    columns = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("Metal1")})
-    gates = sorted({(x0, x1) for x0, y0, x1, y1 in boxes("GatPoly")})
-    active = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox()
-    expected = (0, 0, device.width, device.finger)
-    if (columns != device.columns() or gates != device.gates()
-            or (active.left, active.bottom, active.right, active.top) != expected):
-        raise LayoutError(f"the {device.kind} PCell of {device.fingers} x {device.finger} nm / {device.length} nm is "
-                          "not drawn as this script expects")
-
-
-def contacts(low, high):
-    """Centres of a row of contacts within low..high, each enclosed by CONT_ENCLOSURE."""
-    count = (high - low - 2 * CONT_ENCLOSURE - CONT) // CONT_PITCH + 1
-    if count < 1:
-        return []
-    start = snap((low + high - (count - 1) * CONT_PITCH) / 2)
-    return [start + index * CONT_PITCH for index in range(count)]
 
 
 def draw_device(drawing, row, device):
-    cell = drawing.pcell(device)
-    trans = pya.Trans(pya.Trans.R0 if row.direction > 0 else pya.Trans.M0, device.x, row.y)
-    drawing.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+    drawing.place(device, device.x, row.y, "R0" if row.direction > 0 else "M0")
     drawing.actives[device.kind].append(row.box(device.x, 0, device.x + device.width, device.finger))
 
     # source columns run into the rail; drain columns get a pad under each via
-    pad = max(STUB, COLUMN + math.ceil(max(0, M1_AREA - COLUMN * device.finger) / (2 * VIA_REACH) / 10) * 10)
+    pad = pad_width(device.finger, VIA_REACH)
     vias = device.strap_vias()
     for index, (x0, x1) in enumerate(device.columns()):
         if index % 2 == 0:
-            drawing.box("Metal1", row.box(device.x + x0, -RAIL_GAP - 50, device.x + x1, 0))
+            drawing.box("Metal1", row.box(device.x + x0, -RAIL_GAP - SOURCE_REACH, device.x + x1, 0))
             continue
         centre = device.x + (x0 + x1) // 2
         drawing.box("Metal1", row.box(centre - pad // 2, min(vias) - VIA_REACH, centre + pad // 2,
@@ -556,27 +358,10 @@ def draw_device(drawing, row, device):
         for y in vias:
             drawing.via("Via1", centre, row.local(y, y)[0])
 
-    # gate bar
-    low, high = device.bar_span()
-    for x0, x1 in device.gates():
-        drawing.box("GatPoly", row.box(device.x + x0, device.finger, device.x + x1, device.finger + POLY_BAR[0] + 40))
-    drawing.box("GatPoly", row.box(low, device.finger + POLY_BAR[0], high, device.finger + POLY_BAR[1]))
-    centres = contacts(low, high)
-    if not centres:
-        raise LayoutError(f"{device.name}: no gate contact fits")
-    y0, y1 = row.local(device.finger + GATE_CONT[0], device.finger + GATE_CONT[1])
-    for x in centres:
-        drawing.box("Cont", (x - CONT // 2, y0, x + CONT // 2, y1))
+    def local_box(x0, y0, x1, y1):
+        return row.box(device.x + x0, y0, device.x + x1, y1)
 
-
-def draw_tie(drawing, kind, x0, x1, y0, y1):
-    drawing.box("Activ", (x0, y0, x1, y1))
-    drawing.actives[kind].append((x0, y0, x1, y1))
-    if kind == "ptap":
-        drawing.box("pSD", (x0 - PSD_TIE, y0 - PSD_TIE, x1 + PSD_TIE, y1 + PSD_TIE))
-    middle = (y0 + y1) // 2 // GRID * GRID
-    for x in contacts(x0, x1):
-        drawing.box("Cont", (x - CONT // 2, middle - CONT // 2, x + CONT // 2, middle + CONT // 2))
+    klayout.gate(drawing, device, local_box, device.finger, centred=contacts, extend=True)
 
 
 @dataclass
@@ -659,7 +444,7 @@ def draw_rows(drawing, plan):
             if row.tied(net):
                 kind = "ntap" if row.kind == "pmos" else "ptap"
                 ty0, ty1 = row.local(-TIE_CENTRE - TIE // 2, -TIE_CENTRE + TIE // 2)
-                draw_tie(drawing, kind, x0, x1, ty0, ty1)
+                drawing.actives[kind].append(klayout.tie(drawing, kind, (x0, ty0, x1, ty1), centred=contacts))
             if net == INPUT:
                 draw_input_rail(drawing, plan, x0, x1, y0, y1)
                 continue
@@ -719,10 +504,10 @@ def draw_mim(drawing, plan, bootstrap):
 
     # top plate: TopMetal1 strip out to TopVia1 on an island of Metal5; both plates reach Metal4 pads
     island_x = plate[2] + ISLAND_SPACE + ISLAND // 2
-    island_y = clamp(net_y(plan, "CBP"), pad[1] + TOP_STRIP // 2, pad[3] - TOP_STRIP // 2)
-    drawing.box("TopMetal1", (pad[2] - TOP_STRIP, island_y - TOP_STRIP // 2, island_x + TOP_VIA_REACH,
-                              island_y + TOP_STRIP // 2))
-    drawing.box("TopVia1", via_box(island_x, island_y, TOP_VIA))
+    island_y = clamp(net_y(plan, "CBP"), pad[1] + TM1_WIDTH // 2, pad[3] - TM1_WIDTH // 2)
+    drawing.box("TopMetal1", (pad[2] - TM1_WIDTH, island_y - TM1_WIDTH // 2, island_x + TOP_VIA_REACH,
+                              island_y + TM1_WIDTH // 2))
+    drawing.box("TopVia1", via_box(island_x, island_y, TV1_SIZE))
 
     # the bottom plate's pad sits inside the plate's edge, apart from the island, so that their trunks pass
     low, high = plate[1] + ISLAND // 2 + 100, plate[3] - ISLAND // 2 - 100
@@ -742,12 +527,8 @@ def draw_mim(drawing, plan, bootstrap):
         pins.append(Pin(net, "Metal4", x - reach, x + reach, y))
 
     # other nets' trunks keep out from under the bottom plate
-    drawing.index["Metal4"].add(plate, "CBN")
+    drawing.note("Metal4", plate, "CBN")
     return pins
-
-
-def clamp(value, low, high):
-    return min(max(value, low), high)
 
 
 def net_y(plan, net):
@@ -855,11 +636,10 @@ def route(drawing, plan, pins, early=()):
             low, high = trunk_span(group, riser)
             ys = sorted(pin.y for pin in group)
             preferred = snap(ys[(len(ys) - 1) // 2])
-            for step in range(0, 2 * (plan.top - plan.bottom) // TRUNK_STEP + 2):
-                y = preferred + (step + 1) // 2 * TRUNK_STEP * (1 if step % 2 else -1)
+            for y in outward(preferred, TRUNK_STEP, 2 * (plan.top - plan.bottom) // TRUNK_STEP + 2):
                 box = (low, y - TRUNK // 2, high, y + TRUNK // 2)
                 if plan.bottom + TRUNK <= y <= plan.top - TRUNK and drawing.free("Metal4", net, box):
-                    drawing.index["Metal4"].add(box, net)
+                    drawing.note("Metal4", box, net)
                     trunks.append((net, group, low, high, y))
                     break
             else:
@@ -881,9 +661,8 @@ def route(drawing, plan, pins, early=()):
         preferred = snap(min(max((pin.low + pin.high) / 2, start), end))
         if pin.prefer:
             preferred = start if pin.prefer < 0 else snap(end)
-        for step in range(0, 2 * (end - start) // GRID + 2):
-            x = preferred + (step + 1) // 2 * 2 * GRID * (1 if step % 2 else -1)
-            if start <= x <= end and not drop_clash(drawing, pin, x, ty):
+        for x in outward(preferred, 2 * GRID, 2 * (end - start) // GRID + 2):
+            if start <= x <= end and drop_free(drawing, pin, x, ty):
                 draw_drop(drawing, pin, x, ty)
                 drops[id(trunk)].append((x, pin, ty))
                 break
@@ -900,13 +679,13 @@ def route(drawing, plan, pins, early=()):
             x0, x1 = low, low + (x1 - x0)
         if x1 > high:
             x0, x1 = high - (x1 - x0), high
-        drawing.top.shapes(drawing.layer("Metal4")).insert(pya.Box(x0, y - TRUNK // 2, x1, y + TRUNK // 2))
+        drawing.insert("Metal4", (x0, y - TRUNK // 2, x1, y + TRUNK // 2))
     for net, x in risers.items():
         ys = [y for trunk_net, _, _, _, y in trunks if trunk_net == net]
         for y in ys:
             drawing.box("Via4", via_box(x, y))
         riser = (x - RISER // 2, min(ys) - VIA_REACH, x + RISER // 2, max(ys) + VIA_REACH)
-        if drawing.index["Metal5"].clash(riser, net):
+        if not drawing.free("Metal5", net, riser):
             raise CrowdedError(f"the Metal5 riser of {net} comes too near Cb")
         drawing.box("Metal5", riser, net)
     return {net: [drop for trunk in trunks if trunk[0] == net for drop in drops[id(trunk)]] for net in routed}
@@ -933,17 +712,25 @@ def drop_parts(pin, x, ty):
     return parts
 
 
+def part_net(layer, pin):
+    return "via" if layer.startswith("Via") else pin.net
+
+
+def drop_free(drawing, pin, x, ty):
+    return all(drawing.free(layer, part_net(layer, pin), box) for layer, box in drop_parts(pin, x, ty))
+
+
 def drop_clash(drawing, pin, x, ty):
+    """The first part of a drop that comes too near another net, as (layer, (box, net))."""
     for layer, box in drop_parts(pin, x, ty):
-        net = "via" if layer.startswith("Via") else pin.net
-        if hit := drawing.index[layer].clash(box, net):
+        if hit := drawing.index[layer].clash(box, part_net(layer, pin)):
             return layer, hit
     return None
 
 
 def draw_drop(drawing, pin, x, ty):
     for layer, box in drop_parts(pin, x, ty):
-        drawing.box(layer, box, "via" if layer.startswith("Via") else pin.net)
+        drawing.box(layer, box, part_net(layer, pin))
 
 
 # PLAN
@@ -1012,9 +799,9 @@ def draw(bootstrap, elements):
                 return draw_plan(bootstrap, plan, early)
             except CrowdedError as error:
                 crowded = error
-                if error.pin is None or error.pin in early:
+                if error.key is None or error.key in early:
                     break
-                early.append(error.pin)
+                early.append(error.key)
     raise crowded
 
 
@@ -1047,35 +834,15 @@ def draw_plan(bootstrap, plan, early=()):
         middle = snap((y0 + y1) / 2)
         drawing.pin("Metal3", (x0, middle - DROP // 2, x1, middle + DROP // 2), net)
 
-    labelled = {shape.text.string for layer in drawing.layout.layer_indexes()
-                for shape in drawing.top.shapes(layer).each(pya.Shapes.STexts)}
-    if labelled != set(BOOTSTRAP_PORTS):
-        raise LayoutError(f"ports labelled {sorted(labelled)}, expected {list(BOOTSTRAP_PORTS)}")
+    drawing.check_ports(BOOTSTRAP_PORTS)
     return drawing, plan
 
 
-def main():
-    design_path, gds_path = globals().get("design"), globals().get("gds")
-    if not design_path or not gds_path:
-        raise LayoutError("run with -rd design=DESIGN.toml -rd gds=OUT.gds")
-    path = Path(design_path)
-    if not path.is_file():
-        raise LayoutError(f"{design_path}: no such design file")
-    table = tomllib.loads(path.read_text())
+def main(variables):
+    design_path, gds_path = design_and_gds(variables)
+    table = tomllib.loads(Path(design_path).read_text())
     bootstrap = parse_bootstrap(table.get("bootstrap"), f"{design_path} [bootstrap]")
     elements = read_template(CELLS / "bootstrap.spice")
     drawing, plan = draw(bootstrap, elements)
-    if len(drawing.layout.top_cells()) != 1:
-        raise LayoutError("the layout has more than one top cell")
-    out = Path(gds_path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # without KLayout's context cell, which would stand beside bootstrap as a second top cell
-    options = pya.SaveLayoutOptions()
-    options.write_context_info = False
-    drawing.layout.write(str(out), options)
-    box = drawing.top.dbbox()
-    print(f"bootstrap: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2, "
-          f"wrote {out}")
-
-
-main()
+    width, height = drawing.write(gds_path)
+    print(f"bootstrap: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, wrote {Path(gds_path)}")
