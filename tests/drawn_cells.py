@@ -7,7 +7,7 @@ import gdstk
 
 from ciel_bridge.layout import KLAYOUT_TECH, RUNNER
 
-METALS = (8, 10, 30)
+METALS = (8, 10, 30, 50)
 TEXT_TYPE = 25
 ACTIV, PSD, NWELL, METAL1 = (1, 0), (14, 0), (31, 0), (8, 0)
 METAL1_AREA_UM2 = 0.09        # M1.d
