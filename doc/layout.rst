@@ -62,3 +62,31 @@ The three MOS generators were scripts in layout/ until commit f864858, each with
 layer map, the rules, the device and row classes and the router. After the move, each cell of the
 committed design was compared with the layout drawn at f864858 by XOR of every layer of the flattened
 top cell, labels included.
+
+.. list-table:: XOR against the layouts drawn at f864858 (2026-12-20)
+   :header-rows: 1
+
+   * - cell
+     - designs compared
+     - result
+   * - cdac
+     - committed
+     - identical on every layer
+   * - comparator
+     - committed, and the smallest, odd and large designs of its layout tests
+     - identical on every layer, labels included
+   * - bootstrap
+     - committed, the large design of its layout tests, and three more (Cb of 6 um, devices halved, narrow
+       fingers)
+     - identical on every layer, labels included
+   * - drivers
+     - committed (bus centres 4.625 and 197.735 um), and the smallest and large (two tiers) designs of its
+       layout tests
+     - identical on every layer, labels included
+
+The netlists that ``ciel-bridge draw`` writes are byte for byte the same, so the extraction and every
+figure of the sign-off are unchanged by the move. Three things behave differently. A finger width that
+is not a whole number of nm now ends the run in every MOS generator, where the comparator and the drivers
+rounded it before. The drivers' search for a free place raises ``CrowdedError`` where it raised a plain
+layout error. Every label is placed at its pin's centre rounded down to the grid, which moved no label of
+the designs above.

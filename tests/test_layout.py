@@ -11,7 +11,7 @@ from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw, read_des
 from ciel_bridge.layout.geometry import (centred, contacts, gap, offsets, outward, pitch_contacts, reach, snap,
                                          split, widened)
 from ciel_bridge.layout.mos import Fingers, drawn_size, pad_width
-from ciel_bridge.layout.router import Canvas, CrowdedError, Index, Tracks
+from ciel_bridge.layout.router import Canvas, CrowdedError, Index, Tracks, retry_crowded
 from ciel_bridge.layout.rules import GRID, LAYERS, RULES, SPACE, VIA_REACH
 from ciel_bridge.devices import Mos
 
@@ -246,6 +246,43 @@ def test_tracks_place_twins_together():
     assert tracks.place([(0, 500)]) == 0
     assert tracks.place([(-800, -300), (300, 800)]) == 1
     assert tracks.place([(-800, -500), (2000, 2500)]) == 0
+
+
+def failing(keys):
+    """An attempt that fails with each key in turn, then returns the keys it was given first."""
+    calls = []
+
+    def attempt(first):
+        calls.append(list(first))
+        if len(calls) <= len(keys):
+            raise CrowdedError(f"no room for {keys[len(calls) - 1]}", keys[len(calls) - 1])
+        return first
+
+    return attempt, calls
+
+
+def test_retry_places_the_failed_wires_first_in_the_order_they_failed():
+    attempt, calls = failing(["B", "A"])
+    assert retry_crowded(attempt, 4) == ["B", "A"]
+    assert calls == [[], ["B"], ["B", "A"]]
+
+
+def test_retry_stops_on_a_wire_that_fails_twice_or_has_no_key():
+    attempt, calls = failing(["B", "B"])
+    with pytest.raises(CrowdedError, match="no room for B"):
+        retry_crowded(attempt, 4)
+    assert len(calls) == 2
+    attempt, calls = failing([None])
+    with pytest.raises(CrowdedError):
+        retry_crowded(attempt, 4)
+    assert len(calls) == 1
+
+
+def test_retry_raises_the_last_error_when_the_retries_run_out():
+    attempt, calls = failing(["A", "B", "C"])
+    with pytest.raises(CrowdedError, match="no room for C"):
+        retry_crowded(attempt, 3)
+    assert calls == [[], ["A"], ["A", "B"]]
 
 
 # RUNNER

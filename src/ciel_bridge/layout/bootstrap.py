@@ -10,7 +10,7 @@ from . import LayoutError, klayout, read_design
 from .geometry import clamp, contacts, gap, outward, reach, snap, via_box, widened
 from .mos import (GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STRAP, TIE, TIE_CENTRE, Fingers, drawn_size,
                   pad_width)
-from .router import CrowdedError
+from .router import CrowdedError, retry_crowded
 from .rules import (GRID, M5_WIDE_SPACE, MIM_M5_ENCLOSURE, NWELL_APART, NWELL_NMOS, NWELL_NTAP, NWELL_PMOS,
                     RULES, SPACE, TM1_WIDTH, TV1_SIZE, TV1_TM1_ENCLOSURE, VIA, VIA_REACH, VIA_SPACE, VMIM,
                     VMIM_PITCH)
@@ -791,15 +791,10 @@ def draw(bootstrap, elements):
     """The arrangement of least area that can be routed; drops that found no room go first on the next try."""
     crowded = None
     for plan in sorted((plan_layout(bootstrap, elements, names) for names in BESIDE_MIM), key=area):
-        early = []
-        for _ in range(RETRIES):
-            try:
-                return draw_plan(bootstrap, plan, early)
-            except CrowdedError as error:
-                crowded = error
-                if error.key is None or error.key in early:
-                    break
-                early.append(error.key)
+        try:
+            return retry_crowded(lambda early: draw_plan(bootstrap, plan, early), RETRIES)
+        except CrowdedError as error:
+            crowded = error
     raise crowded
 
 

@@ -10,7 +10,7 @@ from .geometry import gap, snap, split, via_box, widened
 from .klayout import Drawing as KitDrawing, gate, tie
 from .mos import (ACTIVE_TAIL, FINGER_BASE, GATE_BAR, PSD_PMOS, RAIL_GAP, SOURCE_REACH, STUB, TIE, TIE_CENTRE,
                   Fingers, drawn_size, pad_width)
-from .router import CrowdedError, Tracks
+from .router import CrowdedError, Tracks, retry_crowded
 from .rules import NWELL_NTAP, NWELL_PMOS, PSD_TIE, SPACE, VIA, VIA_REACH, VIA_SPACE
 
 # ROUTING CHOICES (nm)
@@ -1060,15 +1060,10 @@ def draw(size):
     """The layout of the most compact plan; rows that can't be routed are spread further apart."""
     target = choose(size)
     for spread in SPREADS:
-        first = []
-        for _ in range(RETRIES):
-            try:
-                return draw_plan(plan(size, target, spread), first)
-            except CrowdedError as error:
-                crowded = error
-                if error.key is None or error.key in first:
-                    break
-                first.append(error.key)
+        try:
+            return retry_crowded(lambda first: draw_plan(plan(size, target, spread), first), RETRIES)
+        except CrowdedError as error:
+            crowded = error
     raise crowded
 
 

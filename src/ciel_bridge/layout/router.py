@@ -13,6 +13,20 @@ class CrowdedError(LayoutError):
         self.key = key
 
 
+def retry_crowded(attempt, retries):
+    """attempt(first) again while a wire finds no room, with the keys of those wires in first, in the order
+    they failed; a wire that fails again, a wire without a key or the last of the retries raises its error."""
+    first = []
+    for _ in range(retries - 1):
+        try:
+            return attempt(first)
+        except CrowdedError as error:
+            if error.key is None or error.key in first:
+                raise
+            first.append(error.key)
+    return attempt(first)
+
+
 # SHAPES BY NET
 
 class Index:
