@@ -51,6 +51,12 @@ layer's space from the boxes of other nets, with the wide-line space beside line
 width. A wire that finds no room raises ``CrowdedError`` naming its net and the shape in the way, and the
 comparator and bootstrap generators try again with that wire placed first.
 
+Each KLayout run gets a temporary folder of its own (``TMPDIR``). The kit's PCell library writes its
+preprocessed modules under fixed names in the temporary folder and deletes them once loaded, so KLayout
+runs that start together can delete each other's files. With a shared folder, 16 draws of the bootstrap
+cell on 8 threads pinned to one core failed 6 times (2026-12-20, ``taskset -c 0``), and the first CI run of
+the subpackage lost a drivers draw to it. With a folder for each run, the same 16 draws all passed.
+
 A generator writes no GDS unless every port is labelled exactly once and the layout has a single top
 cell. ``ciel-bridge draw`` deletes the old GDS of a cell before drawing it, so a failed run never leaves a
 stale file behind.

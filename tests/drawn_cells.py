@@ -1,11 +1,10 @@
 import math
-import os
 import subprocess
-from pathlib import Path
+import tempfile
 
 import gdstk
 
-from ciel_bridge.layout import KLAYOUT_TECH, RUNNER
+from ciel_bridge.layout import RUNNER, environment
 
 METALS = (8, 10, 30, 50)
 TEXT_TYPE = 25
@@ -16,12 +15,13 @@ TIE_REACH_UM = 20.0           # LU.a
 
 def run_generator(cell, design_path, gds, extra=None):
     """The cell's generator as `klayout -zz -r` runs it; returns the exit code."""
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH)))
     command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", f"cell={cell}", "-rd", f"design={design_path}",
                "-rd", f"gds={gds}"]
     for name, value in (extra or {}).items():
         command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300).returncode
+    with tempfile.TemporaryDirectory(prefix="klayout-") as scratch:
+        return subprocess.run(command, env=environment(scratch), capture_output=True, text=True,
+                              timeout=300).returncode
 
 
 def top_cell(gds, name):

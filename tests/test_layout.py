@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ciel_bridge.layout import KLAYOUT_TECH, RUNNER, LayoutError, draw, read_design
+from ciel_bridge.layout import RUNNER, LayoutError, draw, environment, read_design
 from ciel_bridge.layout.geometry import (centred, contacts, gap, offsets, outward, pitch_contacts, reach, snap,
                                          split, widened)
 from ciel_bridge.layout.mos import Fingers, drawn_size, pad_width
@@ -323,20 +323,35 @@ def test_each_generator_fails_without_the_design_file(tmp_path, cell):
 
 
 def test_generator_fails_when_the_pcells_cannot_be_made(tmp_path):
-    env = dict(os.environ)
-    env.pop("KLAYOUT_PATH", None)
     command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", "cell=comparator", "-rd", f"design={DESIGN}",
                "-rd", f"gds={tmp_path / 'out.gds'}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, env=environment(tmp_path, kit=False), capture_output=True, text=True,
+                            timeout=120)
     assert result.returncode != 0
     assert "KLAYOUT_PATH must hold the kit's klayout folder" in result.stdout + result.stderr
     assert not (tmp_path / "out.gds").exists()
 
 
+def test_every_klayout_run_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    folders = []
+
+    def run(command, env, **options):
+        folders.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        assert env["KLAYOUT_PATH"].endswith("klayout")
+        Path(next(word[4:] for word in command if word.startswith("gds="))).write_bytes(b"drawn")
+        return subprocess.CompletedProcess(command, 0, "drawn\n", "")
+
+    monkeypatch.setattr(subprocess, "run", run)
+    for _ in range(2):
+        assert draw("comparator", DESIGN, tmp_path / "out.gds") == "drawn"
+    assert len(set(folders)) == 2
+    assert not any(Path(folder).exists() for folder in folders)
+
+
 def test_runner_fails_without_a_cell(tmp_path):
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH)))
     command = ["klayout", "-zz", "-r", str(RUNNER), "-rd", f"design={DESIGN}", "-rd", f"gds={tmp_path / 'out.gds'}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, env=environment(tmp_path), capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "-rd cell=NAME" in result.stdout + result.stderr
 

@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -29,6 +30,19 @@ def read_design(variables):
     return design_path, gds_path, table
 
 
+def environment(scratch, kit=True):
+    """Environment of a KLayout run: the kit's klayout folder, and scratch as its temporary folder.
+
+    The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+    deletes them after loading, so two KLayout runs at once can delete each other's files. Each run therefore
+    gets a folder of its own."""
+    env = dict(os.environ, TMPDIR=str(scratch))
+    env.pop("KLAYOUT_PATH", None)
+    if kit:
+        env["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"], *KLAYOUT_TECH))
+    return env
+
+
 def draw(cell, design_path, gds_path, extra=None, runner=RUNNER):
     """Draw one MOS cell of a design file into gds_path with KLayout; returns the generator's last line.
 
@@ -45,15 +59,16 @@ def draw(cell, design_path, gds_path, extra=None, runner=RUNNER):
     # a GDS left from an earlier run must not pass for this one
     gds = Path(gds_path)
     gds.unlink(missing_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=str(Path(pdk_root, *KLAYOUT_TECH)))
     command = [klayout, "-zz", "-r", str(runner), "-rd", f"cell={cell}",
                "-rd", f"design={Path(design_path).resolve()}", "-rd", f"gds={gds.resolve()}"]
     for name, value in (extra or {}).items():
         command += ["-rd", f"{name}={value}"]
-    try:
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise LayoutError(f"klayout did not finish {cell} within {TIMEOUT_S} s") from None
+    with tempfile.TemporaryDirectory(prefix="klayout-") as scratch:
+        try:
+            result = subprocess.run(command, env=environment(scratch), capture_output=True, text=True,
+                                    timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise LayoutError(f"klayout did not finish {cell} within {TIMEOUT_S} s") from None
     output = (result.stdout + result.stderr).strip()
     if result.returncode != 0:
         raise LayoutError(f"klayout could not draw {cell} (exit {result.returncode}): {output[-2000:]}")

@@ -5,7 +5,7 @@ import gdstk
 from .. import kit
 from ..bridge import gaps, mim_space
 from ..placement import place
-from .rules import (LAYERS, MIM_M5_ENCLOSURE, PIN_DATATYPE, PSD_TIE, TEXT_DATATYPE, TM1_SPACE, TM1_WIDTH,
+from .rules import (CONT, LAYERS, MIM_M5_ENCLOSURE, PIN_DATATYPE, PSD_TIE, TEXT_DATATYPE, TM1_SPACE, TM1_WIDTH,
                     TV1_M5_ENCLOSURE, TV1_SIZE, TV1_SPACE, VIA, VIA_SPACE, VMIM, VMIM_PITCH, um)
 
 PORT_OF_NET = {"A_P": "TOPP", "A_N": "TOPN", "B_P": "BRP", "B_N": "BRN"}
@@ -314,24 +314,27 @@ class ArrayLayout:
         """A substrate tap under every dummy of the top and bottom rows, stacked up to the VSS plate."""
         d = self.drawing
         stack = [("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")]
+        half = 0.5                                   # of the 1 um tap and its metal squares
+        contact, cut = um(CONT) / 2, um(VIA) / 2
         for row in (-1, self.rows):
             for column in range(-1, self.columns + 1):
                 x0, y0, x1, y1 = self.mim(row, column)
                 cx, cy = kit.snap((x0 + x1) / 2), kit.snap((y0 + y1) / 2)
-                h = 0.5
-                d.rect("Activ", cx - h, cy - h, cx + h, cy + h)
-                g = h + um(PSD_TIE) + 0.02
-                d.rect("pSD", cx - g, cy - g, cx + g, cy + g)
+                d.rect("Activ", cx - half, cy - half, cx + half, cy + half)
+                select = half + um(PSD_TIE) + 0.02
+                d.rect("pSD", cx - select, cy - select, cx + select, cy + select)
+
+                # 2 x 2 contacts, and 2 x 2 cuts of each via up to Metal5
                 for i in (-1, 1):
                     for j in (-1, 1):
-                        c = 0.2
-                        d.rect("Cont", cx + i * c - 0.08, cy + j * c - 0.08, cx + i * c + 0.08, cy + j * c + 0.08)
+                        x, y = cx + i * 0.2, cy + j * 0.2
+                        d.rect("Cont", x - contact, y - contact, x + contact, y + contact)
                 for metal, via in stack:
-                    d.rect(metal, cx - h, cy - h, cx + h, cy + h)
+                    d.rect(metal, cx - half, cy - half, cx + half, cy + half)
                     for i in (-1, 1):
                         for j in (-1, 1):
-                            c = 0.21
-                            d.rect(via, cx + i * c - 0.095, cy + j * c - 0.095, cx + i * c + 0.095, cy + j * c + 0.095)
+                            x, y = cx + i * 0.21, cy + j * 0.21
+                            d.rect(via, x - cut, y - cut, x + cut, y + cut)
 
     def draw_labels(self):
         d = self.drawing
