@@ -31,7 +31,7 @@ Ports
      - 10 uA sunk into the diode-connected NMOS XMB
    * - COMPP, COMPN
      - output
-     - rail to rail, both low in reset; COMPP rises when INP is above INN
+     - rail to rail; the SR latch holds the last decision while CLKC is low; COMPP rises when INP is above INN
 
 Circuit
 -------
@@ -530,8 +530,11 @@ is the same.
 comparator_noise is met at every corner with 0.111 LSB at most, against 0.3 LSB. The latch share is
 0.021 to 0.036 LSB from 256 decisions, with a standard error of 0.0026 to 0.0042 LSB, and the previous
 decision moves the threshold by 0.008 to 0.018 LSB of it. At ss_cold 41 of the 272 decisions near the
-transition, the warm-up included, had not settled 2.0 ns after the edge (latch_late); decisions of
-0.5 LSB and more settle within the time above.
+transition, the warm-up included, had not settled 2.0 ns after the edge (latch_late). Decisions of
+0.5 LSB and more settle within the time above when the input has settled 4.5 ns before the CLKC edge, as
+in the decision bench. Right after a large input of the other sign, half an LSB that reaches its final
+value later still reads as the previous decision 2.0 ns after the edge at tt, ss_hot and ss_cold (SAR10
+core, Conversion cycle).
 The power is the average supply current at the bit cycle with 10 uA into IBIAS, times VDD, from
 ``make power`` on the extraction (benches/probes/comparator_power.sp, not part of the sign-off).
 

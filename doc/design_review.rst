@@ -109,7 +109,9 @@ First review
        clocked, at five corners (benches/comparator_preamp.sp). The 0.4 ns target is not met: with a gain
        of 8 at ss_hot and 50 mV of tail headroom at ss_cold no searched preamplifier is faster than 0.62 ns
        at ss_cold with the extracted wiring, and the sizing says so in design/sar10.toml. The settling row
-       is what the time constant serves (Comparator).
+       is what the time constant serves (Comparator). own_preamp_settling steps the input at the DAC
+       control edge, and behind the built drivers and array half an LSB after a full-scale step is decided
+       late at ss_cold, so dnl is not met (sar10:spec:dnl).
    * - R9
      - A plain diode load gives a gain of 3.9 at ss_hot and an output common mode near 0.3 V at ss_cold,
        too low for an NMOS-input StrongARM to decide in 2.0 ns.

@@ -63,6 +63,13 @@ side at VREFP. When SAMPLE falls the first comparison decides bit 9 with no DAC 
 cycle lasts 7.5 ns: 2.0 ns for the comparator, 1.0 ns for the logic and drivers, 4.0 ns of DAC settling
 and 0.5 ns of margin.
 
+These slots hold only for an input that has settled well before the CLKC edge. The preamplifier's time
+constant at ss_cold is above its 0.4 ns target and nothing equalises PP and PN between cycles, so after a
+full-scale step the preamplifier is still recovering while the drivers and the array settle. Behind the
+built drivers and array at ss_cold, half an LSB right after a full-scale step is therefore decided later
+than 2.0 ns after the CLKC edge. The transitions that follow a full-scale step move, and the dnl row is
+not met by these cells.
+
 The code returns to midscale in three steps around the track phase, so that no switch closes on a node
 far from the level it will hold:
 

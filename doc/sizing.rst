@@ -25,10 +25,10 @@ The unit is set by matching. For every square candidate from 7.00 to 12.00 um in
 - and takes the area from the generator's pitch (``bridge.array_area_um2``, which equals the drawn
   bounding box, finding R12).
 
-A candidate meets the dnl row when every sample of all 40 sets is within 0.5 LSB, kT/C when it is at
-most 0.1 LSB, and alpha when |1 - alpha| is within 1/64 at every corner. Among the candidates that meet
-all three, the one of least area is chosen, and the design file states the reason together with every
-candidate's verdict.
+A candidate meets the dnl limit on its bit weights when every sample of all 40 sets is within 0.5 LSB,
+kT/C when it is at most 0.1 LSB, and alpha when |1 - alpha| is within 1/64 at every corner. Among the
+candidates that meet all three, the one of least area is chosen, and the design file states the reason
+together with every candidate's verdict.
 
 The Monte Carlo draws every unit and Ca with sigma(C)/C = A/sqrt(area). Where an extraction of the
 candidate exists, its nominal capacitances are those of the reduced network (the LSB unit seen from node
